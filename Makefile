@@ -1,0 +1,32 @@
+.DELETE_ON_ERROR:
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all seq tables check test signoff
+
+all: seq
+	signoff sim signoff/sha.toml sfdr --corner tt --samples 0
+
+seq: build/seq.spice
+
+build/seq.v: rtl/seq.sv syn/seq.tcl
+	mkdir -p build
+	TMPDIR=/tmp yosys -q -l build/seq_yosys.log -c syn/seq.tcl
+
+# write_cdl maps pins by name onto the kit's cdl masters, whose order matches its spice cells
+build/seq.spice: build/seq.v syn/seq_cdl.tcl
+	openroad -no_init -no_splash -exit syn/seq_cdl.tcl > build/seq_cdl.log
+
+tables:
+	python3 design/gmid.py
+	python3 design/delay.py
+
+test:
+	python3 -m pytest -q tests
+
+signoff: seq
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "pending rows (signoff/pending):"
+	@cat signoff/pending
+
+check: test signoff

@@ -1,0 +1,59 @@
+hold: full-scale levels, settling against a stretched hold, output common mode
+.include ../spice/sha.spice
+.include load.spice
+
+* supply and references
+vdd vdd 0 {vdd}
+vref vcm 0 {vcm}
+vpd pd 0 0
+vready ready 0 {vdd}
+vhalf half 0 {vdd/2}
+
+* 14 clock periods, then the last hold is stretched to 1 us
+vclk clk 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 100n 14)
+
+* input alternates -fs and +fs, changing in mid-hold
+vsp sp 0 pulse(0.4 0.8 75n 1n 1n 99n 200n)
+vsn sn 0 pulse(0.8 0.4 75n 1n 1n 99n 200n)
+rsp sp inp 100
+rsn sn inn 100
+
+xsha vdd 0 inp inn outp outn clk vcm pd ready ph2 ph2b ph2a sha
+xload vdd 0 outp outn ph2 ph2b ph2a ap an bp bn nextstage
+
+.tran 0.1n 2.36u
+.control
+save v(outp) v(outn) v(ph2a) v(half) v(vcm)
+run
+let vod = v(outp) - v(outn)
+
+* samples 10 to 12 end at the ph2a fall after 1.1, 1.2 and 1.3 us
+meas tran tm10 when v(ph2a)=v(half) fall=1 td=1.09u
+meas tran tp11 when v(ph2a)=v(half) fall=1 td=1.19u
+meas tran tm12 when v(ph2a)=v(half) fall=1 td=1.29u
+meas tran dm10 find vod at=tm10
+meas tran dp11 find vod at=tp11
+meas tran dm12 find vod at=tm12
+meas tran cm10 find v(outp) at=tm10
+meas tran cn10 find v(outn) at=tm10
+meas tran cm11 find v(outp) at=tp11
+meas tran cn11 find v(outn) at=tp11
+meas tran cm12 find v(outp) at=tm12
+meas tran cn12 find v(outn) at=tm12
+
+* sample 13 is held from 1.35 us to the end
+meas tran dfinal avg vod from=2.33u to=2.35u
+
+let gain = (dp11 - dm12) / 0.8
+let settle_uv = 1e6 * abs(dp11 - dfinal)
+let offset_mv = 1e3 * (dp11 + dm12) / 2 / gain
+meas tran vcmv find v(vcm) at=1u
+compose heldp values cm10 cm11 cm12
+compose heldn values cn10 cn11 cn12
+let cm_mv = 1e3 * vecmax(abs((heldp + heldn) / 2 - vcmv))
+echo "gain = $&gain"
+echo "settle_uv = $&settle_uv"
+echo "cm_mv = $&cm_mv"
+echo "offset_mv = $&offset_mv"
+.endc
+.end

@@ -1,0 +1,56 @@
+noise: hold configuration, read across the next-stage capacitors
+.include ../spice/sha.spice
+.include static.spice
+.include static_bench.spice
+
+xs vdd 0 inp inn outp outn vcm pd ready ph1 ph1b ph1a ph1ab ph2 ph2b xp xn xp xn vcmc vcmc vsum vbref sha_static
+
+* the next stage's switches are noiseless resistors, since their kT/C belongs to that stage
+brd rd 0 v = v(ap) - v(bp) - v(an) + v(bn)
+btemp celsius 0 v = temper
+
+* summing nodes held at dc around the ota, as the held charge does
+* S_bp resets the summing node every cycle, so a noise current into it (the open S_bp, gate current)
+* integrates over one 47 ns hold at most; 20 kohm across the 2.3 pF node gives that time constant
+bdxp dxp 0 v = v(vsum) + (1 - v(mode)) * (v(outp) - v(vcm))
+bdxn dxn 0 v = v(vsum) + (1 - v(mode)) * (v(outn) - v(vcm))
+rdxp dxp xp 20k noisy=0
+rdxn dxn xn 20k noisy=0
+
+.control
+op
+let common = (v(outp) + v(outn)) / 2 - v(vcm)
+let unsaturated = 0
+foreach device xtail xinp xinn xcaspa xcaspb xsrca xsrcb
+  let vds = @n.xs.xota.{$device}.nsg13_lv_pmos[vds]
+  let vdss = @n.xs.xota.{$device}.nsg13_lv_pmos[vdss]
+  if vds < vdss
+    echo "error: $device is not saturated, vds $&vds vdsat $&vdss"
+    let unsaturated = unsaturated + 1
+  end
+end
+foreach device xfolda xfoldb xcasna xcasnb
+  let vds = @n.xs.xota.{$device}.nsg13_lv_nmos[vds]
+  let vdss = @n.xs.xota.{$device}.nsg13_lv_nmos[vdss]
+  if vds < vdss
+    echo "error: $device is not saturated, vds $&vds vdsat $&vdss"
+    let unsaturated = unsaturated + 1
+  end
+end
+echo "op output common mode error $&common V"
+
+if abs(common) < 0.02 and unsaturated = 0
+  let kelvin = v(celsius) + 273.15
+  noise v(rd) vsp dec 20 10 10g
+  setplot noise2
+  * input-referred with the hold gain of one; Cs is 2.0 pF a side
+  let sampled = 2 * 1.380649e-23 * kelvin / 2e-12
+  let noise_uv = 1e6 * sqrt(sampled + onoise_total^2)
+  let ota_uv = 1e6 * onoise_total
+  echo "ota_uv = $&ota_uv"
+  echo "noise_uv = $&noise_uv"
+else
+  echo "error: operating point rejected, no noise figure"
+end
+.endc
+.end

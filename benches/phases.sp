@@ -1,0 +1,74 @@
+phases: lead of the advanced phase at both ends of the input range
+.include ../spice/sha.spice
+.include load.spice
+
+* supply and references
+vdd vdd 0 {vdd}
+vref vcm 0 {vcm}
+vpd pd 0 0
+vready ready 0 {vdd}
+vclk clk 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 100n)
+
+* input alternates -fs and +fs, changing in mid-hold
+vsp sp 0 pulse(0.4 0.8 75n 1n 1n 99n 200n)
+vsn sn 0 pulse(0.8 0.4 75n 1n 1n 99n 200n)
+rsp sp inp 100
+rsn sn inn 100
+
+xsha vdd 0 inp inn outp outn clk vcm pd ready ph2 ph2b ph2a sha
+xload vdd 0 outp outn ph2 ph2b ph2a ap an bp bn nextstage
+
+.tran 0.05n 800n
+.control
+save v(vdd) v(inp) v(inn) v(xsha.vsum) @n.xsha.xcore.xbpp.nsg13_lv_nmos[vgs] @n.xsha.xcore.xbpn.nsg13_lv_nmos[vgs] v(xsha.xp) v(xsha.xn) v(xsha.xcore.xinp.gate) v(xsha.xcore.xinn.gate) @n.xsha.xcore.xbpp.nsg13_lv_nmos[ids] @n.xsha.xcore.xbpn.nsg13_lv_nmos[ids]
+run
+meas tran supply find v(vdd) at=10n
+let off = 0.1 * supply
+let vgsp = v(xsha.xcore.xinp.gate) - v(inp)
+let vgsn = v(xsha.xcore.xinn.gate) - v(inn)
+
+* the summing-node switch gates, read at the devices so that a miswired phase shows
+let sbpp = @n.xsha.xcore.xbpp.nsg13_lv_nmos[vgs] + v(xsha.vsum)
+let sbpn = @n.xsha.xcore.xbpn.nsg13_lv_nmos[vgs] + v(xsha.vsum)
+
+* samples 4 to 7, two at each end of the input range
+let advance_ns = 1e3
+foreach edge 450e-9 550e-9 650e-9 750e-9
+  let start = $edge - 5e-9
+  foreach side p n
+    meas tran sbpoff when sbp{$side}=$&off fall=1 td=$&start
+    meas tran onvalue find vgs{$side} at=$&start
+    let level = 0.9 * onvalue
+    meas tran opening when vgs{$side}=$&level fall=1 td=$&start
+    let lead = 1e9 * (opening - sbpoff)
+    echo "edge $edge side $side lead $&lead ns"
+    if lead < advance_ns
+      let advance_ns = lead
+    end
+    unlet sbpoff onvalue opening
+  end
+end
+
+* summing nodes after the flip, and the charge through the summing-node switches while open
+meas tran xpmin min v(xsha.xp) from=450n to=800n
+meas tran xnmin min v(xsha.xn) from=450n to=800n
+let sum_min_mv = 1e3 * xpmin
+if xnmin < xpmin
+  let sum_min_mv = 1e3 * xnmin
+end
+let sbp_charge_fc = 0
+foreach window 452e-9 552e-9
+  let stop = $window + 46e-9
+  foreach device xbpp xbpn
+    meas tran charge integ @n.xsha.xcore.{$device}.nsg13_lv_nmos[ids] from=$window to=$&stop
+    if abs(charge) * 1e15 > sbp_charge_fc
+      let sbp_charge_fc = abs(charge) * 1e15
+    end
+    unlet charge
+  end
+end
+echo "advance_ns = $&advance_ns"
+echo "sum_min_mv = $&sum_min_mv"
+echo "sbp_charge_fc = $&sbp_charge_fc"
+.endc
+.end

@@ -1,0 +1,35 @@
+power: active after a wake-up, then power-down with the clock running
+.include ../spice/sha.spice
+.include ../build/seq.spice
+.include load.spice
+
+* supply and references
+vdd vdd 0 {vdd}
+vref vcm 0 {vcm}
+vclk clk 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 100n)
+vpd pd 0 pwl(0 {vdd} 100.2n {vdd} 100.4n 0 2500.2n 0 2500.4n {vdd})
+
+* input alternates -fs and +fs, changing in mid-hold
+vsp sp 0 pulse(0.4 0.8 75n 1n 1n 99n 200n)
+vsn sn 0 pulse(0.8 0.4 75n 1n 1n 99n 200n)
+rsp sp inp 100
+rsn sn inn 100
+
+xseq clk pd ready vdd 0 seq
+xsha vdd 0 inp inn outp outn clk vcm pd ready ph2 ph2b ph2a sha
+xload vdd 0 outp outn ph2 ph2b ph2a ap an bp bn nextstage
+
+.tran 0.1n 5u
+.control
+save i(vdd) v(vdd) v(ready)
+run
+meas tran supply avg v(vdd) from=1.5u to=2.5u
+meas tran readyon find v(ready) at=1.5u
+meas tran active avg i(vdd) from=1.5u to=2.5u
+meas tran parked avg i(vdd) from=4u to=5u
+let active_mw = -active * supply * 1e3
+let pd_ua = -parked * 1e6
+echo "active_mw = $&active_mw"
+echo "pd_ua = $&pd_ua"
+.endc
+.end

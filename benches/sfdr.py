@@ -1,0 +1,50 @@
+import os
+import sys
+
+import numpy as np
+
+PERIOD = 100e-9
+READ_AT = 25e-9
+SKIP = 12
+RECORD = 128
+TONE_BIN = 59
+
+
+def load(path):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"sfdr: cannot read {path}: {error}")
+    if data.shape[1] < 2 or data.shape[0] < 2:
+        raise SystemExit(f"sfdr: {path} holds no time and value columns")
+    time, value = data[:, 0], data[:, 1]
+    if not np.all(np.isfinite(data[:, :2])) or np.any(np.diff(time) <= 0):
+        raise SystemExit(f"sfdr: {path} has a bad time axis or values")
+    return time, value
+
+
+def samples(time, value):
+    # sample k sits on the next-stage capacitors through the ph1 after its hold
+    instants = (np.arange(SKIP + RECORD) + 1) * PERIOD + READ_AT
+    if instants[-1] > time[-1] or instants[0] < time[0]:
+        raise SystemExit(f"sfdr: the record ends at {time[-1]:.3e} s, before the last sample")
+    return np.interp(instants, time, value)[SKIP:]
+
+
+def sfdr_dbc(record):
+    power = np.abs(np.fft.rfft(record - record.mean())) ** 2
+    tone = power[TONE_BIN]
+    spurs = np.delete(power[1:], TONE_BIN - 1)
+    if tone <= 0 or tone < spurs.max():
+        raise SystemExit("sfdr: the largest line is not the test tone")
+    return 10 * np.log10(tone / spurs.max())
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    time, value = load(os.path.join(folder, "held.txt"))
+    print(f"sfdr_dbc = {sfdr_dbc(samples(time, value)):.3f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

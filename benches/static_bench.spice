@@ -1,0 +1,37 @@
+* supply, references and static phases, mode 0 for hold and 1 for sampling
+vdd vdd 0 {vdd}
+vref vcm 0 {vcm}
+vpd pd 0 0
+vready ready 0 {vdd}
+vmode mode 0 0
+bph1 ph1 0 v = v(vdd) * v(mode)
+bph1b ph1b 0 v = v(vdd) * (1 - v(mode))
+bph1a ph1a 0 v = v(vdd) * v(mode)
+bph1ab ph1ab 0 v = v(vdd) * (1 - v(mode))
+bph2 ph2 0 v = v(vdd) * (1 - v(mode))
+bph2b ph2b 0 v = v(vdd) * v(mode)
+
+* inputs at the common mode through the source resistance
+vsp sp 0 dc {vcm} ac 1
+vsn sn 0 {vcm}
+rsp sp inp 100
+rsn sn inn 100
+
+xload 0 outp outn ap an bp bn nextstage_quiet
+
+* dc levels for nodes that only capacitors hold, all noiseless
+* bootstrapped gates that are on sit one supply above their input, as the boot capacitor holds them
+bginp ginp 0 v = v(mode) * (v(inp) + v(vdd))
+bginn ginn 0 v = v(mode) * (v(inn) + v(vdd))
+bgrst grst 0 v = v(mode) * (v(outp) + v(vdd))
+bgfbp gfbp 0 v = (1 - v(mode)) * (v(outp) + v(vdd))
+bgfbn gfbn 0 v = (1 - v(mode)) * (v(outn) + v(vdd))
+rginp ginp xs.xcore.xinp.gate 1k noisy=0
+rginn ginn xs.xcore.xinn.gate 1k noisy=0
+rgrst grst xs.xcore.xrst.gate 1k noisy=0
+rgfbp gfbp xs.xcore.xfbp.gate 1k noisy=0
+rgfbn gfbn xs.xcore.xfbn.gate 1k noisy=0
+
+* cmfb node at the steady voltage of its sense capacitors
+bdcm dcm 0 v = v(vbref) + (v(outp) + v(outn)) / 2 - v(vcm)
+ldcm dcm vcmc 1e9

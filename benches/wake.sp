@@ -1,0 +1,41 @@
+wake: power-down release to the first samples flagged ready
+.include ../spice/sha.spice
+.include ../build/seq.spice
+.include load.spice
+
+* supply and references
+vdd vdd 0 {vdd}
+vref vcm 0 {vcm}
+vclk clk 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 100n)
+
+* released 0.2 ns after a rising clock edge, the longest way through the synchroniser
+vpd pd 0 pwl(0 {vdd} 300.2n {vdd} 300.4n 0)
+
+* input alternates -fs and +fs, changing in mid-hold
+vsp sp 0 pulse(0.4 0.8 75n 1n 1n 99n 200n)
+vsn sn 0 pulse(0.8 0.4 75n 1n 1n 99n 200n)
+rsp sp inp 100
+rsn sn inn 100
+
+xseq clk pd ready vdd 0 seq
+xsha vdd 0 inp inn outp outn clk vcm pd ready ph2 ph2b ph2a sha
+xload vdd 0 outp outn ph2 ph2b ph2a ap an bp bn nextstage
+
+* cmfb parked opposite to its steady state, which the preset must clear
+.ic v(xsha.vcmc)=0 v(xsha.xcmfb.rap)=0 v(xsha.xcmfb.ran)=0 v(xsha.xcmfb.rbp)={vdd} v(xsha.xcmfb.rbn)={vdd}
+
+.tran 0.1n 3.5u
+.control
+save v(outp) v(outn) v(vcm) v(ready) v(ph2a) v(pd)
+run
+let diff = v(outp) - v(outn)
+let cm = (v(outp) + v(outn)) / 2
+let reference = v(vcm)
+let flag = v(ready)
+let hold = v(ph2a)
+let release = v(pd)
+linearize diff cm reference flag hold release
+set wr_singlescale
+wrdata wake.txt diff cm reference flag hold release
+.endc
+.end

@@ -1,0 +1,45 @@
+.subckt cmfb vdd vss outp outn vcmc vcm vbref ph1 ph1b ph2 ph2b ready
+
+* ready complement
+xrdyp readyb ready vdd vdd sg13_lv_pmos w=1u l=0.13u
+xrdyn readyb ready vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* sense capacitors
+xccp vcmc outp cap_cmim w=8.1u l=8.1u
+xccn vcmc outn cap_cmim w=8.1u l=8.1u
+
+* refresh capacitors
+xcrp rbp rap cap_cmim w=8.1u l=8.1u
+xcrn rbn ran cap_cmim w=8.1u l=8.1u
+
+* refresh on ph2, output side near 0.6 v
+* Long-L nmos halves of these gates keep them conducting at ss_cold, where short devices are off near 0.6 V.
+xs2apn rap ph2 vcm vss sg13_lv_nmos w=1u l=1u
+xs2app rap ph2b vcm vdd sg13_lv_pmos w=1u l=0.5u
+xs2ann ran ph2 vcm vss sg13_lv_nmos w=1u l=1u
+xs2anp ran ph2b vcm vdd sg13_lv_pmos w=1u l=0.5u
+xs2bp rbp ph2 vbref vss sg13_lv_nmos w=0.5u l=0.13u
+xs2bn rbn ph2 vbref vss sg13_lv_nmos w=0.5u l=0.13u
+
+* share with sense capacitors on ph1
+xs1apn rap ph1 outp vss sg13_lv_nmos w=1u l=1u
+xs1app rap ph1b outp vdd sg13_lv_pmos w=1u l=0.5u
+xs1ann ran ph1 outn vss sg13_lv_nmos w=1u l=1u
+xs1anp ran ph1b outn vdd sg13_lv_pmos w=1u l=0.5u
+xs1bp rbp ph1 vcmc vss sg13_lv_nmos w=0.5u l=0.13u
+xs1bn rbn ph1 vcmc vss sg13_lv_nmos w=0.5u l=0.13u
+
+* preset while ready is low
+xprpn outp readyb vcm vss sg13_lv_nmos w=8u l=1u
+xprpp outp ready vcm vdd sg13_lv_pmos w=8u l=0.5u
+xprnn outn readyb vcm vss sg13_lv_nmos w=8u l=1u
+xprnp outn ready vcm vdd sg13_lv_pmos w=8u l=0.5u
+xprc vcmc readyb vbref vss sg13_lv_nmos w=2u l=0.13u
+xprapn rap readyb vcm vss sg13_lv_nmos w=1u l=1u
+xprapp rap ready vcm vdd sg13_lv_pmos w=1u l=0.5u
+xprann ran readyb vcm vss sg13_lv_nmos w=1u l=1u
+xpranp ran ready vcm vdd sg13_lv_pmos w=1u l=0.5u
+xprbp rbp readyb vbref vss sg13_lv_nmos w=0.5u l=0.13u
+xprbn rbn readyb vbref vss sg13_lv_nmos w=0.5u l=0.13u
+
+.ends cmfb

@@ -1,0 +1,84 @@
+.subckt sha_core vdd vss inp inn xp xn outp outn vsum ph1 ph1b ph1a ph1ab ph2 ph2b
+
+* input switches
+xinp vdd vss inp bpp ph1 ph1b bootsw
+xinn vdd vss inn bpn ph1 ph1b bootsw
+
+* sampling capacitors, 8 x 250 fF a side
+xcsp1 xp bpp cap_cmim w=12.86u l=12.86u
+xcsp2 xp bpp cap_cmim w=12.86u l=12.86u
+xcsp3 xp bpp cap_cmim w=12.86u l=12.86u
+xcsp4 xp bpp cap_cmim w=12.86u l=12.86u
+xcsp5 xp bpp cap_cmim w=12.86u l=12.86u
+xcsp6 xp bpp cap_cmim w=12.86u l=12.86u
+xcsp7 xp bpp cap_cmim w=12.86u l=12.86u
+xcsp8 xp bpp cap_cmim w=12.86u l=12.86u
+xcsn1 xn bpn cap_cmim w=12.86u l=12.86u
+xcsn2 xn bpn cap_cmim w=12.86u l=12.86u
+xcsn3 xn bpn cap_cmim w=12.86u l=12.86u
+xcsn4 xn bpn cap_cmim w=12.86u l=12.86u
+xcsn5 xn bpn cap_cmim w=12.86u l=12.86u
+xcsn6 xn bpn cap_cmim w=12.86u l=12.86u
+xcsn7 xn bpn cap_cmim w=12.86u l=12.86u
+xcsn8 xn bpn cap_cmim w=12.86u l=12.86u
+
+* bottom-plate kick
+* lifts the floating bottom plate as ph1 falls, against the input switch's
+* turn-off charge, so the summing node stays above ground until the flip
+xkickp bpp ph1b cap_cmim w=9u l=9u
+xkickn bpn ph1b cap_cmim w=9u l=9u
+
+* summing-node switches
+* ph1ab is not used. vsum is fixed, so a plain nmos suffices and its
+* charge injection does not track the signal.
+xbpp xp ph1a vsum vss sg13_lv_nmos w=20u l=0.13u ng=4
+xbpn xn ph1a vsum vss sg13_lv_nmos w=20u l=0.13u ng=4
+
+* feedback switches, driven from the ota side
+xfbp vdd vss outp bpp ph2 ph2b bootsw
+xfbn vdd vss outn bpn ph2 ph2b bootsw
+
+* output reset
+xrst vdd vss outp outn ph1 ph1b bootsw
+
+* output load, 8 x 250 fF a side
+xcnp1 outp vss cap_cmim w=12.86u l=12.86u
+xcnp2 outp vss cap_cmim w=12.86u l=12.86u
+xcnp3 outp vss cap_cmim w=12.86u l=12.86u
+xcnp4 outp vss cap_cmim w=12.86u l=12.86u
+xcnp5 outp vss cap_cmim w=12.86u l=12.86u
+xcnp6 outp vss cap_cmim w=12.86u l=12.86u
+xcnp7 outp vss cap_cmim w=12.86u l=12.86u
+xcnp8 outp vss cap_cmim w=12.86u l=12.86u
+xcnn1 outn vss cap_cmim w=12.86u l=12.86u
+xcnn2 outn vss cap_cmim w=12.86u l=12.86u
+xcnn3 outn vss cap_cmim w=12.86u l=12.86u
+xcnn4 outn vss cap_cmim w=12.86u l=12.86u
+xcnn5 outn vss cap_cmim w=12.86u l=12.86u
+xcnn6 outn vss cap_cmim w=12.86u l=12.86u
+xcnn7 outn vss cap_cmim w=12.86u l=12.86u
+xcnn8 outn vss cap_cmim w=12.86u l=12.86u
+
+* dummy ring around the sampling array
+xdummy1 vss vss cap_cmim w=12.86u l=12.86u
+xdummy2 vss vss cap_cmim w=12.86u l=12.86u
+xdummy3 vss vss cap_cmim w=12.86u l=12.86u
+xdummy4 vss vss cap_cmim w=12.86u l=12.86u
+xdummy5 vss vss cap_cmim w=12.86u l=12.86u
+xdummy6 vss vss cap_cmim w=12.86u l=12.86u
+xdummy7 vss vss cap_cmim w=12.86u l=12.86u
+xdummy8 vss vss cap_cmim w=12.86u l=12.86u
+xdummy9 vss vss cap_cmim w=12.86u l=12.86u
+xdummy10 vss vss cap_cmim w=12.86u l=12.86u
+xdummy11 vss vss cap_cmim w=12.86u l=12.86u
+xdummy12 vss vss cap_cmim w=12.86u l=12.86u
+xdummy13 vss vss cap_cmim w=12.86u l=12.86u
+xdummy14 vss vss cap_cmim w=12.86u l=12.86u
+xdummy15 vss vss cap_cmim w=12.86u l=12.86u
+xdummy16 vss vss cap_cmim w=12.86u l=12.86u
+xdummy17 vss vss cap_cmim w=12.86u l=12.86u
+xdummy18 vss vss cap_cmim w=12.86u l=12.86u
+xdummy19 vss vss cap_cmim w=12.86u l=12.86u
+xdummy20 vss vss cap_cmim w=12.86u l=12.86u
+
+.ends sha_core

@@ -1,0 +1,97 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "sfdr.py"
+CASES = ROOT / "tests" / "cases"
+
+PERIOD = 100e-9
+STEP = 0.5e-9
+
+
+def write_held(folder, values, track=None):
+    # held value during ph1 of cycle k + 1, something else while tracking
+    time = np.arange(0, 14.05e-6, STEP)
+    cycle = np.floor(time / PERIOD).astype(int)
+    in_hold = (time - cycle * PERIOD) >= 50e-9
+    index = np.clip(cycle - 1, 0, len(values) - 1)
+    held = values[index]
+    if track is not None:
+        held = np.where(in_hold, track, held)
+    np.savetxt(folder / "held.txt", np.column_stack([time, held]))
+
+
+def tone(spurs=(), start_spur=None):
+    k = np.arange(140)
+    n = k - 12
+    x = 0.4 * np.sin(2 * np.pi * 59 * n / 128 + 0.3)
+    for bin_, dbc in spurs:
+        x = x + 0.4 * 10 ** (-dbc / 20) * np.sin(2 * np.pi * bin_ * n / 128 + 1.1)
+    if start_spur is not None:
+        x[:12] += start_spur
+    return x
+
+
+def run(folder):
+    return subprocess.run([sys.executable, str(SCRIPT), str(folder)],
+                          capture_output=True, text=True)
+
+
+def figure(result):
+    assert result.returncode == 0, result.stderr
+    name, value = result.stdout.strip().split(" = ")
+    assert name == "sfdr_dbc"
+    return float(value)
+
+
+def test_third_harmonic(tmp_path):
+    # 3 x 59 = 177 folds to bin 49
+    write_held(tmp_path, tone([(49, 75.0)]))
+    assert figure(run(tmp_path)) == pytest.approx(75.0, abs=0.05)
+
+
+def test_twice_the_spur_reads_six_db_less(tmp_path):
+    write_held(tmp_path, tone([(49, 69.0)]))
+    assert figure(run(tmp_path)) == pytest.approx(69.0, abs=0.05)
+
+
+@pytest.mark.parametrize("spurs", [[(49, 72.0), (20, 80.0)], [(49, 80.0), (20, 72.0)]])
+def test_largest_spur_in_either_order(tmp_path, spurs):
+    write_held(tmp_path, tone(spurs))
+    assert figure(run(tmp_path)) == pytest.approx(72.0, abs=0.05)
+
+
+def test_reads_the_held_half_of_the_cycle(tmp_path):
+    time = np.arange(0, 14.05e-6, STEP)
+    write_held(tmp_path, tone([(49, 75.0)]), track=0.3 * np.sin(2 * np.pi * 1.3e6 * time) ** 3)
+    assert figure(run(tmp_path)) == pytest.approx(75.0, abs=0.05)
+
+
+def test_first_twelve_samples_are_discarded(tmp_path):
+    write_held(tmp_path, tone([(49, 75.0)], start_spur=0.05))
+    assert figure(run(tmp_path)) == pytest.approx(75.0, abs=0.05)
+
+
+def test_missing_file_fails(tmp_path):
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "sfdr_dbc" not in result.stdout
+
+
+def test_garbled_file_fails(tmp_path):
+    (tmp_path / "held.txt").write_text((CASES / "garbled_held.txt").read_text())
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "sfdr_dbc" not in result.stdout
+
+
+def test_short_record_fails(tmp_path):
+    time = np.arange(0, 5e-6, STEP)
+    np.savetxt(tmp_path / "held.txt", np.column_stack([time, np.sin(time * 1e7)]))
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "sfdr_dbc" not in result.stdout
