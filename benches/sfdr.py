@@ -3,6 +3,8 @@ import sys
 
 import numpy as np
 
+import record
+
 PERIOD = 100e-9
 READ_AT = 25e-9
 SKIP = 12
@@ -11,16 +13,7 @@ TONE_BIN = 59
 
 
 def load(path):
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise SystemExit(f"sfdr: cannot read {path}: {error}")
-    if data.shape[1] < 2 or data.shape[0] < 2:
-        raise SystemExit(f"sfdr: {path} holds no time and value columns")
-    time, value = data[:, 0], data[:, 1]
-    if not np.all(np.isfinite(data[:, :2])) or np.any(np.diff(time) <= 0):
-        raise SystemExit(f"sfdr: {path} has a bad time axis or values")
-    return time, value
+    return record.load(path, 2, "sfdr")
 
 
 def samples(time, value):

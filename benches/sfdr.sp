@@ -27,5 +27,6 @@ run
 let held = v(ap) - v(bp) - v(an) + v(bn)
 linearize held
 wrdata held.txt held
+rusage time
 .endc
 .end

@@ -3,6 +3,8 @@ import sys
 
 import numpy as np
 
+import record
+
 SETTLE_V = 100e-6
 CM_V = 20e-3
 CHECKED = 4
@@ -11,15 +13,8 @@ FLAG_AT = 75e-9
 
 
 def load(path):
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise SystemExit(f"wake: cannot read {path}: {error}")
-    if data.shape[1] < 7 or data.shape[0] < 2:
-        raise SystemExit(f"wake: {path} needs time, diff, cm, vcm, ready, ph2a and pd columns")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise SystemExit(f"wake: {path} has a bad time axis or values")
-    return data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4], data[:, 5], data[:, 6]
+    # time, diff, cm, vcm, ready, ph2a, pd
+    return record.load(path, 7, "wake")
 
 
 def crossings(time, signal, level, rising):

@@ -21,8 +21,8 @@ xseq clk pd ready vdd 0 seq
 xsha vdd 0 inp inn outp outn clk vcm pd ready ph2 ph2b ph2a sha
 xload vdd 0 outp outn ph2 ph2b ph2a ap an bp bn nextstage
 
-* cmfb parked opposite to its steady state, which the preset must clear
-.ic v(xsha.vcmc)=0 v(xsha.xcmfb.rap)=0 v(xsha.xcmfb.ran)=0 v(xsha.xcmfb.rbp)={vdd} v(xsha.xcmfb.rbn)={vdd}
+* the run starts from the operating point in power-down, the worst parked state of the cmfb:
+* its capacitors are held across vcm and vbref, and vbref is pulled to ground, 0.35 V from its steady value
 
 .tran 0.1n 3.5u
 .control

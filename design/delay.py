@@ -1,31 +1,13 @@
 #!/usr/bin/env python3
 
 import argparse
-import shutil
-import subprocess
-import tempfile
+import io
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
-OSDI = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi"
-SPICEINIT = f"""set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-osdi {OSDI}/mosvar.osdi
-osdi {OSDI}/psp103.osdi
-osdi {OSDI}/psp103_nqs.osdi
-osdi {OSDI}/r3_cmc.osdi
-"""
-
-CORNERS = {
-    "tt": ("mos_tt", 27, 1.2),
-    "ss_cold": ("mos_ss", -40, 1.08),
-    "ff_hot": ("mos_ff", 85, 1.32),
-}
+from kit import CORNERS, header, simulate
 
 # (wn, wp, l) in um
 SIZES = (
@@ -52,13 +34,11 @@ COLUMNS = ("wn_um", "wp_um", "l_um", "cload_ff", "tphl_ps", "tplh_ps",
 
 
 def deck(corner, size):
-    lib, temp, vdd = CORNERS[corner]
+    vdd = CORNERS[corner][2]
     wn, wp, length = size
     lines = [
         f"inverter delay {corner} wn={wn} wp={wp} l={length}",
-        f".lib {MODELS}/cornerMOSlv.lib {lib}",
-        f".temp {temp}",
-        ".option reltol=1e-4 method=gear",
+        *header(corner),
         f"vdd vdd 0 {vdd}",
         f"vin in 0 pwl(0 0 {RISE_AT} 0 {RISE_AT + INPUT_EDGE} {vdd} "
         f"{FALL_AT} {vdd} {FALL_AT + INPUT_EDGE} 0)",
@@ -108,24 +88,13 @@ def measure(table, vdd):
 
 def run(corner, size):
     vdd = CORNERS[corner][2]
-    folder = Path(tempfile.mkdtemp(prefix=f"delay_{corner}_"))
-    try:
-        (folder / ".spiceinit").write_text(SPICEINIT)
-        (folder / "delay.cir").write_text(deck(corner, size))
-        result = subprocess.run(["ngspice", "-b", "delay.cir"], cwd=folder,
-                                capture_output=True, text=True)
-        rows = []
-        for index, load in enumerate(LOADS_FF):
-            path = folder / f"load{index}.txt"
-            if result.returncode != 0 or not path.exists():
-                raise RuntimeError(f"ngspice failed for {corner} {size}:\n"
-                                   f"{result.stdout[-2000:]}{result.stderr[-2000:]}")
-            tphl, tplh, tf, tr, cin = measure(np.loadtxt(path), vdd)
-            rows.append((*size, load, tphl * 1e12, tplh * 1e12, tf * 1e12,
-                         tr * 1e12, cin * 1e15))
-        return rows
-    finally:
-        shutil.rmtree(folder, ignore_errors=True)
+    names = [f"load{index}.txt" for index in range(len(LOADS_FF))]
+    texts = simulate(deck(corner, size), f"delay_{corner}_", names)
+    rows = []
+    for name, load in zip(names, LOADS_FF):
+        tphl, tplh, tf, tr, cin = measure(np.loadtxt(io.StringIO(texts[name])), vdd)
+        rows.append((*size, load, tphl * 1e12, tplh * 1e12, tf * 1e12, tr * 1e12, cin * 1e15))
+    return rows
 
 
 def main():

@@ -1,38 +1,15 @@
 #!/usr/bin/env python3
-"""gm/ID tables of the SG13G2 low-voltage MOS devices from ngspice sweeps.
-
-Writes one CSV per device, corner and length with the columns
-vgs, gm_id, id_w, gm_gds, ft, vth, vdsat at |VDS| = 0.3 V and VSB = 0.
-"""
 
 import argparse
+import io
 import math
-import os
-import shutil
-import subprocess
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
-OSDI = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi"
-SPICEINIT = f"""set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-osdi {OSDI}/mosvar.osdi
-osdi {OSDI}/psp103.osdi
-osdi {OSDI}/psp103_nqs.osdi
-osdi {OSDI}/r3_cmc.osdi
-"""
+from kit import CORNERS, header, simulate
 
-CORNERS = {
-    "tt": ("mos_tt", 27),
-    "ss_cold": ("mos_ss", -40),
-    "ff_hot": ("mos_ff", 85),
-}
 DEVICES = ("nmos", "pmos")
 LENGTHS = (0.13, 0.25, 0.5, 1.0, 2.0)
 WIDTH = 2.0
@@ -41,13 +18,10 @@ PARAMS = ("ids", "gm", "gds", "cgg", "vth", "vdss")
 
 
 def deck(device, corner):
-    lib, temp = CORNERS[corner]
     sign = 1 if device == "nmos" else -1
     lines = [
         f"gm/id sweep {device} {corner}",
-        f".lib {MODELS}/cornerMOSlv.lib {lib}",
-        f".temp {temp}",
-        ".option reltol=1e-4",
+        *header(corner),
         f"vd d 0 {sign * VDS}",
         "vg g 0 0",
     ]
@@ -68,17 +42,8 @@ def deck(device, corner):
 
 
 def run(device, corner):
-    folder = Path(tempfile.mkdtemp(prefix=f"gmid_{device}_{corner}_"))
-    try:
-        (folder / ".spiceinit").write_text(SPICEINIT)
-        (folder / "sweep.cir").write_text(deck(device, corner))
-        result = subprocess.run(["ngspice", "-b", "sweep.cir"], cwd=folder,
-                                capture_output=True, text=True)
-        if result.returncode != 0 or not (folder / "sweep.txt").exists():
-            raise RuntimeError(f"ngspice failed for {device} {corner}:\n{result.stdout[-2000:]}")
-        return np.loadtxt(folder / "sweep.txt")
-    finally:
-        shutil.rmtree(folder, ignore_errors=True)
+    text = simulate(deck(device, corner), f"gmid_{device}_{corner}_", ["sweep.txt"])["sweep.txt"]
+    return np.loadtxt(io.StringIO(text))
 
 
 def tables(data, device):
@@ -101,7 +66,7 @@ def tables(data, device):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="gm/ID, ID/W, gm/gds and fT tables of sg13_lv_nmos and sg13_lv_pmos")
     parser.add_argument("--out", default="build/tables", help="folder for the CSV tables")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
     args = parser.parse_args()

@@ -4,13 +4,15 @@
 xrdyp readyb ready vdd vdd sg13_lv_pmos w=1u l=0.13u
 xrdyn readyb ready vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* sense capacitors
-xccp vcmc outp cap_cmim w=8.1u l=8.1u
-xccn vcmc outn cap_cmim w=8.1u l=8.1u
+* sense capacitors, 600 ff each
+* The fold-source gates put about 2.5 pF on vcmc. With 100 fF here the loop was slow and the
+* switch charge left 27 mV of output cm error at ss_cold, so Cc and Cr are 600 fF.
+xccp vcmc outp cap_cmim w=20u l=20u
+xccn vcmc outn cap_cmim w=20u l=20u
 
-* refresh capacitors
-xcrp rbp rap cap_cmim w=8.1u l=8.1u
-xcrn rbn ran cap_cmim w=8.1u l=8.1u
+* refresh capacitors, equal to the sense capacitors
+xcrp rbp rap cap_cmim w=20u l=20u
+xcrn rbn ran cap_cmim w=20u l=20u
 
 * refresh on ph2, output side near 0.6 v
 * Long-L nmos halves of these gates keep them conducting at ss_cold, where short devices are off near 0.6 V.
@@ -30,10 +32,12 @@ xs1bp rbp ph1 vcmc vss sg13_lv_nmos w=0.5u l=0.13u
 xs1bn rbn ph1 vcmc vss sg13_lv_nmos w=0.5u l=0.13u
 
 * preset while ready is low
-xprpn outp readyb vcm vss sg13_lv_nmos w=8u l=1u
-xprpp outp ready vcm vdd sg13_lv_pmos w=8u l=0.5u
-xprnn outn readyb vcm vss sg13_lv_nmos w=8u l=1u
-xprnp outn ready vcm vdd sg13_lv_pmos w=8u l=0.5u
+* The output switches hold the running ota at vcm while the bias starts. At 8 um they let the
+* output cm drift 130 mV at ss_cold, so they are 40 um.
+xprpn outp readyb vcm vss sg13_lv_nmos w=40u l=1u
+xprpp outp ready vcm vdd sg13_lv_pmos w=40u l=0.5u
+xprnn outn readyb vcm vss sg13_lv_nmos w=40u l=1u
+xprnp outn ready vcm vdd sg13_lv_pmos w=40u l=0.5u
 xprc vcmc readyb vbref vss sg13_lv_nmos w=2u l=0.13u
 xprapn rap readyb vcm vss sg13_lv_nmos w=1u l=1u
 xprapp rap ready vcm vdd sg13_lv_pmos w=1u l=0.5u

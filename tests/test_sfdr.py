@@ -1,13 +1,7 @@
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "sfdr.py"
-CASES = ROOT / "tests" / "cases"
+import post
 
 PERIOD = 100e-9
 STEP = 0.5e-9
@@ -37,15 +31,11 @@ def tone(spurs=(), start_spur=None):
 
 
 def run(folder):
-    return subprocess.run([sys.executable, str(SCRIPT), str(folder)],
-                          capture_output=True, text=True)
+    return post.run("sfdr.py", folder)
 
 
 def figure(result):
-    assert result.returncode == 0, result.stderr
-    name, value = result.stdout.strip().split(" = ")
-    assert name == "sfdr_dbc"
-    return float(value)
+    return post.figure(result, "sfdr_dbc")
 
 
 def test_third_harmonic(tmp_path):
@@ -77,21 +67,15 @@ def test_first_twelve_samples_are_discarded(tmp_path):
 
 
 def test_missing_file_fails(tmp_path):
-    result = run(tmp_path)
-    assert result.returncode != 0
-    assert "sfdr_dbc" not in result.stdout
+    assert post.fails(run(tmp_path), "sfdr_dbc")
 
 
 def test_garbled_file_fails(tmp_path):
-    (tmp_path / "held.txt").write_text((CASES / "garbled_held.txt").read_text())
-    result = run(tmp_path)
-    assert result.returncode != 0
-    assert "sfdr_dbc" not in result.stdout
+    (tmp_path / "held.txt").write_text((post.CASES / "garbled_held.txt").read_text())
+    assert post.fails(run(tmp_path), "sfdr_dbc")
 
 
 def test_short_record_fails(tmp_path):
     time = np.arange(0, 5e-6, STEP)
     np.savetxt(tmp_path / "held.txt", np.column_stack([time, np.sin(time * 1e7)]))
-    result = run(tmp_path)
-    assert result.returncode != 0
-    assert "sfdr_dbc" not in result.stdout
+    assert post.fails(run(tmp_path), "sfdr_dbc")

@@ -1,13 +1,7 @@
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "wake.py"
-CASES = ROOT / "tests" / "cases"
+import post
 
 VDD = 1.2
 STEP = 0.1e-9
@@ -36,18 +30,15 @@ def write_wake(folder, release=302e-9, ready_edge=700e-9, errors=None, cm_errors
 
 
 def run(folder):
-    return subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True)
+    return post.run("wake.py", folder)
 
 
 def figure(result):
-    assert result.returncode == 0, result.stderr
-    name, value = result.stdout.strip().split(" = ")
-    assert name == "wake_ns"
-    return float(value)
+    return post.figure(result, "wake_ns")
 
 
 def fails(result):
-    return result.returncode != 0 and "wake_ns" not in result.stdout
+    return post.fails(result, "wake_ns")
 
 
 def early_errors():
@@ -118,5 +109,5 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_garbled_file_fails(tmp_path):
-    (tmp_path / "wake.txt").write_text((CASES / "garbled_wake.txt").read_text())
+    (tmp_path / "wake.txt").write_text((post.CASES / "garbled_wake.txt").read_text())
     assert fails(run(tmp_path))

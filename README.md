@@ -1,0 +1,137 @@
+# SHA front-end track-and-hold on IHP SG13G2
+
+A fully differential flip-around track-and-hold at 10 MS/s, the low-noise front end of a 12-bit pipeline ADC in
+an image-sensor readout. It is built from the 1.2 V core devices of IHP SG13G2. Each side samples its input on
+2.0 pF of cap_cmim through a bootstrapped switch, with the top plate held at vsum (0.3 V) by the summing-node
+switch S_bp. S_bp opens on the advanced phase ph1a, before the input switch opens on ph1, so the sample instant
+and its charge injection do not depend on the signal. In hold the bottom plates are flipped onto the outputs of a
+folded-cascode OTA with PMOS input, which restores the sampled charge with a gain of one. A switched-capacitor
+CMFB sets the output common mode to vcm (0.6 V). The supply is 1.08 to 1.32 V and the temperature -40 to 85 C.
+
+```
+  inp ──[S_in, boot, ph1]──┬── Cs ──┬── xp ──┐   ┌────────────┐
+                           └──[S_fb, boot, ph2]──┼───┤- folded    ├── outp ─┬─ Cn ─┬─ next stage (ph2, ph2a)
+                                   [S_bp, ph1a] to vsum │  cascode   │        │
+  inn ── mirror of the above ─────────────── xn ─┴───┤+ OTA       ├── outn ─┴─ [S_rst, boot, ph1]
+                                                      └──┬──────┬──┘
+  clk ─► clkgen ─► ph1 ph1a ph2 ph2a    vcm, ready ─► SC CMFB    bias ─► vbp vbpc vbnc vbref vsum
+  pd ──► seq (logic) ─► ready                                     ▲ pd
+```
+
+## Results
+
+The table is spec/table.md of the sign-off run of this commit (`signoff run signoff/sha.toml`, every corner
+and the fixed-seed mismatch samples). Every figure is from the schematic, with estimated wire loads; the core is
+not drawn yet. Noise is an estimate from .noise (2kT/C of the sampling capacitor plus the hold-phase OTA noise).
+
+| row | limit | worst | unit | where | status |
+|---|---|---|---|---|---|
+| Hold gain, typical corner | at least 0.99, at most 1.01 | 0.99494 | V/V | tt | met on the schematic |
+| Hold gain | at least 0.99, at most 1.01 | 0.9924 | V/V | ff_hot | met on the schematic |
+| SFDR at 4.609 MHz full scale, typical corner | at least 70 | 82.844 | dBc | tt | met on the schematic |
+| SFDR at 4.609 MHz full scale | at least 70 | 78.082 | dBc | ff_hot | met on the schematic |
+| SFDR at 4.609 MHz full scale, mismatch samples | at least 70 | 82.447 | dBc | tt sample 4 | met on the schematic |
+| SFDR stretch target | at least 76 | 78.082 | dBc | ff_hot | met on the schematic (stretch) |
+| Settling error at the end of hold | at most 100 | 58 | uV | ff_hot | met on the schematic |
+| Input-referred noise (estimate: 2kT/C plus hold-phase .noise) | at most 120 | 108.94 | uV | tt temp=85 | met on the schematic |
+| Phase margin of the hold feedback loop | at least 55 | 81.74 | deg | ff_hot | met on the schematic |
+| Phase margin of the common-mode feedback loop | at least 45 | 70.937 | deg | tt | met on the schematic |
+| Output common-mode error from 0.6 V | at most 20 | 3.4244 | mV | ff_hot | met on the schematic |
+| Output common-mode error from 0.6 V, mismatch samples | at most 20 | 1.7278 | mV | tt sample 2 | met on the schematic |
+| Input-referred offset, sigma over mismatch samples (reported only) | no limit | 0.62144 | mV | tt, sigma of 8 samples | measured on the schematic (stretch) |
+| Lead of the advanced phase over the input-switch phase | at least 0 | 1.2677 | ns | ff_hot | met on the schematic |
+| Power-down release to first settled sample | at most 1000 |  | ns |  | not measured |
+| Active power | at most 3 | 0.95694 | mW | tt | met on the schematic |
+| Power-down supply current | at most 5 | 2.0337 | uA | ff_hot | met on the schematic |
+| Bias current after a slow supply ramp over that after a power-down release | at least 0.95, at most 1.05 | 1 | A/A | tt | met on the schematic |
+| Model SFDR at 4.609 MHz full scale, typical corner | at least 70 |  | dBc |  | not measured |
+| Failed checks of the sequencer bench | at most 0 |  |  |  | not measured |
+| Checks made by the sequencer bench | at least 1 |  |  |  | not measured |
+| Output bits unknown after reset in Icarus | at most 0 |  |  |  | not measured |
+| Routing and DRC violations of the sequencer layout | at most 0 |  |  |  | not measured |
+| Setup slack, slow corner, 5% derate | at least 0 |  | ns |  | not measured |
+| Hold slack, slow corner, 5% derate | at least 0 |  | ns |  | not measured |
+| Setup slack, fast corner, 5% derate | at least 0 |  | ns |  | not measured |
+| Hold slack, fast corner, 5% derate | at least 0 |  | ns |  | not measured |
+| OTA differential gain, lowest over the 0.4 to 0.8 V output swing | at least 62 | 44.54 | dB | ff_hot | missed on the schematic |
+| Lowest summing-node voltage after the flip, full scale (S_bp gate at 0 V) | at least 0 | 23.799 | mV | ff_hot | met on the schematic |
+
+Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C,
+bcs). The rows of the project's own are the OTA gain over the output swing (ota_gain_swing) and the lowest
+summing-node voltage after the flip (summing_node_min). Rows that are not met, and parts that are not built yet,
+are listed with their reasons in signoff/pending.
+
+## Use
+
+Two commands on a fresh machine:
+
+| command | what it does |
+|---|---|
+| `make` | synthesises the sequencer to the kit's cells (build/seq.spice) and runs the SFDR bench at tt, printing its figures |
+| `make check` | the tests of the post scripts, then `signoff run` on every configuration in signoff/, then the pending list (what CI runs) |
+
+`make tables` writes the gm/ID and inverter-delay tables that the sizes were taken from (design/gmid.py and
+design/delay.py, into build/tables). `python3 tools/plots.py` redraws the plots of doc/ from a sign-off run, and
+`python3 tools/runtimes.py` lists the wall time of its bench runs.
+
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Yosys, OpenROAD
+and IHP SG13G2 under PDK_ROOT. signoff judges every row of the specification over corners and mismatch. Only its
+last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## Blocks
+
+| block | file | function |
+|---|---|---|
+| sha | spice/sha.spice | top level, joining the blocks with estimated wire loads (cparasitic) |
+| sha_core | spice/sha_core.spice | input, summing-node, feedback and reset switches, 2 x 8 units of 250 fF Cs, Cn of 2.0 pF a side |
+| bootsw | spice/bootsw.spice | bootstrapped NMOS switch with a 1.95 pF boot capacitor |
+| ota | spice/ota.spice | folded cascode, PMOS input, tail 400 uA |
+| cmfb | spice/cmfb.spice | switched-capacitor CMFB, Cc = Cr = 600 fF, preset while ready is low |
+| bias | spice/bias.spice | constant-gm reference with rppd, start-up and power-down, vsum divider |
+| clkgen | spice/clkgen.spice | non-overlapping phases with ph1a and ph2a leading by about 1.2 ns, pd gate |
+| seq | rtl/seq.sv | pd synchroniser, four-cycle count behind sg13g2_lgcp_1, ready |
+
+## Ports
+
+| port | direction | range | description |
+|---|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V | analog supply and ground, shared with the logic |
+| inp, inn | input | 0.6 V common mode, 0.8 Vpp differential | from a 100 ohm source each |
+| outp, outn | output | 0.4 to 0.8 V each | held output into the next stage |
+| clk | input | 0 to vdd, 10 MHz | high is sampling |
+| vcm | input | 0.6 V | common-mode reference of the CMFB |
+| pd | input | 0 to vdd | power-down, active high, asynchronous |
+| ready | output of seq, input of sha | 0 to vdd | samples are valid; the CMFB is preset while it is low |
+| ph2, ph2b, ph2a | output | 0 to vdd | the next stage's sampling phase, its complement and its advanced phase |
+
+## Benches
+
+Every bench drives the inputs through 100 ohm and the clock with 200 ps edges, and loads the outputs with the next
+stage's sampling network (a bootstrapped switch on ph2 into 2.0 pF, bottom plate grounded on ph2a). Benches that do
+not exercise the wake-up tie ready high.
+
+| bench | deck | figures |
+|---|---|---|
+| hold | benches/hold.sp | gain, settle_uv (against a hold stretched to 1 us), cm_mv, offset_mv |
+| sfdr | benches/sfdr.sp, benches/sfdr.py | sfdr_dbc from 128 held samples of a 4.609375 MHz tone, after 12 discarded |
+| noise | benches/noise.sp | noise_uv, ota_uv: static hold, read across the next-stage capacitors |
+| loop | benches/loop.sp | pm_deg, cm_pm_deg by double injection, differential at the OTA inputs, common mode at the CMFB output |
+| phases | benches/phases.sp | advance_ns, sum_min_mv, sbp_charge_fc |
+| wake | benches/wake.sp, benches/wake.py | wake_ns, with the gate netlist of seq |
+| power | benches/power.sp | active_mw, pd_ua, with the gate netlist of seq |
+| startup | benches/startup.sp | start_ratio of the bias alone |
+| ota | benches/ota.sp | a0_db, gain_swing_db, gamma_nf |
+
+The noise and loop benches give the floating nodes a dc level with noiseless elements and give no figure unless
+the operating point has the output common mode within 20 mV of 0.6 V and every OTA device saturated. The wake
+post script gives no figure unless the first hold flagged ready and the three after it are within 100 uV of their
+final values and 20 mV of the common mode.
+
+RUNTIMES
+
+## Documents
+
+- doc/design_review.rst: the review findings and the run or test that covers each.
+- doc/failures.rst: the design failures met, with their causes and fixes.
+- doc/spectrum_tt.png and doc/wake_tt.png: the SFDR spectrum and the wake-up at tt, drawn by tools/plots.py from
+  the sign-off run of the results above (schematic).
