@@ -15,12 +15,21 @@ left for the OTA's own work. SFDR at ff_hot and the ota_gain_swing row stay open
 First samples after a wake-up (open at ff_hot)
 ----------------------------------------------
 With 8 um preset switches the running OTA pushed the outputs up to 130 mV away from vcm while ready was low, and at
-ss_cold the first hold flagged ready had its common mode 32 mV off. The preset switches on the outputs are now
-40 um wide, which holds the outputs within 20 mV and clears ss_cold. At ff_hot the release of the preset still
-kicks the output common mode by about 10 mV, and the CMFB removes about 40% of it per cycle. The OTA's gain moves
-with its output common mode at ff_hot (see above), so the kick shows in the differential output as a memory of
-the previous sample: the first flagged hold is 188 uV and the next 111 uV from their final values, against
-100 uV. Releasing the preset two or three cycles before ready, or a flatter OTA gain, are the candidate fixes.
+ss_cold the first hold flagged ready had its common mode 32 mV off. Two attempts followed, each with the wake bench
+at all three corners:
+
+1. Preset switches on the outputs 40 um wide. The outputs stay within 20 mV of vcm while ready is low, and ss_cold
+   passes. At ff_hot the first two flagged holds are 188 uV and 111 uV from their final values, against 100 uV,
+   with the output common mode 13.6 mV and 9.0 mV off.
+2. The PMOS halves of those switches at L = 1 um, so that the NMOS and PMOS channel charges roughly cancel at the
+   release. At ff_hot the first flagged hold is 168 uV off with the common mode 12.3 mV off, and the second one
+   now passes.
+
+The remaining error is a gain error that follows the output common mode. At ff_hot the fold sources carry about
+530 uA, need 0.23 V, and leave the NMOS cascode little room at the low end of the swing, so the OTA's gain moves
+with the common mode (see the first entry). After the release the common mode starts about 9 mV above its steady
+value and the CMFB removes about 40% of that per cycle. A flatter OTA gain at ff_hot, or releasing the preset two
+or three cycles before ready, are the candidate fixes.
 
 Bootstrap capacitor bottom plate below ground
 ---------------------------------------------

@@ -33,11 +33,12 @@ xs1bn rbn ph1 vcmc vss sg13_lv_nmos w=0.5u l=0.13u
 
 * preset while ready is low
 * The output switches hold the running ota at vcm while the bias starts. At 8 um they let the
-* output cm drift 130 mV at ss_cold, so they are 40 um.
+* output cm drift 130 mV at ss_cold, so they are 40 um, with equal gate areas so that their
+* channel charges roughly cancel at the release.
 xprpn outp readyb vcm vss sg13_lv_nmos w=40u l=1u
-xprpp outp ready vcm vdd sg13_lv_pmos w=40u l=0.5u
+xprpp outp ready vcm vdd sg13_lv_pmos w=40u l=1u
 xprnn outn readyb vcm vss sg13_lv_nmos w=40u l=1u
-xprnp outn ready vcm vdd sg13_lv_pmos w=40u l=0.5u
+xprnp outn ready vcm vdd sg13_lv_pmos w=40u l=1u
 xprc vcmc readyb vbref vss sg13_lv_nmos w=2u l=0.13u
 xprapn rap readyb vcm vss sg13_lv_nmos w=1u l=1u
 xprapp rap ready vcm vdd sg13_lv_pmos w=1u l=0.5u

@@ -127,7 +127,27 @@ the operating point has the output common mode within 20 mV of 0.6 V and every O
 post script gives no figure unless the first hold flagged ready and the three after it are within 100 uV of their
 final values and 20 mV of the common mode.
 
-RUNTIMES
+## Run times
+
+Wall time of each bench run in the clean-clone CI run of this commit (`bash .ci/run`, 8 cores, eight runs at a
+time), read from the run folders by tools/runtimes.py. The whole CI took 12 min 44 s, of which `signoff run` took
+about 12 minutes for 37 bench runs and 48 s for the planted fault. The noise bench runs at tt only, at 27 C and
+85 C, and the hold and sfdr benches add 8 and 4 mismatch samples at tt.
+
+| bench | tt | ss_cold | ff_hot | mismatch and other runs |
+|---|---|---|---|---|
+| hold | 76 s | 77 s | 74 s | 8 runs, 69 to 75 s |
+| loop | 5 s | 4 s | 4 s |  |
+| noise |  |  |  | 2 runs, 1 to 2 s |
+| ota | 4 s | 4 s | 5 s |  |
+| phases | 46 s | 48 s | 46 s |  |
+| power | 307 s |  | 298 s |  |
+| sfdr | 329 s | 327 s | 318 s | 4 runs, 323 to 330 s |
+| startup | 1 s | 1 s | 1 s |  |
+| wake | 281 s | 283 s | 267 s |  |
+
+The longest run is an SFDR transient (14 us of the whole circuit): 329 s of CPU by ngspice's own count (sfdr,
+tt mismatch sample 1).
 
 ## Documents
 
