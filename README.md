@@ -20,29 +20,29 @@ CMFB sets the output common mode to vcm (0.6 V). The supply is 1.08 to 1.32 V an
 
 ## Results
 
-The table is spec/table.md of the sign-off run of this commit (`signoff run signoff/sha.toml`, every corner
-and the fixed-seed mismatch samples). Every figure is from the schematic, with estimated wire loads; the core is
+The table is spec/table.md of the clean-clone CI run of this version (`bash .ci/run`, which runs
+`signoff run signoff/sha.toml` at every corner and on the fixed-seed mismatch samples). Every figure is from the schematic, with estimated wire loads; the core is
 not drawn yet. Noise is an estimate from .noise (2kT/C of the sampling capacitor plus the hold-phase OTA noise).
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
 | Hold gain, typical corner | at least 0.99, at most 1.01 | 0.99494 | V/V | tt | met on the schematic |
 | Hold gain | at least 0.99, at most 1.01 | 0.9924 | V/V | ff_hot | met on the schematic |
-| SFDR at 4.609 MHz full scale, typical corner | at least 70 | 82.844 | dBc | tt | met on the schematic |
-| SFDR at 4.609 MHz full scale | at least 70 | 78.082 | dBc | ff_hot | met on the schematic |
-| SFDR at 4.609 MHz full scale, mismatch samples | at least 70 | 82.447 | dBc | tt sample 4 | met on the schematic |
-| SFDR stretch target | at least 76 | 78.082 | dBc | ff_hot | met on the schematic (stretch) |
-| Settling error at the end of hold | at most 100 | 58 | uV | ff_hot | met on the schematic |
+| SFDR at 4.609 MHz full scale, typical corner | at least 70 | 82.393 | dBc | tt | met on the schematic |
+| SFDR at 4.609 MHz full scale | at least 70 | 78.15 | dBc | ff_hot | met on the schematic |
+| SFDR at 4.609 MHz full scale, mismatch samples | at least 70 | 82.531 | dBc | tt sample 4 | met on the schematic |
+| SFDR stretch target | at least 76 | 78.15 | dBc | ff_hot | met on the schematic (stretch) |
+| Settling error at the end of hold | at most 100 | 58.1 | uV | ff_hot | met on the schematic |
 | Input-referred noise (estimate: 2kT/C plus hold-phase .noise) | at most 120 | 108.94 | uV | tt temp=85 | met on the schematic |
 | Phase margin of the hold feedback loop | at least 55 | 81.74 | deg | ff_hot | met on the schematic |
 | Phase margin of the common-mode feedback loop | at least 45 | 70.937 | deg | tt | met on the schematic |
-| Output common-mode error from 0.6 V | at most 20 | 3.4244 | mV | ff_hot | met on the schematic |
-| Output common-mode error from 0.6 V, mismatch samples | at most 20 | 1.7278 | mV | tt sample 2 | met on the schematic |
-| Input-referred offset, sigma over mismatch samples (reported only) | no limit | 0.62144 | mV | tt, sigma of 8 samples | measured on the schematic (stretch) |
+| Output common-mode error from 0.6 V | at most 20 | 3.4175 | mV | ff_hot | met on the schematic |
+| Output common-mode error from 0.6 V, mismatch samples | at most 20 | 1.738 | mV | tt sample 2 | met on the schematic |
+| Input-referred offset, sigma over mismatch samples (reported only) | no limit | 0.62147 | mV | tt, sigma of 8 samples | measured on the schematic (stretch) |
 | Lead of the advanced phase over the input-switch phase | at least 0 | 1.2677 | ns | ff_hot | met on the schematic |
 | Power-down release to first settled sample | at most 1000 |  | ns |  | not measured |
 | Active power | at most 3 | 0.95694 | mW | tt | met on the schematic |
-| Power-down supply current | at most 5 | 2.0337 | uA | ff_hot | met on the schematic |
+| Power-down supply current | at most 5 | 2.0336 | uA | ff_hot | met on the schematic |
 | Bias current after a slow supply ramp over that after a power-down release | at least 0.95, at most 1.05 | 1 | A/A | tt | met on the schematic |
 | Model SFDR at 4.609 MHz full scale, typical corner | at least 70 |  | dBc |  | not measured |
 | Failed checks of the sequencer bench | at most 0 |  |  |  | not measured |
@@ -55,6 +55,10 @@ not drawn yet. Noise is an estimate from .noise (2kT/C of the sampling capacitor
 | Hold slack, fast corner, 5% derate | at least 0 |  | ns |  | not measured |
 | OTA differential gain, lowest over the 0.4 to 0.8 V output swing | at least 62 | 44.54 | dB | ff_hot | missed on the schematic |
 | Lowest summing-node voltage after the flip, full scale (S_bp gate at 0 V) | at least 0 | 23.799 | mV | ff_hot | met on the schematic |
+
+The wake bench read 700.3 ns at tt and 700.6 ns at ss_cold. At ff_hot it gives no figure, because the first sample
+flagged ready is 168 uV from its final value (the limit is 100 uV), so the row shows as not measured and is on the
+pending list.
 
 Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C,
 bcs). The rows of the project's own are the OTA gain over the output swing (ota_gain_swing) and the lowest
@@ -129,24 +133,24 @@ final values and 20 mV of the common mode.
 
 ## Run times
 
-Wall time of each bench run in the clean-clone CI run of this commit (`bash .ci/run`, 8 cores, eight runs at a
-time), read from the run folders by tools/runtimes.py. The whole CI took 12 min 44 s, of which `signoff run` took
+Wall time of each bench run in the same CI run (`bash .ci/run`, 8 cores, eight runs at a
+time), read from the run folders by tools/runtimes.py. The whole CI took 12 min 46 s, of which `signoff run` took
 about 12 minutes for 37 bench runs and 48 s for the planted fault. The noise bench runs at tt only, at 27 C and
 85 C, and the hold and sfdr benches add 8 and 4 mismatch samples at tt.
 
 | bench | tt | ss_cold | ff_hot | mismatch and other runs |
 |---|---|---|---|---|
-| hold | 76 s | 77 s | 74 s | 8 runs, 69 to 75 s |
-| loop | 5 s | 4 s | 4 s |  |
-| noise |  |  |  | 2 runs, 1 to 2 s |
-| ota | 4 s | 4 s | 5 s |  |
-| phases | 46 s | 48 s | 46 s |  |
-| power | 307 s |  | 298 s |  |
-| sfdr | 329 s | 327 s | 318 s | 4 runs, 323 to 330 s |
+| hold | 72 s | 74 s | 71 s | 8 runs, 69 to 77 s |
+| loop | 4 s | 4 s | 4 s |  |
+| noise |  |  |  | 2 runs, 1 to 1 s |
+| ota | 4 s | 6 s | 5 s |  |
+| phases | 52 s | 50 s | 46 s |  |
+| power | 310 s |  | 305 s |  |
+| sfdr | 319 s | 320 s | 309 s | 4 runs, 324 to 326 s |
 | startup | 1 s | 1 s | 1 s |  |
-| wake | 281 s | 283 s | 267 s |  |
+| wake | 275 s | 285 s | 265 s |  |
 
-The longest run is an SFDR transient (14 us of the whole circuit): 329 s of CPU by ngspice's own count (sfdr,
+The longest run is an SFDR transient (14 us of the whole circuit): 326 s of CPU by ngspice's own count (sfdr,
 tt mismatch sample 1).
 
 ## Documents
