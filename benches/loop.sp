@@ -41,7 +41,7 @@ foreach device xfolda xfoldb xcasna xcasnb
 end
 echo "op output common mode error $&common V"
 if abs(common) < 0.02 and unsaturated = 0
-  * T = (Tv Ti - 1) / (Tv + Ti + 2), Tv = -v(return) / v(drive), Ti = i(return) / i(drive)
+  set wr_singlescale
 
   * differential, hold
   alter @vtp[acmag] = 0.5
@@ -56,15 +56,10 @@ if abs(common) < 0.02 and unsaturated = 0
   ac dec 20 1k 10g
   alter @itp[acmag] = 0
   alter @itn[acmag] = 0
-  let tv = -(ac1.v(xp) - ac1.v(xn)) / (ac1.v(gp) - ac1.v(gn))
-  let ix = ac2.i(vtp) - ac2.i(vtn)
-  let ti = ix / (1 - ix)
-  let gain = (tv * ti - 1) / (tv + ti + 2)
-  let gainmag = mag(gain)
-  let phase = cph(gain) * 180 / pi
-  meas ac dmcross when gainmag=1 fall=1
-  meas ac dmphase find phase at=dmcross
-  let pm_deg = 180 + dmphase
+  let vreturn = ac1.v(xp) - ac1.v(xn)
+  let vdrive = ac1.v(gp) - ac1.v(gn)
+  let ireturn = i(vtp) - i(vtn)
+  wrdata dm_hold.txt vreturn vdrive ireturn
 
   * common mode, hold
   alter @vtc[acmag] = 1
@@ -73,14 +68,10 @@ if abs(common) < 0.02 and unsaturated = 0
   alter @itc[acmag] = 1
   ac dec 20 1k 10g
   alter @itc[acmag] = 0
-  let tv = -ac3.v(vcmc) / ac3.v(vcmo)
-  let ix = ac4.i(vtc)
-  let ti = ix / (1 - ix)
-  let gain = (tv * ti - 1) / (tv + ti + 2)
-  let gainmag = mag(gain)
-  let phase = cph(gain) * 180 / pi
-  meas ac holdcross when gainmag=1 fall=1
-  meas ac holdphase find phase at=holdcross
+  let vreturn = ac3.v(vcmc)
+  let vdrive = ac3.v(vcmo)
+  let ireturn = i(vtc)
+  wrdata cm_hold.txt vreturn vdrive ireturn
 
   * common mode, sampling with the outputs shorted
   alter vmode dc = 1
@@ -89,28 +80,10 @@ if abs(common) < 0.02 and unsaturated = 0
   alter @vtc[acmag] = 0
   alter @itc[acmag] = 1
   ac dec 20 1k 10g
-  let tv = -ac5.v(vcmc) / ac5.v(vcmo)
-  let ix = ac6.i(vtc)
-  let ti = ix / (1 - ix)
-  let gain = (tv * ti - 1) / (tv + ti + 2)
-  let gainmag = mag(gain)
-  let phase = cph(gain) * 180 / pi
-  meas ac samplecross when gainmag=1 fall=1
-  meas ac samplephase find phase at=samplecross
-
-  let holdmargin = 180 + ac4.holdphase
-  let samplemargin = 180 + samplephase
-  let cm_pm_deg = samplemargin
-  if holdmargin < samplemargin
-    let cm_pm_deg = holdmargin
-  end
-  let holdcross = ac4.holdcross
-  let dmcross = ac2.dmcross
-  let pm_deg = ac2.pm_deg
-  echo "crossover: differential $&dmcross Hz, cm hold $&holdcross Hz, cm sampling $&samplecross Hz"
-  echo "cm margin: hold $&holdmargin, sampling $&samplemargin"
-  echo "pm_deg = $&pm_deg"
-  echo "cm_pm_deg = $&cm_pm_deg"
+  let vreturn = ac5.v(vcmc)
+  let vdrive = ac5.v(vcmo)
+  let ireturn = i(vtc)
+  wrdata cm_sampling.txt vreturn vdrive ireturn
 else
   echo "error: operating point rejected, no loop figures"
 end

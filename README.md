@@ -119,7 +119,7 @@ not exercise the wake-up tie ready high.
 | hold | benches/hold.sp | gain, settle_uv (against a hold stretched to 1 us), cm_mv, offset_mv |
 | sfdr | benches/sfdr.sp, benches/sfdr.py | sfdr_dbc from 128 held samples of a 4.609375 MHz tone, after 12 discarded |
 | noise | benches/noise.sp | noise_uv, ota_uv: static hold, read across the next-stage capacitors |
-| loop | benches/loop.sp | pm_deg, cm_pm_deg by double injection, differential at the OTA inputs, common mode at the CMFB output |
+| loop | benches/loop.sp, benches/loop.py | pm_deg, cm_pm_deg by double injection, differential at the OTA inputs, common mode at the CMFB output |
 | phases | benches/phases.sp | advance_ns, sum_min_mv, sbp_charge_fc |
 | wake | benches/wake.sp, benches/wake.py | wake_ns, with the gate netlist of seq |
 | power | benches/power.sp | active_mw, pd_ua, with the gate netlist of seq |
