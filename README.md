@@ -34,8 +34,8 @@ not drawn yet. Noise is an estimate from .noise (2kT/C of the sampling capacitor
 | SFDR stretch target | at least 76 | 78.15 | dBc | ff_hot | met on the schematic (stretch) |
 | Settling error at the end of hold | at most 100 | 58.1 | uV | ff_hot | met on the schematic |
 | Input-referred noise (estimate: 2kT/C plus hold-phase .noise) | at most 120 | 108.94 | uV | tt temp=85 | met on the schematic |
-| Phase margin of the hold feedback loop | at least 55 | 81.74 | deg | ff_hot | met on the schematic |
-| Phase margin of the common-mode feedback loop | at least 45 | 70.937 | deg | tt | met on the schematic |
+| Phase margin of the hold feedback loop | at least 55 | 81.752 | deg | ff_hot | met on the schematic |
+| Phase margin of the common-mode feedback loop | at least 45 | 70.951 | deg | tt | met on the schematic |
 | Output common-mode error from 0.6 V | at most 20 | 3.4175 | mV | ff_hot | met on the schematic |
 | Output common-mode error from 0.6 V, mismatch samples | at most 20 | 1.738 | mV | tt sample 2 | met on the schematic |
 | Input-referred offset, sigma over mismatch samples (reported only) | no limit | 0.62147 | mV | tt, sigma of 8 samples | measured on the schematic (stretch) |
@@ -133,25 +133,25 @@ final values and 20 mV of the common mode.
 
 ## Run times
 
-Wall time of each bench run in the same CI run (`bash .ci/run`, 8 cores, eight runs at a
-time), read from the run folders by tools/runtimes.py. The whole CI took 12 min 46 s, of which `signoff run` took
+Wall time of each bench run in the same CI run (`bash .ci/run` on 8 cores, eight runs at a
+time), read from the run folders by tools/runtimes.py. The whole CI took 12 min 52 s, of which `signoff run` took
 about 12 minutes for 37 bench runs and 48 s for the planted fault. The noise bench runs at tt only, at 27 C and
 85 C, and the hold and sfdr benches add 8 and 4 mismatch samples at tt.
 
 | bench | tt | ss_cold | ff_hot | mismatch and other runs |
 |---|---|---|---|---|
-| hold | 72 s | 74 s | 71 s | 8 runs, 69 to 77 s |
+| hold | 80 s | 81 s | 75 s | 8 runs, 69 to 80 s |
 | loop | 4 s | 4 s | 4 s |  |
 | noise |  |  |  | 2 runs, 1 to 1 s |
-| ota | 4 s | 6 s | 5 s |  |
-| phases | 52 s | 50 s | 46 s |  |
-| power | 310 s |  | 305 s |  |
-| sfdr | 319 s | 320 s | 309 s | 4 runs, 324 to 326 s |
+| ota | 5 s | 4 s | 4 s |  |
+| phases | 46 s | 47 s | 43 s |  |
+| power | 300 s |  | 304 s |  |
+| sfdr | 337 s | 335 s | 336 s | 4 runs, 326 to 345 s |
 | startup | 1 s | 1 s | 1 s |  |
-| wake | 275 s | 285 s | 265 s |  |
+| wake | 270 s | 267 s | 251 s |  |
 
-The longest run is an SFDR transient (14 us of the whole circuit): 326 s of CPU by ngspice's own count (sfdr,
-tt mismatch sample 1).
+The longest run is an SFDR transient (14 us of the whole circuit): 345 s of CPU by ngspice's own count (sfdr,
+tt mismatch sample 2).
 
 ## Documents
 
