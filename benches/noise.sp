@@ -11,9 +11,11 @@ btemp celsius 0 v = temper
 
 * summing nodes held at dc around the ota, as the held charge does
 * S_bp resets the summing node every cycle, so a noise current into it (the open S_bp, gate current)
-* integrates over one 47 ns hold at most; 20 kohm across the 2.3 pF node gives that time constant
-bdxp dxp 0 v = v(vsum) + (1 - v(mode)) * (v(outp) - v(vcm))
-bdxn dxn 0 v = v(vsum) + (1 - v(mode)) * (v(outn) - v(vcm))
+* integrates over one 47 ns hold at most; 20 kohm across the 2.6 pF node gives that time constant.
+* The dc path follows the output with the feedback factor of the capacitors, set after the operating
+* point, so that the ota noise below a few MHz sees the same noise gain as in the hold.
+edxp dxp vsum outp vcm 0.8
+edxn dxn vsum outn vcm 0.8
 rdxp dxp xp 20k noisy=0
 rdxn dxn xn 20k noisy=0
 
@@ -41,6 +43,10 @@ echo "op output common mode error $&common V"
 
 if abs(common) < 0.02 and unsaturated = 0
   let kelvin = v(celsius) + 273.15
+  let beta = 2e-12 / (2e-12 + @n.xs.xota.xinp.nsg13_lv_pmos[cgg] + 40e-15)
+  echo "feedback factor $&beta"
+  alter edxp gain = $&beta
+  alter edxn gain = $&beta
   noise v(rd) vsp dec 20 10 10g
   setplot noise2
   * input-referred with the hold gain of one; Cs is 2.0 pF a side

@@ -57,7 +57,9 @@ The first noise run read 248 uV. In a static hold the summing node floats for ev
 open S_bp and the gate current noise of the input pair integrate on it, with a spectrum falling as 1/f^2 from
 10 Hz. In the circuit S_bp resets the node every cycle, so such a current integrates over one 47 ns hold at most.
 The noise bench now holds each summing node at its dc level through a noiseless 20 kohm, whose time constant with
-the 2.3 pF node is that hold. The loop bench keeps its own dc path through a large inductor instead.
+the 2.6 pF node is that hold. That path follows the output with the capacitors' feedback factor (0.78, from the
+input pair's gate capacitance at the operating point), so that the OTA noise below a few MHz keeps the noise gain
+of the hold. The loop bench keeps its own dc path through a large inductor instead.
 
 Advance measured at the wrong node
 ----------------------------------
