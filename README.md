@@ -33,7 +33,7 @@ not drawn yet. Noise is an estimate from .noise (2kT/C of the sampling capacitor
 | SFDR at 4.609 MHz full scale, mismatch samples | at least 70 | 82.531 | dBc | tt sample 4 | met on the schematic |
 | SFDR stretch target | at least 76 | 78.15 | dBc | ff_hot | met on the schematic (stretch) |
 | Settling error at the end of hold | at most 100 | 58.1 | uV | ff_hot | met on the schematic |
-| Input-referred noise (estimate: 2kT/C plus hold-phase .noise) | at most 120 | 108.94 | uV | tt temp=85 | met on the schematic |
+| Input-referred noise (estimate: 2kT/C plus hold-phase .noise) | at most 120 | 109.63 | uV | tt temp=85 | met on the schematic |
 | Phase margin of the hold feedback loop | at least 55 | 81.752 | deg | ff_hot | met on the schematic |
 | Phase margin of the common-mode feedback loop | at least 45 | 70.951 | deg | tt | met on the schematic |
 | Output common-mode error from 0.6 V | at most 20 | 3.4175 | mV | ff_hot | met on the schematic |
@@ -134,24 +134,24 @@ final values and 20 mV of the common mode.
 ## Run times
 
 Wall time of each bench run in the same CI run (`bash .ci/run` on 8 cores, eight runs at a
-time), read from the run folders by tools/runtimes.py. The whole CI took 12 min 52 s, of which `signoff run` took
+time), read from the run folders by tools/runtimes.py. The whole CI took 12 min 53 s, of which `signoff run` took
 about 12 minutes for 37 bench runs and 48 s for the planted fault. The noise bench runs at tt only, at 27 C and
 85 C, and the hold and sfdr benches add 8 and 4 mismatch samples at tt.
 
 | bench | tt | ss_cold | ff_hot | mismatch and other runs |
 |---|---|---|---|---|
-| hold | 80 s | 81 s | 75 s | 8 runs, 69 to 80 s |
+| hold | 73 s | 74 s | 71 s | 8 runs, 72 to 76 s |
 | loop | 4 s | 4 s | 4 s |  |
 | noise |  |  |  | 2 runs, 1 to 1 s |
 | ota | 5 s | 4 s | 4 s |  |
-| phases | 46 s | 47 s | 43 s |  |
-| power | 300 s |  | 304 s |  |
-| sfdr | 337 s | 335 s | 336 s | 4 runs, 326 to 345 s |
+| phases | 52 s | 48 s | 43 s |  |
+| power | 311 s |  | 301 s |  |
+| sfdr | 325 s | 324 s | 315 s | 4 runs, 328 to 334 s |
 | startup | 1 s | 1 s | 1 s |  |
-| wake | 270 s | 267 s | 251 s |  |
+| wake | 276 s | 275 s | 270 s |  |
 
-The longest run is an SFDR transient (14 us of the whole circuit): 345 s of CPU by ngspice's own count (sfdr,
-tt mismatch sample 2).
+The longest run is an SFDR transient (14 us of the whole circuit): 333 s of CPU by ngspice's own count (sfdr,
+tt mismatch sample 3).
 
 ## Documents
 
