@@ -56,6 +56,9 @@ not drawn yet. Noise is an estimate from .noise (2kT/C of the sampling capacitor
 | OTA differential gain, lowest over the 0.4 to 0.8 V output swing | at least 62 | 44.54 | dB | ff_hot | missed on the schematic |
 | Lowest summing-node voltage after the flip, full scale (S_bp gate at 0 V) | at least 0 | 23.799 | mV | ff_hot | met on the schematic |
 
+The last line of that run is SIGNOFF OPEN: every row that fails, and every part not built yet, is on the pending
+list, so nothing is signed off yet.
+
 The wake bench read 700.3 ns at tt and 700.6 ns at ss_cold. At ff_hot it gives no figure, because the first sample
 flagged ready is 168 uV from its final value (the limit is 100 uV), so the row shows as not measured and is on the
 pending list.
