@@ -11,7 +11,7 @@ def loop_gain(path):
     frequency, vr, vi, dr, di, ir, ii = record.load(path, 7, "loop")
     returned, driven, current = vr + 1j * vi, dr + 1j * di, ir + 1j * ii
     if np.any(driven == 0) or np.any(current == 1):
-        raise SystemExit(f"loop: {path} has a zero drive")
+        raise SystemExit(f"loop: {path} has a zero drive or no current into the forward side")
     tv = -returned / driven
     ti = current / (1 - current)
     return frequency, (tv * ti - 1) / (tv + ti + 2)

@@ -24,8 +24,12 @@ def samples(time, value):
     return np.interp(instants, time, value)[SKIP:]
 
 
+def power_spectrum(record):
+    return np.abs(np.fft.rfft(record - record.mean())) ** 2
+
+
 def sfdr_dbc(record):
-    power = np.abs(np.fft.rfft(record - record.mean())) ** 2
+    power = power_spectrum(record)
     tone = power[TONE_BIN]
     spurs = np.delete(power[1:], TONE_BIN - 1)
     if tone <= 0 or tone < spurs.max():

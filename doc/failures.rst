@@ -1,7 +1,8 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix, or says that the failure is still open.
+Each entry gives what failed, its cause and the fix, or says that the failure is still open. Every figure is from
+the schematic, from signoff runs of the bench that the entry names at the corner given.
 
 OTA gain over the output swing (open)
 -------------------------------------

@@ -17,9 +17,9 @@ import wake
 def spectrum(run, out):
     time, value = sfdr.load(run / "sfdr" / "tt" / "held.txt")
     record = sfdr.samples(time, value)
-    power = np.abs(np.fft.rfft(record - record.mean())) ** 2
+    power = sfdr.power_spectrum(record)
     dbfs = 10 * np.log10(power / power[sfdr.TONE_BIN] + 1e-30)
-    bins = np.arange(len(power)) / sfdr.RECORD * 10
+    bins = np.arange(len(power)) / (sfdr.RECORD * sfdr.PERIOD) / 1e6
 
     figure, axes = plt.subplots(figsize=(6, 3.2))
     axes.vlines(bins[1:], -140, dbfs[1:], linewidth=1.5)
