@@ -137,24 +137,24 @@ final values and 20 mV of the common mode.
 ## Run times
 
 Wall time of each bench run in the same CI run (`bash .ci/run` on 8 cores, eight runs at a
-time), read from the run folders by tools/runtimes.py. The whole CI took 12 min 53 s, of which `signoff run` took
+time), read from the run folders by tools/runtimes.py. The whole CI took 12 min 39 s, of which `signoff run` took
 about 12 minutes for 37 bench runs and 48 s for the planted fault. The noise bench runs at tt only, at 27 C and
 85 C, and the hold and sfdr benches add 8 and 4 mismatch samples at tt.
 
 | bench | tt | ss_cold | ff_hot | mismatch and other runs |
 |---|---|---|---|---|
-| hold | 73 s | 74 s | 71 s | 8 runs, 72 to 76 s |
+| hold | 76 s | 75 s | 73 s | 8 runs, 70 to 73 s |
 | loop | 4 s | 4 s | 4 s |  |
 | noise |  |  |  | 2 runs, 1 to 1 s |
-| ota | 5 s | 4 s | 4 s |  |
-| phases | 52 s | 48 s | 43 s |  |
-| power | 311 s |  | 301 s |  |
-| sfdr | 325 s | 324 s | 315 s | 4 runs, 328 to 334 s |
+| ota | 4 s | 4 s | 4 s |  |
+| phases | 46 s | 47 s | 43 s |  |
+| power | 303 s |  | 297 s |  |
+| sfdr | 330 s | 324 s | 313 s | 4 runs, 321 to 335 s |
 | startup | 1 s | 1 s | 1 s |  |
-| wake | 276 s | 275 s | 270 s |  |
+| wake | 276 s | 274 s | 262 s |  |
 
-The longest run is an SFDR transient (14 us of the whole circuit): 333 s of CPU by ngspice's own count (sfdr,
-tt mismatch sample 3).
+The longest run is an SFDR transient (14 us of the whole circuit): 334 s of CPU by ngspice's own count (sfdr,
+tt mismatch sample 2).
 
 ## Documents
 
