@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq tables check test signoff
+.PHONY: all seq tables check test signoff crossings mismatch
 
 all: seq
 	signoff sim signoff/sha.toml sfdr --corner tt --samples 0
@@ -30,3 +30,10 @@ signoff: seq
 	@cat signoff/pending
 
 check: test signoff
+
+# outside CI: the crossings of the specification's ranges, and a longer mismatch run
+crossings: seq
+	python3 tools/crossings.py
+
+mismatch: seq
+	python3 tools/mismatch.py

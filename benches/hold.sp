@@ -6,7 +6,7 @@ hold: full-scale levels, settling against a stretched hold, output common mode
 vdd vdd 0 {vdd}
 vref vcm 0 {vcm}
 vpd pd 0 0
-vready ready 0 {vdd}
+vpreset preset 0 0
 vhalf half 0 {vdd/2}
 
 * 14 clock periods, then the last hold is stretched to 1 us
@@ -18,7 +18,7 @@ vsn sn 0 pulse(0.8 0.4 75n 1n 1n 99n 200n)
 rsp sp inp 100
 rsn sn inn 100
 
-xsha vdd 0 inp inn outp outn clk vcm pd ready ph2 ph2b ph2a sha
+xsha vdd 0 inp inn outp outn clk vcm pd preset ph2 ph2b ph2a sha
 xload vdd 0 outp outn ph2 ph2b ph2a ap an bp bn nextstage
 
 .tran 0.1n 2.36u
@@ -41,11 +41,13 @@ meas tran cn11 find v(outn) at=tp11
 meas tran cm12 find v(outp) at=tm12
 meas tran cn12 find v(outn) at=tm12
 
-* sample 13 is held from 1.35 us to the end
+* sample 13 is held from 1.35 us to the end, and its drift from 250 ns to 1 us tells leakage from settling
 meas tran dfinal avg vod from=2.33u to=2.35u
+meas tran dearly avg vod from=1.59u to=1.61u
 
 let gain = (dp11 - dm12) / 0.8
 let settle_uv = 1e6 * abs(dp11 - dfinal)
+let drift_uv = 1e6 * abs(dfinal - dearly)
 let offset_mv = 1e3 * (dp11 + dm12) / 2 / gain
 meas tran vcmv find v(vcm) at=1u
 compose heldp values cm10 cm11 cm12
@@ -53,6 +55,7 @@ compose heldn values cn10 cn11 cn12
 let cm_mv = 1e3 * vecmax(abs((heldp + heldn) / 2 - vcmv))
 echo "gain = $&gain"
 echo "settle_uv = $&settle_uv"
+echo "drift_uv = $&drift_uv"
 echo "cm_mv = $&cm_mv"
 echo "offset_mv = $&offset_mv"
 .endc

@@ -1,5 +1,5 @@
 loop: hold and sampling loop gains by double injection
-.include ../spice/sha.spice
+.include ../spice/sha_analog.spice
 .include static.spice
 .include static_bench.spice
 
@@ -11,7 +11,7 @@ itn 0 gn dc 0 ac 0
 vtc vcmo vcmc dc 0 ac 0
 itc 0 vcmo dc 0 ac 0
 
-xs vdd 0 inp inn outp outn vcm pd ready ph1 ph1b ph1a ph1ab ph2 ph2b xp xn gp gn vcmc vcmo vsum vbref sha_static
+xs vdd 0 inp inn outp outn vcm pd preset ph1 ph1b ph1a ph1ab ph2 ph2b xp xn gp gn outp outn vcmc vcmo vsum vbref sha_analog
 
 * summing nodes held at dc around the ota, as the held charge does
 bdxp dxp 0 v = v(vsum) + (1 - v(mode)) * (v(outp) - v(vcm))

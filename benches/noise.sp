@@ -1,11 +1,15 @@
 noise: hold configuration, read across the next-stage capacitors
-.include ../spice/sha.spice
+.include ../spice/sha_analog.spice
 .include static.spice
 .include static_bench.spice
 
-xs vdd 0 inp inn outp outn vcm pd ready ph1 ph1b ph1a ph1ab ph2 ph2b xp xn xp xn vcmc vcmc vsum vbref sha_static
+xs vdd 0 inp inn outp outn vcm pd preset ph1 ph1b ph1a ph1ab ph2 ph2b xp xn xp xn otap otan vcmc vcmc vsum vbref sha_analog
 
 * the next stage's switches are noiseless resistors, since their kT/C belongs to that stage
+* zero-valued at the ota outputs, where the feedback factor is measured
+vtp otap outp dc 0 ac 0
+vtn otan outn dc 0 ac 0
+
 brd rd 0 v = v(ap) - v(bp) - v(an) + v(bn)
 btemp celsius 0 v = temper
 
@@ -43,12 +47,27 @@ echo "op output common mode error $&common V"
 
 if abs(common) < 0.02 and unsaturated = 0
   let kelvin = v(celsius) + 273.15
+  * feedback factor from the summing node's response to the output, driven in series with the ota's
+  * outputs at 100 MHz, near the loop's crossover, so the input pair's miller capacitance counts. The
+  * 20 kohm dc path follows the output with the factor of the pass before, so a second pass removes
+  * its share.
   let beta = 2e-12 / (2e-12 + @n.xs.xota.xinp.nsg13_lv_pmos[cgg] + 40e-15)
-  echo "feedback factor $&beta"
+  alter @vtp[acmag] = 0.5
+  alter @vtn[acmag] = 0.5
+  alter @vtn[acphase] = 180
+  repeat 2
+    alter edxp gain = $&beta
+    alter edxn gain = $&beta
+    ac lin 1 100meg 100meg
+    let beta = mag((v(xp) - v(xn)) / (v(outp) - v(outn)))
+  end
+  alter @vtp[acmag] = 0
+  alter @vtn[acmag] = 0
+  echo "beta = $&beta"
   alter edxp gain = $&beta
   alter edxn gain = $&beta
   noise v(rd) vsp dec 20 10 10g
-  setplot noise2
+  * the integrated noise is now the current plot
   * input-referred with the hold gain of one; Cs is 2.0 pF a side
   let sampled = 2 * 1.380649e-23 * kelvin / 2e-12
   let noise_uv = 1e6 * sqrt(sampled + onoise_total^2)

@@ -6,7 +6,7 @@ phases: lead of the advanced phase at both ends of the input range
 vdd vdd 0 {vdd}
 vref vcm 0 {vcm}
 vpd pd 0 0
-vready ready 0 {vdd}
+vpreset preset 0 0
 vclk clk 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 100n)
 
 * input alternates -fs and +fs, changing in mid-hold
@@ -15,21 +15,21 @@ vsn sn 0 pulse(0.8 0.4 75n 1n 1n 99n 200n)
 rsp sp inp 100
 rsn sn inn 100
 
-xsha vdd 0 inp inn outp outn clk vcm pd ready ph2 ph2b ph2a sha
+xsha vdd 0 inp inn outp outn clk vcm pd preset ph2 ph2b ph2a sha
 xload vdd 0 outp outn ph2 ph2b ph2a ap an bp bn nextstage
 
 .tran 0.05n 800n
 .control
-save v(vdd) v(inp) v(inn) v(xsha.vsum) @n.xsha.xcore.xbpp.nsg13_lv_nmos[vgs] @n.xsha.xcore.xbpn.nsg13_lv_nmos[vgs] v(xsha.xp) v(xsha.xn) v(xsha.xcore.xinp.gate) v(xsha.xcore.xinn.gate) @n.xsha.xcore.xbpp.nsg13_lv_nmos[ids] @n.xsha.xcore.xbpn.nsg13_lv_nmos[ids]
+save v(vdd) v(inp) v(inn) v(xsha.vsum) @n.xsha.xana.xcore.xbpp.nsg13_lv_nmos[vgs] @n.xsha.xana.xcore.xbpn.nsg13_lv_nmos[vgs] v(xsha.xp) v(xsha.xn) v(xsha.xana.xcore.xinp.gate) v(xsha.xana.xcore.xinn.gate) @n.xsha.xana.xcore.xbpp.nsg13_lv_nmos[ids] @n.xsha.xana.xcore.xbpn.nsg13_lv_nmos[ids]
 run
 meas tran supply find v(vdd) at=10n
 let off = 0.1 * supply
-let vgsp = v(xsha.xcore.xinp.gate) - v(inp)
-let vgsn = v(xsha.xcore.xinn.gate) - v(inn)
+let vgsp = v(xsha.xana.xcore.xinp.gate) - v(inp)
+let vgsn = v(xsha.xana.xcore.xinn.gate) - v(inn)
 
 * the summing-node switch gates, read at the devices so that a miswired phase shows
-let sbpp = @n.xsha.xcore.xbpp.nsg13_lv_nmos[vgs] + v(xsha.vsum)
-let sbpn = @n.xsha.xcore.xbpn.nsg13_lv_nmos[vgs] + v(xsha.vsum)
+let sbpp = @n.xsha.xana.xcore.xbpp.nsg13_lv_nmos[vgs] + v(xsha.vsum)
+let sbpn = @n.xsha.xana.xcore.xbpn.nsg13_lv_nmos[vgs] + v(xsha.vsum)
 
 * samples 4 to 7, two at each end of the input range
 let advance_ns = 1e3
@@ -60,7 +60,7 @@ let sbp_charge_fc = 0
 foreach window 452e-9 552e-9
   let stop = $window + 46e-9
   foreach device xbpp xbpn
-    meas tran charge integ @n.xsha.xcore.{$device}.nsg13_lv_nmos[ids] from=$window to=$&stop
+    meas tran charge integ @n.xsha.xana.xcore.{$device}.nsg13_lv_nmos[ids] from=$window to=$&stop
     if abs(charge) * 1e15 > sbp_charge_fc
       let sbp_charge_fc = abs(charge) * 1e15
     end

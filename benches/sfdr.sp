@@ -6,7 +6,7 @@ sfdr: 59/128 of the clock at full scale, 140 samples
 vdd vdd 0 {vdd}
 vref vcm 0 {vcm}
 vpd pd 0 0
-vready ready 0 {vdd}
+vpreset preset 0 0
 vclk clk 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 100n)
 
 * 4.609375 MHz, exactly 59 cycles in 128 samples
@@ -15,7 +15,7 @@ vsn sn 0 sin(0.6 -0.2 4.609375meg)
 rsp sp inp 100
 rsn sn inn 100
 
-xsha vdd 0 inp inn outp outn clk vcm pd ready ph2 ph2b ph2a sha
+xsha vdd 0 inp inn outp outn clk vcm pd preset ph2 ph2b ph2a sha
 xload vdd 0 outp outn ph2 ph2b ph2a ap an bp bn nextstage
 
 .tran 0.5n 14.05u

@@ -2,7 +2,7 @@
 vdd vdd 0 {vdd}
 vref vcm 0 {vcm}
 vpd pd 0 0
-vready ready 0 {vdd}
+vpreset preset 0 0
 vmode mode 0 0
 bph1 ph1 0 v = v(vdd) * v(mode)
 bph1b ph1b 0 v = v(vdd) * (1 - v(mode))

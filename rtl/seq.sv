@@ -1,13 +1,17 @@
-module seq (
+module seq #(
+    parameter int unsigned RELEASE_COUNT = 3,
+    parameter int unsigned READY_COUNT = 5
+) (
     input  logic clk,
     input  logic pd,
+    output logic preset,
     output logic ready
 );
 
     logic sync_meta;
     logic run;
     logic gated_clk;
-    logic [1:0] count;
+    logic [2:0] count;
 
     // pd synchroniser
     always_ff @(posedge clk or posedge pd) begin
@@ -28,13 +32,17 @@ module seq (
     );
 
     // settle count
+    // The cmfb preset ends some cycles before ready, so that the common mode has settled again
+    // from the release's charge when the first flagged sample is taken.
     always_ff @(posedge gated_clk or posedge pd) begin
         if (pd) begin
-            count <= 2'd0;
+            count <= 3'd0;
+            preset <= 1'b1;
             ready <= 1'b0;
         end else if (!ready) begin
-            count <= count + 2'd1;
-            ready <= (count == 2'd3);
+            count <= count + 3'd1;
+            preset <= (count + 3'd1 < 3'(RELEASE_COUNT));
+            ready <= (count + 3'd1 == 3'(READY_COUNT));
         end
     end
 

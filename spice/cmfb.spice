@@ -1,8 +1,8 @@
-.subckt cmfb vdd vss outp outn vcmc vcm vbref ph1 ph1b ph2 ph2b ready
+.subckt cmfb vdd vss outp outn vcmc vcm vbref ph1 ph1b ph2 ph2b preset
 
-* ready complement
-xrdyp readyb ready vdd vdd sg13_lv_pmos w=1u l=0.13u
-xrdyn readyb ready vss vss sg13_lv_nmos w=0.5u l=0.13u
+* preset complement
+xprsp presetb preset vdd vdd sg13_lv_pmos w=1u l=0.13u
+xprsn presetb preset vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * sense capacitors, 600 ff each
 * The fold-source gates put about 2.5 pF on vcmc. With 100 fF here the loop was slow and the
@@ -11,8 +11,8 @@ xccp vcmc outp cap_cmim w=20u l=20u
 xccn vcmc outn cap_cmim w=20u l=20u
 
 * refresh capacitors, equal to the sense capacitors
-xcrp rbp rap cap_cmim w=20u l=20u
-xcrn rbn ran cap_cmim w=20u l=20u
+xcrp rbp rap cap_cmim w=28.28u l=28.28u
+xcrn rbn ran cap_cmim w=28.28u l=28.28u
 
 * refresh on ph2, output side near 0.6 v
 * Long-L nmos halves of these gates keep them conducting at ss_cold, where short devices are off near 0.6 V.
@@ -31,20 +31,20 @@ xs1anp ran ph1b outn vdd sg13_lv_pmos w=1u l=0.5u
 xs1bp rbp ph1 vcmc vss sg13_lv_nmos w=0.5u l=0.13u
 xs1bn rbn ph1 vcmc vss sg13_lv_nmos w=0.5u l=0.13u
 
-* preset while ready is low
+* preset
 * The output switches hold the running ota at vcm while the bias starts. At 8 um they let the
 * output cm drift 130 mV at ss_cold, so they are 40 um, with equal gate areas so that their
 * channel charges roughly cancel at the release.
-xprpn outp readyb vcm vss sg13_lv_nmos w=40u l=1u
-xprpp outp ready vcm vdd sg13_lv_pmos w=40u l=1u
-xprnn outn readyb vcm vss sg13_lv_nmos w=40u l=1u
-xprnp outn ready vcm vdd sg13_lv_pmos w=40u l=1u
-xprc vcmc readyb vbref vss sg13_lv_nmos w=2u l=0.13u
-xprapn rap readyb vcm vss sg13_lv_nmos w=1u l=1u
-xprapp rap ready vcm vdd sg13_lv_pmos w=1u l=0.5u
-xprann ran readyb vcm vss sg13_lv_nmos w=1u l=1u
-xpranp ran ready vcm vdd sg13_lv_pmos w=1u l=0.5u
-xprbp rbp readyb vbref vss sg13_lv_nmos w=0.5u l=0.13u
-xprbn rbn readyb vbref vss sg13_lv_nmos w=0.5u l=0.13u
+xprpn outp preset vcm vss sg13_lv_nmos w=40u l=1u
+xprpp outp presetb vcm vdd sg13_lv_pmos w=40u l=1u
+xprnn outn preset vcm vss sg13_lv_nmos w=40u l=1u
+xprnp outn presetb vcm vdd sg13_lv_pmos w=40u l=1u
+xprc vcmc preset vbref vss sg13_lv_nmos w=2u l=0.13u
+xprapn rap preset vcm vss sg13_lv_nmos w=1u l=1u
+xprapp rap presetb vcm vdd sg13_lv_pmos w=1u l=0.5u
+xprann ran preset vcm vss sg13_lv_nmos w=1u l=1u
+xpranp ran presetb vcm vdd sg13_lv_pmos w=1u l=0.5u
+xprbp rbp preset vbref vss sg13_lv_nmos w=0.5u l=0.13u
+xprbn rbn preset vbref vss sg13_lv_nmos w=0.5u l=0.13u
 
 .ends cmfb
