@@ -1,0 +1,553 @@
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "gds"
+
+LAYER = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0),
+    "nwell": (31, 0), "m2": (10, 0), "via1": (19, 0), "m3": (30, 0), "via2": (29, 0),
+    "m4": (50, 0), "via3": (49, 0), "m5": (67, 0), "via4": (66, 0), "topvia1": (125, 0),
+    "tm1": (126, 0), "mim": (36, 0),
+}
+METAL = {1: "m1", 2: "m2", 3: "m3", 4: "m4", 5: "m5", 6: "tm1"}
+
+# bootstrapped switch: name, kind, w (um), ng, drain, gate, source
+BOOTSW = [
+    ("xsw", "nmos", 100, 20, "in", "gate", "out"),
+    ("xtrack", "nmos", 10, 4, "in", "gate", "bottom"),
+    ("xbypass", "nmos", 4, 2, "in", "clk", "bottom"),
+    ("xdischarge", "nmos", 4, 2, "bottom", "clkb", "vss"),
+    ("xpgate_down", "nmos", 2, 1, "pgate", "clk", "bottom"),
+    ("xprotect", "nmos", 1.5, 1, "gate", "vdd", "mid"),
+    ("xoff", "nmos", 1.5, 1, "mid", "clkb", "vss"),
+    ("xcharge", "pmos", 4, 2, "vdd", "gate", "top"),
+    ("xtop", "pmos", 12, 4, "gate", "pgate", "top"),
+    ("xpgate_up", "pmos", 2, 1, "pgate", "clk", "vdd"),
+]
+BOOT_CAP = 36.0
+BOOT_PORTS = ["vss", "in", "out", "clk", "clkb", "vdd"]
+BOOT_TRACKS = BOOT_PORTS + ["bottom", "gate", "mid", "pgate", "top"]
+
+UNIT = 12.86
+KICK = 12.5
+DRAW_KICK = True
+
+# sampling array, rows top to bottom: p units are sampled from inp
+PATTERN = ["ppnn", "nnpp", "nnpp", "ppnn"]
+
+
+def pcell_main(kind, params, out):
+    # runs under $PYTHON_EXE, which has the klayout module
+    pdk = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
+    sys.path[:0] = [pdk, os.path.join(pdk, "pycell4klayout-api", "source", "python")]
+    import klayout.db as db
+    import sg13g2_pycell_lib  # noqa: F401
+
+    layout = db.Layout()
+    cell = layout.create_cell(kind, "SG13_dev", params)
+    cell.write(out)
+
+
+if len(sys.argv) > 1 and sys.argv[1] == "--pcell":
+    pcell_main(sys.argv[2], json.loads(sys.argv[3]), sys.argv[4])
+    sys.exit(0)
+
+import gdstk  # noqa: E402
+
+library = gdstk.Library("sha_core", unit=1e-6, precision=1e-9)
+pcells = {}
+
+
+def pcell(kind, **params):
+    key = kind + "_" + "_".join(f"{k}{v}" for k, v in sorted(params.items()))
+    key = key.replace(".", "p")
+    if key in pcells:
+        return pcells[key]
+    out = BUILD / "pcells" / f"{key}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    python = os.environ.get("PYTHON_EXE", "python3")
+    subprocess.run([python, __file__, "--pcell", kind, json.dumps(params), str(out)], check=True)
+    source = gdstk.read_gds(str(out))
+    cell = next(c for c in source.cells if c.name == kind)
+    cell.name = key
+    cell.remove(*cell.labels)
+    library.add(cell)
+    pcells[key] = cell
+    return cell
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), *LAYER[layer]))
+
+
+def box(cell, layer, x, y, half_x, half_y=None):
+    rect(cell, layer, x - half_x, y - (half_y or half_x), x + half_x, y + (half_y or half_x))
+
+
+def hwire(cell, level, x0, x1, y, width):
+    rect(cell, METAL[level], min(x0, x1) - width / 2, y - width / 2, max(x0, x1) + width / 2, y + width / 2)
+
+
+def vwire(cell, level, x, y0, y1, width):
+    rect(cell, METAL[level], x - width / 2, min(y0, y1) - width / 2, x + width / 2, max(y0, y1) + width / 2)
+
+
+def via(cell, lower, x, y):
+    box(cell, f"via{lower}", x, y, 0.095)
+    box(cell, METAL[lower], x, y, 0.2)
+    box(cell, METAL[lower + 1], x, y, 0.2)
+
+
+def stack(cell, low, high, x, y):
+    for level in range(low, high):
+        via(cell, level, x, y)
+
+
+def topvia(cell, x, y):
+    box(cell, "topvia1", x, y, 0.21)
+    box(cell, "m5", x, y, 0.5)
+    box(cell, "tm1", x, y, 0.82)
+
+
+def label(cell, level, text, x, y):
+    number = LAYER[METAL[level]][0]
+    cell.add(gdstk.Label(text, (x, y), layer=number, texttype=25))
+    box(cell, METAL[level], x, y, 0.1)
+    cell.add(gdstk.rectangle((x - 0.1, y - 0.1), (x + 0.1, y + 0.1), layer=number, datatype=2))
+
+
+# transistors
+
+def mos(cell, kind, w, ng, x, y):
+    finger = w / ng
+    cell.add(gdstk.Reference(pcell(kind, w=f"{w}u", l="0.13u", ng=ng), (x, y)))
+    width = 0.3 + 0.51 * ng
+    strips = [x + 0.15 + 0.51 * i for i in range(ng + 1)]
+    gates = [x + 0.405 + 0.51 * i for i in range(ng)]
+    top = y + finger
+
+    # gate bar above the channel
+    for gate in gates:
+        rect(cell, "poly", gate - 0.065, top, gate + 0.065, top + 0.3)
+    bar0, bar1 = gates[0] - 0.15, gates[-1] + 0.15
+    rect(cell, "poly", bar0, top + 0.25, bar1, top + 0.55)
+    count = int((bar1 - bar0 - 0.3) / 0.4) + 1
+    start = (bar0 + bar1) / 2 - 0.2 * (count - 1)
+    for i in range(count):
+        box(cell, "cont", start + 0.4 * i, top + 0.4, 0.08)
+    rect(cell, "m1", bar0, top + 0.3, x + width + 0.85, top + 0.5)
+    gate_at = (x + width + 0.65, top + 0.4)
+    via(cell, 1, *gate_at)
+
+    # source bus below, drain strap across the middle
+    for strip in strips[0::2]:
+        rect(cell, "m1", strip - 0.08, y - 0.5, strip + 0.08, y + 0.05)
+    rect(cell, "m1", x - 0.85, y - 0.85, strips[-1 if ng % 2 == 0 else -2] + 0.08, y - 0.45)
+    source_at = (x - 0.65, y - 0.65)
+    via(cell, 1, *source_at)
+    middle = y + finger / 2
+    drains = strips[1::2]
+    for strip in drains:
+        via(cell, 1, strip, middle)
+    rect(cell, "m2", drains[0] - 0.2, middle - 0.2, drains[-1] + 0.2, middle + 0.2)
+    drain_at = (drains[(len(drains) - 1) // 2], middle)
+    return {"d": drain_at, "g": gate_at, "s": source_at}, x + width, top + 0.6
+
+
+def riser(cell, start, y):
+    x, y0 = start
+    vwire(cell, 2, x, y0, y, 0.3)
+    via(cell, 2, x, y)
+
+
+def row(cell, devices, x0, y0, tracks, bulk_p=None):
+    """Draws a row of devices and lifts every terminal to its track; returns the track taps."""
+    taps = {}
+    x = x0
+    top = y0
+    nmos_end = x0
+    well = None
+    for name, kind, w, ng, drain, gate, source in devices:
+        if kind == "pmos" and well is None:
+            x += 1.0
+            well = x - 1.0
+        pins, end, height = mos(cell, kind, w, ng, x, y0)
+        top = max(top, height)
+        for terminal, net in zip("dgs", (drain, gate, source)):
+            taps.setdefault(net, []).append(pins[terminal])
+        if kind == "nmos":
+            nmos_end = end
+        x = end + 2.4
+
+    # substrate tie under the nmos devices
+    length = round(nmos_end - x0 + 3.0, 1)
+    cell.add(gdstk.Reference(pcell("ptap1", w=f"{length}u", l="1u"), (x0 - 2.0, y0 - 3.0)))
+    via(cell, 1, x0 - 1.5, y0 - 2.5)
+    taps.setdefault("vss", []).append((x0 - 1.5, y0 - 2.5))
+
+    # well tie right of the pmos devices
+    if well is not None:
+        tap_x = x - 1.4
+        cell.add(gdstk.Reference(pcell("ntap1", w="1u", l="3u"), (tap_x, y0)))
+        via(cell, 1, tap_x + 0.5, y0 + 1.5)
+        taps.setdefault(bulk_p, []).append((tap_x + 0.5, y0 + 1.5))
+        rect(cell, "nwell", well, y0 - 0.8, tap_x + 1.5, top + 0.4)
+        x = tap_x + 2.4
+
+    for net, points in taps.items():
+        if net in tracks:
+            for point in points:
+                riser(cell, point, tracks[net])
+    return taps, x, top
+
+
+# bootstrapped switch
+
+def bootsw():
+    cell = gdstk.Cell("bootsw")
+    device_top = max(w / ng for _, _, w, ng, *_ in BOOTSW) + 0.6
+    tracks = {net: device_top + 1.5 + i for i, net in enumerate(BOOT_TRACKS)}
+    taps, end, _ = row(cell, BOOTSW, 0.0, 0.0, tracks, bulk_p="top")
+    port_x = end + 1.0
+
+    # boot capacitor left of the row, bottom plate on a tab, top plate on an island
+    cap_x, cap_y = -BOOT_CAP - 4.0, -3.0
+    cap = pcell("cmim", w=f"{BOOT_CAP}u", l=f"{BOOT_CAP}u")
+    cell.add(gdstk.Reference(cap, (cap_x, cap_y)))
+    bottom_y, top_y = tracks["bottom"], tracks["top"]
+    rect(cell, "m5", cap_x - 2.5, bottom_y - 0.6, cap_x - 0.5, bottom_y + 0.6)
+    stack(cell, 3, 5, cap_x - 1.8, bottom_y)
+    rect(cell, "m5", cap_x - 7.5, top_y - 0.6, cap_x - 4.5, top_y + 0.6)
+    topvia(cell, cap_x - 5.3, top_y)
+    rect(cell, "tm1", cap_x - 6.1, top_y - 0.82, cap_x + 1.0, top_y + 0.82)
+    stack(cell, 3, 5, cap_x - 6.9, top_y)
+    taps["bottom"].append((cap_x - 1.8, bottom_y))
+    taps["top"].append((cap_x - 6.9, top_y))
+
+    for net, y in tracks.items():
+        xs = [point[0] for point in taps[net]]
+        right = port_x if net in BOOT_PORTS else max(xs)
+        hwire(cell, 3, min(xs), right, y, 0.4)
+    ports = {net: (port_x, tracks[net]) for net in BOOT_PORTS}
+    return cell, ports
+
+
+def place(parent, cell, ports, x, y, mirror=False):
+    if mirror:
+        parent.add(gdstk.Reference(cell, (x, y), rotation=3.141592653589793, x_reflection=True))
+        return {net: (x - px, y + py) for net, (px, py) in ports.items()}
+    parent.add(gdstk.Reference(cell, (x, y)))
+    return {net: (x + px, y + py) for net, (px, py) in ports.items()}
+
+
+# sampling array with its dummy ring
+
+def array(top):
+    gap_x, center_gap, gap_y = 5.2, 8.6, 3.4
+    plate = UNIT - 0.26
+    xs = {-1: 0.0}
+    for column in range(0, 5):
+        xs[column] = xs[column - 1] + plate + (center_gap if column == 2 else gap_x)
+    pitch_y = UNIT + 1.2 + gap_y
+    ys = {r: (3 - r) * pitch_y for r in range(-1, 5)}
+    center = (xs[-1] - 0.6 + xs[4] + UNIT + 0.6) / 2
+    unit = pcell("cmim", w=f"{UNIT}u", l=f"{UNIT}u")
+
+    # summing-node channels on TopMetal1, two in the middle one
+    channel = {
+        "a": (xs[-1] + xs[0] + UNIT) / 2, "b": (xs[0] + xs[1] + UNIT) / 2,
+        "d": (xs[2] + xs[3] + UNIT) / 2, "e": (xs[3] + xs[4] + UNIT) / 2,
+        "c_left": xs[1] + UNIT - 0.13 + 2.52, "c_right": xs[2] + 0.13 - 2.52,
+    }
+    channel_net = {"a": "xp", "c_left": "xp", "d": "xp", "b": "xn", "c_right": "xn", "e": "xn"}
+    reach = {  # column: (channel for p, channel for n)
+        0: ("a", "b"), 1: ("c_left", "b"), 2: ("d", "c_right"), 3: ("d", "e"),
+    }
+
+    lines = {}
+    for r in range(6 - 2):
+        base = ys[r] - 0.6
+        near, far = base - 1.0, base - 2.2
+        lines[r] = {"bpp": near, "bpn": far} if r % 2 == 0 else {"bpn": near, "bpp": far}
+
+    for r in range(-1, 5):
+        for column in range(-1, 5):
+            x, y = xs[column], ys[r]
+            top.add(gdstk.Reference(unit, (x, y)))
+            middle_x, middle_y = x + UNIT / 2, y + UNIT / 2
+            if r in (-1, 4) or column in (-1, 4):
+                dummy(top, x, y, r, column)
+                continue
+            side = PATTERN[r][column]
+            name = channel[reach[column][0 if side == "p" else 1]]
+            edge = x + 0.13 if name < middle_x else x + UNIT - 0.13
+            rect(top, "tm1", edge, middle_y - 1.5, name, middle_y + 1.5)
+            line = lines[r]["bp" + side]
+            rect(top, "m5", middle_x - 0.5, y - 0.6, middle_x + 0.5, line - 0.25)
+            via(top, 4, middle_x, line)
+
+    # dummy ring: one plate of metal5, on vss
+    left, right = xs[-1] - 0.6, xs[4] + UNIT + 0.6
+    for r in (-1, 4):
+        rect(top, "m5", left, ys[r] - 0.6, right, ys[r] + UNIT + 0.6)
+    for x in (xs[-1], xs[4]):
+        rect(top, "m5", x - 0.6, ys[4], x + UNIT + 0.6, ys[-1])
+
+    # bottom-plate lines on metal4, bpp out to the left and bpn to the right
+    span = {"bpp": (left - 8.0, right - 2.0), "bpn": (left + 2.0, right + 8.0)}
+    for r, pair in lines.items():
+        for net, y in pair.items():
+            hwire(top, 4, *span[net], y, 0.6)
+
+    # channels up to the summing-node bars on metal5 above the ring
+    lowest = ys[3] + UNIT / 2 - 1.5
+    bar = {"xp": ys[-1] + UNIT + 0.6 + 2.2 + 1.6, "xn": ys[-1] + UNIT + 0.6 + 2.2 + 4.1}
+    for name, x in channel.items():
+        net = channel_net[name]
+        rect(top, "tm1", x - 0.82, lowest, x + 0.82, bar[net] + 0.82)
+        topvia(top, x, bar[net])
+    for net in ("xp", "xn"):
+        xs_net = [x for name, x in channel.items() if channel_net[name] == net]
+        hwire(top, 5, min(xs_net), max(xs_net), bar[net], 1.0)
+
+    return {
+        "center": center, "left": left, "right": right, "ys": ys, "xs": xs,
+        "lines": lines, "bar": bar, "bottom": ys[4] - 0.6 - 2.2, "top": ys[-1] + UNIT + 0.6 + 2.2,
+    }
+
+
+def dummy(top, x, y, r, column):
+    # top plate tied to the ring through a tab on the outer side
+    middle_x, middle_y = x + UNIT / 2, y + UNIT / 2
+    if r == -1:
+        rect(top, "m5", middle_x - 1.5, y + UNIT, middle_x + 1.5, y + UNIT + 2.8)
+        topvia(top, middle_x, y + UNIT + 1.8)
+        rect(top, "tm1", middle_x - 0.82, y + UNIT - 0.5, middle_x + 0.82, y + UNIT + 2.62)
+    elif r == 4:
+        rect(top, "m5", middle_x - 1.5, y - 2.8, middle_x + 1.5, y)
+        topvia(top, middle_x, y - 1.8)
+        rect(top, "tm1", middle_x - 0.82, y - 2.62, middle_x + 0.82, y + 0.5)
+    elif column == -1:
+        rect(top, "m5", x - 2.8, middle_y - 1.5, x, middle_y + 1.5)
+        topvia(top, x - 1.8, middle_y)
+        rect(top, "tm1", x - 2.62, middle_y - 0.82, x + 0.5, middle_y + 0.82)
+    else:
+        rect(top, "m5", x + UNIT, middle_y - 1.5, x + UNIT + 2.8, middle_y + 1.5)
+        topvia(top, x + UNIT + 1.8, middle_y)
+        rect(top, "tm1", x + UNIT - 0.5, middle_y - 0.82, x + UNIT + 2.62, middle_y + 0.82)
+
+
+def block(top, x, y, columns, rows):
+    """Merged units of 250 fF with one top plate and one bottom plate."""
+    unit = pcell("cmim", w=f"{UNIT}u", l=f"{UNIT}u")
+    pitch = UNIT + 1.2
+    for column in range(columns):
+        for r in range(rows):
+            top.add(gdstk.Reference(unit, (x + column * pitch, y + r * pitch)))
+    rect(top, "m5", x - 0.6, y - 0.6, x + columns * pitch - 0.6, y + rows * pitch - 0.6)
+    rect(top, "tm1", x + 0.13, y + 0.13, x + columns * pitch - 1.33, y + rows * pitch - 1.33)
+    return x - 0.6, x + columns * pitch - 0.6, y - 0.6, y + rows * pitch - 0.6
+
+
+def build():
+    top = library.new_cell("sha_core")
+    core = array(top)
+    center = core["center"]
+
+    def mirror(x):
+        return 2 * center - x
+
+    ys = core["ys"]
+    boot, boot_ports = bootsw()
+    library.add(boot)
+
+    # output load beside the array
+    cn_top = ys[0] + UNIT + 0.6
+    cn_left, cn_right, cn_bottom, _ = block(top, core["left"] - 4.0 - 2 * (UNIT + 1.2) + 0.6,
+                                            cn_top - 4 * (UNIT + 1.2) + 0.6, 2, 4)
+    block(top, mirror(cn_right) + 0.6, cn_bottom + 0.6, 2, 4)
+    ring_y = ys[2] + 10.5
+    rect(top, "m5", cn_right, ring_y - 1.0, core["left"], ring_y + 1.0)
+    rect(top, "m5", mirror(core["left"]), ring_y - 1.0, mirror(cn_right), ring_y + 1.0)
+
+    # vertical buses, outer to inner
+    bus_nets = ["ph1", "ph1b", "ph2", "ph2b", "vdd", "vss", "in", "out", "bp"]
+    bus_inner = cn_left - 7.0
+    bus_x = {net: bus_inner - 1.4 * (len(bus_nets) - 1 - i) for i, net in enumerate(bus_nets)}
+    side_net = {
+        "left": {"in": "inp", "out": "outp", "bp": "bpp"},
+        "right": {"in": "inn", "out": "outn", "bp": "bpn"},
+    }
+    taps = {side: {net: [] for net in bus_nets} for side in side_net}
+
+    def bus(side, net):
+        return bus_x[net] if side == "left" else mirror(bus_x[net])
+
+    # array lines end on the bp buses
+    joins = {side: [] for side in side_net}
+    for pair in core["lines"].values():
+        joins["left"].append(pair["bpp"])
+        joins["right"].append(pair["bpn"])
+    for r, pair in core["lines"].items():
+        hwire(top, 4, bus("left", "bp"), core["left"] - 8.0, pair["bpp"], 0.6)
+        hwire(top, 4, bus("right", "bp"), core["right"] + 8.0, pair["bpn"], 0.6)
+
+    # output load and ring to their buses on metal2
+    out_y = cn_bottom + 0.6 + UNIT / 2 + (UNIT + 1.2)
+    for side in ("left", "right"):
+        sign = 1 if side == "left" else -1
+        edge = cn_left if side == "left" else mirror(cn_left)
+        island = edge - sign * 2.5
+        rect(top, "m5", island - 1.0, out_y - 0.8, island + 1.0, out_y + 0.8)
+        topvia(top, island + sign * 0.3, out_y)
+        rect(top, "tm1", island - sign * 0.52, out_y - 0.82, edge + sign * 1.0, out_y + 0.82)
+        stack(top, 2, 5, island - sign * 0.6, out_y)
+        hwire(top, 2, bus(side, "out"), island - sign * 0.6, out_y, 0.4)
+        taps[side]["out"].append((out_y, 2))
+
+        ring_x = cn_right + 2.0 if side == "left" else mirror(cn_right + 2.0)
+        stack(top, 2, 5, ring_x, ring_y)
+        hwire(top, 2, bus(side, "vss"), ring_x, ring_y, 0.4)
+        taps[side]["vss"].append((ring_y, 2))
+
+    # kick capacitors below the output load: top plate on bp, bottom plate on ph1b
+    if DRAW_KICK:
+        kick = pcell("cmim", w=f"{KICK}u", l=f"{KICK}u")
+        kick_y = ys[4]
+        for side in ("left", "right"):
+            sign = 1 if side == "left" else -1
+            x = cn_right - 0.6 - KICK if side == "left" else mirror(cn_right - 0.6)
+            top.add(gdstk.Reference(kick, (x, kick_y)))
+            edge = x - 0.6 if side == "left" else x + KICK + 0.6
+            plate_y, bottom_y = kick_y + KICK / 2 + 2.0, kick_y + KICK / 2 - 3.0
+            island = edge - sign * 2.5
+            rect(top, "m5", island - 1.0, plate_y - 0.8, island + 1.0, plate_y + 0.8)
+            topvia(top, island + sign * 0.3, plate_y)
+            near = x + 0.13 if side == "left" else x + KICK - 0.13
+            rect(top, "tm1", island - sign * 0.52, plate_y - 0.82, near + sign * 1.0, plate_y + 0.82)
+            via(top, 4, island - sign * 0.6, plate_y)
+            hwire(top, 4, bus(side, "bp"), island - sign * 0.6, plate_y, 0.6)
+            joins[side].append(plate_y)
+            rect(top, "m5", edge - sign * 2.0, bottom_y - 0.8, edge + sign * 0.1, bottom_y + 0.8)
+            stack(top, 2, 5, edge - sign * 1.2, bottom_y)
+            hwire(top, 2, bus(side, "ph1b"), edge - sign * 1.2, bottom_y, 0.4)
+            taps[side]["ph1b"].append((bottom_y, 2))
+
+    # bootstrapped switches on both sides, ports facing the buses
+    boot_edge = bus_x["ph1"] - 1.5
+    boot_height = BOOT_CAP + 1.2
+    switches = {
+        ("left", "input"): ys[0] + UNIT - boot_height + 6.0,
+        ("left", "feedback"): ys[0] + UNIT - 2 * boot_height - 4.0,
+    }
+    port_x = boot_ports["vss"][0]
+    for (side, role), y in switches.items():
+        for this in (side, "right"):
+            if this == "left":
+                ports = place(top, boot, boot_ports, boot_edge - port_x, y + 3.0)
+            else:
+                ports = place(top, boot, boot_ports, mirror(boot_edge - port_x), y + 3.0, mirror=True)
+            clock = ("ph1", "ph1b") if role == "input" else ("ph2", "ph2b")
+            nets = {"in": "in" if role == "input" else "out", "out": "bp", "clk": clock[0],
+                    "clkb": clock[1], "vdd": "vdd", "vss": "vss"}
+            for port, net in nets.items():
+                px, py = ports[port]
+                hwire(top, 3, px, bus(this, net), py, 0.4)
+                taps[this][net].append((py, 3))
+
+    # reset switch below the array, jumpers on metal4 down to the bottom lines
+    reset_y = core["bottom"] - boot_height - 4.0
+    reset_edge = center + 20.0
+    ports = place(top, boot, boot_ports, reset_edge - port_x, reset_y + 3.0)
+    bottom_nets = ["ph1", "ph1b", "ph2", "ph2b", "vdd", "vss", "outp", "outn"]
+    line_y = {net: reset_y - 4.0 - 1.2 * i for i, net in enumerate(bottom_nets)}
+    jumpers = {"vss": "vss", "in": "outp", "out": "outn", "clk": "ph1", "clkb": "ph1b", "vdd": "vdd"}
+    jumper_x = {}
+    for i, (port, net) in enumerate(jumpers.items()):
+        px, py = ports[port]
+        x = px + 1.0 + 1.4 * i
+        jumper_x[net] = x
+        hwire(top, 3, px, x, py, 0.4)
+        via(top, 3, x, py)
+        vwire(top, 4, x, py, line_y[net], 0.6)
+        via(top, 3, x, line_y[net])
+    for net, y in line_y.items():
+        left_net = {"outp": "out"}.get(net, net)
+        right_net = {"outn": "out"}.get(net, net)
+        x0 = bus("left", left_net) if net != "outn" else jumper_x[net]
+        x1 = bus("right", right_net) if net != "outp" else jumper_x[net]
+        hwire(top, 3, x0, x1, y, 0.4)
+        if net != "outn":
+            taps["left"][left_net].append((y, 3))
+        if net != "outp":
+            taps["right"][right_net].append((y, 3))
+
+    # summing-node switches above the bars, same orientation on both sides
+    sbp_y = core["top"] + 12.0
+    tracks = {"vss": sbp_y + 7.5, "vsum": sbp_y + 8.5, "ph1a": sbp_y + 9.5}
+    device = [("x", "nmos", 20, 4, "x", "ph1a", "vsum")]
+    track_x = {net: [] for net in tracks}
+    for net, x in (("xp", center - 12.0), ("xn", center + 12.0 - 2.34)):
+        pins, _, _ = row(top, device, x, sbp_y, tracks)
+        for name, points in pins.items():
+            if name in tracks:
+                track_x[name] += [p[0] for p in points]
+        drain_x, drain_y = pins["x"][0]
+        vwire(top, 2, drain_x, drain_y, core["bar"][net], 0.3)
+        stack(top, 2, 5, drain_x, core["bar"][net])
+    for net, y in tracks.items():
+        if net == "vss":
+            hwire(top, 3, bus("left", "vss"), bus("right", "vss"), y, 0.4)
+            taps["left"]["vss"].append((y, 3))
+            taps["right"]["vss"].append((y, 3))
+        else:
+            hwire(top, 3, min(track_x[net]), max(track_x[net]), y, 0.4)
+    spare_y = tracks["ph1a"] + 1.0
+    hwire(top, 3, center - 3.0, center + 3.0, spare_y, 0.4)
+
+    for side, nets in taps.items():
+        for net, points in nets.items():
+            if not points:
+                continue
+            x = bus(side, net)
+            ends = [y for y, _ in points] + (joins[side] if net == "bp" else [])
+            vwire(top, 4, x, min(ends), max(ends), 0.6)
+            for y, low in points:
+                stack(top, low, 4, x, y)
+
+    # port labels
+    label(top, 3, "vdd", bus("left", "vdd") + 3.0, line_y["vdd"])
+    label(top, 3, "vss", bus("left", "vss") + 3.0, line_y["vss"])
+    for net in ("ph1", "ph1b", "ph2", "ph2b"):
+        label(top, 3, net, bus("left", net) + 3.0, line_y[net])
+    label(top, 4, "inp", bus("left", "in"), taps["left"]["in"][0][0])
+    label(top, 4, "inn", bus("right", "in"), taps["right"]["in"][0][0])
+    label(top, 4, "outp", bus("left", "out"), out_y)
+    label(top, 4, "outn", bus("right", "out"), out_y)
+    label(top, 5, "xp", center - 20.0, core["bar"]["xp"])
+    label(top, 5, "xn", center + 20.0, core["bar"]["xn"])
+    label(top, 3, "vsum", min(track_x["vsum"]), tracks["vsum"])
+    label(top, 3, "ph1a", min(track_x["ph1a"]), tracks["ph1a"])
+    label(top, 3, "ph1ab", center, spare_y)
+    return top
+
+
+def main():
+    BUILD.mkdir(parents=True, exist_ok=True)
+    top = build()
+    library.write_gds(str(BUILD / "sha_core.gds"))
+    print(f"sha_core {top.bounding_box()}")
+
+
+if __name__ == "__main__":
+    main()
