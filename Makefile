@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq tables check test signoff
+.PHONY: all seq layout tables check test signoff
 
 all: seq
 	signoff sim signoff/sha.toml sfdr --corner tt --samples 0
@@ -17,6 +17,11 @@ build/seq.v: rtl/seq.sv syn/seq.tcl
 build/seq.spice: build/seq.v syn/seq_cdl.tcl
 	openroad -no_init -no_splash -exit syn/seq_cdl.tcl > build/seq_cdl.log
 
+layout: build/gds/sha_core.gds
+
+build/gds/sha_core.gds: layout/sha_core.py
+	python3 layout/sha_core.py
+
 tables:
 	python3 design/gmid.py
 	python3 design/delay.py
@@ -24,7 +29,7 @@ tables:
 test:
 	python3 -m pytest -q tests
 
-signoff: seq
+signoff: seq layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending

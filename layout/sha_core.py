@@ -30,7 +30,7 @@ BOOTSW = [
 ]
 BOOT_CAP = 36.0
 BOOT_PORTS = ["vss", "in", "out", "clk", "clkb", "vdd"]
-BOOT_TRACKS = BOOT_PORTS + ["bottom", "gate", "mid", "pgate", "top"]
+BOOT_TRACKS = BOOT_PORTS + sorted({net for row in BOOTSW for net in row[4:]} - set(BOOT_PORTS) | {"top", "bottom"})
 
 UNIT = 12.86
 KICK = 12.5
@@ -52,8 +52,23 @@ def pcell_main(kind, params, out):
     cell.write(out)
 
 
+def picture_main(gds, png):
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(gds)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout",
+                                       "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 1000, 470)
+
+
 if len(sys.argv) > 1 and sys.argv[1] == "--pcell":
     pcell_main(sys.argv[2], json.loads(sys.argv[3]), sys.argv[4])
+    sys.exit(0)
+if len(sys.argv) > 1 and sys.argv[1] == "--picture":
+    picture_main(sys.argv[2], sys.argv[3])
     sys.exit(0)
 
 import gdstk  # noqa: E402
@@ -545,8 +560,13 @@ def build():
 def main():
     BUILD.mkdir(parents=True, exist_ok=True)
     top = build()
-    library.write_gds(str(BUILD / "sha_core.gds"))
-    print(f"sha_core {top.bounding_box()}")
+    gds = BUILD / "sha_core.gds"
+    library.write_gds(str(gds))
+    (low_x, low_y), (high_x, high_y) = top.bounding_box()
+    print(f"sha_core {high_x - low_x:.1f} um x {high_y - low_y:.1f} um")
+    python = os.environ.get("PYTHON_EXE", "python3")
+    subprocess.run([python, __file__, "--picture", str(gds), str(ROOT / "doc" / "sha_core_layout.png")],
+                   check=True)
 
 
 if __name__ == "__main__":
