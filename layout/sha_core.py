@@ -268,7 +268,7 @@ def place(parent, cell, ports, x, y, mirror=False):
 # sampling array with its dummy ring
 
 def array(top):
-    gap_x, center_gap, gap_y = 5.2, 8.6, 3.4
+    gap_x, center_gap, gap_y = 5.2, 11.9, 3.4
     plate = UNIT - 0.26
     xs = {-1: 0.0}
     for column in range(0, 5):
@@ -326,7 +326,7 @@ def array(top):
 
     # channels up to the summing-node bars on metal5 above the ring
     lowest = ys[3] + UNIT / 2 - 1.5
-    bar = {"xp": ys[-1] + UNIT + 0.6 + 2.2 + 1.6, "xn": ys[-1] + UNIT + 0.6 + 2.2 + 4.1}
+    bar = {"xp": ys[-1] + UNIT + 0.6 + 2.2 + 1.6, "xn": ys[-1] + UNIT + 0.6 + 2.2 + 5.6}
     for name, x in channel.items():
         net = channel_net[name]
         rect(top, "tm1", x - 0.82, lowest, x + 0.82, bar[net] + 0.82)
@@ -334,6 +334,12 @@ def array(top):
     for net in ("xp", "xn"):
         xs_net = [x for name, x in channel.items() if channel_net[name] == net]
         hwire(top, 5, min(xs_net), max(xs_net), bar[net], 1.0)
+
+    # vss shield between the two middle channels, tied to the ring at both ends
+    shield = [ys[4] + UNIT / 2, ys[-1] + UNIT / 2]
+    rect(top, "tm1", center - 0.82, shield[0] - 0.82, center + 0.82, shield[1] + 0.82)
+    for y in shield:
+        topvia(top, center, y)
 
     return {
         "center": center, "left": left, "right": right, "ys": ys, "xs": xs,
