@@ -186,7 +186,7 @@ def riser(cell, start, y):
 
 
 def row(cell, devices, x0, y0, tracks, bulk_p=None):
-    """Draws a row of devices and lifts every terminal to its track; returns the track taps."""
+    # every terminal rises on metal2 to its own track on metal3
     taps = {}
     x = x0
     top = y0
@@ -369,7 +369,7 @@ def dummy(top, x, y, r, column):
 
 
 def block(top, x, y, columns, rows):
-    """Merged units of 250 fF with one top plate and one bottom plate."""
+    # units with one shared top plate and one shared bottom plate
     unit = pcell("cmim", w=f"{UNIT}u", l=f"{UNIT}u")
     pitch = UNIT + 1.2
     for column in range(columns):
@@ -405,17 +405,14 @@ def build():
     bus_nets = ["ph1", "ph1b", "ph2", "ph2b", "vdd", "vss", "in", "out", "bp"]
     bus_inner = cn_left - 7.0
     bus_x = {net: bus_inner - 1.4 * (len(bus_nets) - 1 - i) for i, net in enumerate(bus_nets)}
-    side_net = {
-        "left": {"in": "inp", "out": "outp", "bp": "bpp"},
-        "right": {"in": "inn", "out": "outn", "bp": "bpn"},
-    }
-    taps = {side: {net: [] for net in bus_nets} for side in side_net}
+    sides = ("left", "right")
+    taps = {side: {net: [] for net in bus_nets} for side in sides}
 
     def bus(side, net):
         return bus_x[net] if side == "left" else mirror(bus_x[net])
 
     # array lines end on the bp buses
-    joins = {side: [] for side in side_net}
+    joins = {side: [] for side in sides}
     for pair in core["lines"].values():
         joins["left"].append(pair["bpp"])
         joins["right"].append(pair["bpn"])
@@ -425,7 +422,7 @@ def build():
 
     # output load and ring to their buses on metal2
     out_y = cn_bottom + 0.6 + UNIT / 2 + (UNIT + 1.2)
-    for side in ("left", "right"):
+    for side in sides:
         sign = 1 if side == "left" else -1
         edge = cn_left if side == "left" else mirror(cn_left)
         island = edge - sign * 2.5
@@ -445,7 +442,7 @@ def build():
     if DRAW_KICK:
         kick = pcell("cmim", w=f"{KICK}u", l=f"{KICK}u")
         kick_y = ys[4]
-        for side in ("left", "right"):
+        for side in sides:
             sign = 1 if side == "left" else -1
             x = cn_right - 0.6 - KICK if side == "left" else mirror(cn_right - 0.6)
             top.add(gdstk.Reference(kick, (x, kick_y)))
@@ -468,23 +465,23 @@ def build():
     boot_edge = bus_x["ph1"] - 1.5
     boot_height = BOOT_CAP + 1.2
     switches = {
-        ("left", "input"): ys[0] + UNIT - boot_height + 6.0,
-        ("left", "feedback"): ys[0] + UNIT - 2 * boot_height - 4.0,
+        "input": ys[0] + UNIT - boot_height + 9.0,
+        "feedback": ys[0] + UNIT - 2 * boot_height - 1.0,
     }
     port_x = boot_ports["vss"][0]
-    for (side, role), y in switches.items():
-        for this in (side, "right"):
-            if this == "left":
-                ports = place(top, boot, boot_ports, boot_edge - port_x, y + 3.0)
+    for role, y in switches.items():
+        clock = ("ph1", "ph1b") if role == "input" else ("ph2", "ph2b")
+        nets = {"in": "in" if role == "input" else "out", "out": "bp", "clk": clock[0],
+                "clkb": clock[1], "vdd": "vdd", "vss": "vss"}
+        for side in sides:
+            if side == "left":
+                ports = place(top, boot, boot_ports, boot_edge - port_x, y)
             else:
-                ports = place(top, boot, boot_ports, mirror(boot_edge - port_x), y + 3.0, mirror=True)
-            clock = ("ph1", "ph1b") if role == "input" else ("ph2", "ph2b")
-            nets = {"in": "in" if role == "input" else "out", "out": "bp", "clk": clock[0],
-                    "clkb": clock[1], "vdd": "vdd", "vss": "vss"}
+                ports = place(top, boot, boot_ports, mirror(boot_edge - port_x), y, mirror=True)
             for port, net in nets.items():
                 px, py = ports[port]
-                hwire(top, 3, px, bus(this, net), py, 0.4)
-                taps[this][net].append((py, 3))
+                hwire(top, 3, px, bus(side, net), py, 0.4)
+                taps[side][net].append((py, 3))
 
     # reset switch below the array, jumpers on metal4 down to the bottom lines
     reset_y = core["bottom"] - boot_height - 4.0
