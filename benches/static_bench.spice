@@ -26,11 +26,11 @@ bginn ginn 0 v = v(mode) * (v(inn) + v(vdd))
 bgrst grst 0 v = v(mode) * (v(outp) + v(vdd))
 bgfbp gfbp 0 v = (1 - v(mode)) * (v(outp) + v(vdd))
 bgfbn gfbn 0 v = (1 - v(mode)) * (v(outn) + v(vdd))
-rginp ginp xs.xcore.xinp.gate 1k noisy=0
-rginn ginn xs.xcore.xinn.gate 1k noisy=0
-rgrst grst xs.xcore.xrst.gate 1k noisy=0
-rgfbp gfbp xs.xcore.xfbp.gate 1k noisy=0
-rgfbn gfbn xs.xcore.xfbn.gate 1k noisy=0
+rginp ginp xs.xcore.xinp_gate 1k noisy=0
+rginn ginn xs.xcore.xinn_gate 1k noisy=0
+rgrst grst xs.xcore.xrst_gate 1k noisy=0
+rgfbp gfbp xs.xcore.xfbp_gate 1k noisy=0
+rgfbn gfbn xs.xcore.xfbn_gate 1k noisy=0
 
 * cmfb node at the steady voltage of its sense capacitors
 bdcm dcm 0 v = v(vbref) + (v(outp) + v(outn)) / 2 - v(vcm)
