@@ -40,6 +40,13 @@ foreach device xfolda xfoldb xcasna xcasnb
   end
 end
 echo "op output common mode error $&common V"
+
+* the feedback switches conduct in hold only if the gate levels reached their nets
+let fbgap = abs(v(xs.xcore.bpp) - v(outp)) + abs(v(xs.xcore.bpn) - v(outn))
+if fbgap > 1e-3
+  echo "error: bottom plates $&fbgap V off the outputs, the feedback switches are not biased"
+  let unsaturated = unsaturated + 1
+end
 if abs(common) < 0.02 and unsaturated = 0
   set wr_singlescale
 

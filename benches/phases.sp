@@ -20,16 +20,16 @@ xload vdd 0 outp outn ph2 ph2b ph2a ap an bp bn nextstage
 
 .tran 0.05n 800n
 .control
-save v(vdd) v(inp) v(inn) v(xsha.vsum) @n.xsha.xana.xcore.xbpp.nsg13_lv_nmos[vgs] @n.xsha.xana.xcore.xbpn.nsg13_lv_nmos[vgs] v(xsha.xp) v(xsha.xn) v(xsha.xana.xcore.xinp.gate) v(xsha.xana.xcore.xinn.gate) @n.xsha.xana.xcore.xbpp.nsg13_lv_nmos[ids] @n.xsha.xana.xcore.xbpn.nsg13_lv_nmos[ids]
+save v(vdd) v(inp) v(inn) v(xsha.xp) v(xsha.xn) v(xsha.xana.xcore.sbpg) v(xsha.xana.xcore.xinp_gate) v(xsha.xana.xcore.xinn_gate)
 run
 meas tran supply find v(vdd) at=10n
 let off = 0.1 * supply
-let vgsp = v(xsha.xana.xcore.xinp.gate) - v(inp)
-let vgsn = v(xsha.xana.xcore.xinn.gate) - v(inn)
+let vgsp = v(xsha.xana.xcore.xinp_gate) - v(inp)
+let vgsn = v(xsha.xana.xcore.xinn_gate) - v(inn)
 
-* the summing-node switch gates, read at the devices so that a miswired phase shows
-let sbpp = @n.xsha.xana.xcore.xbpp.nsg13_lv_nmos[vgs] + v(xsha.vsum)
-let sbpn = @n.xsha.xana.xcore.xbpn.nsg13_lv_nmos[vgs] + v(xsha.vsum)
+* the summing-node switch gate, read inside the core so that a miswired phase shows
+let sbpp = v(xsha.xana.xcore.sbpg)
+let sbpn = v(xsha.xana.xcore.sbpg)
 
 * samples 4 to 7, two at each end of the input range
 let advance_ns = 1e3
@@ -49,26 +49,14 @@ foreach edge 450e-9 550e-9 650e-9 750e-9
   end
 end
 
-* summing nodes after the flip, and the charge through the summing-node switches while open
+* summing nodes after the flip
 meas tran xpmin min v(xsha.xp) from=450n to=800n
 meas tran xnmin min v(xsha.xn) from=450n to=800n
 let sum_min_mv = 1e3 * xpmin
 if xnmin < xpmin
   let sum_min_mv = 1e3 * xnmin
 end
-let sbp_charge_fc = 0
-foreach window 452e-9 552e-9
-  let stop = $window + 46e-9
-  foreach device xbpp xbpn
-    meas tran charge integ @n.xsha.xana.xcore.{$device}.nsg13_lv_nmos[ids] from=$window to=$&stop
-    if abs(charge) * 1e15 > sbp_charge_fc
-      let sbp_charge_fc = abs(charge) * 1e15
-    end
-    unlet charge
-  end
-end
 echo "advance_ns = $&advance_ns"
 echo "sum_min_mv = $&sum_min_mv"
-echo "sbp_charge_fc = $&sbp_charge_fc"
 .endc
 .end

@@ -28,11 +28,18 @@ xcsn8 xn bpn cap_cmim w=12.86u l=12.86u
 xkickp bpp ph1b cap_cmim w=12.5u l=12.5u
 xkickn bpn ph1b cap_cmim w=12.5u l=12.5u
 
+* summing-node switch driver
+* One local buffer drives both switches, so the two sides sample at the same instant whatever the
+* routing of ph1a. ph1ab is not used. sbpg is about 100 fF, which the 4 um nmos discharges in 50 ps.
+xsbd1p sbpgb ph1a vdd vdd sg13_lv_pmos w=2u l=0.13u
+xsbd1n sbpgb ph1a vss vss sg13_lv_nmos w=1u l=0.13u
+xsbd2p sbpg sbpgb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xsbd2n sbpg sbpgb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+
 * summing-node switches
-* ph1ab is not used. vsum is fixed, so a plain nmos suffices and its
-* charge injection does not track the signal.
-xbpp xp ph1a vsum vss sg13_lv_nmos w=20u l=0.13u ng=4
-xbpn xn ph1a vsum vss sg13_lv_nmos w=20u l=0.13u ng=4
+* vsum is fixed, so a plain nmos suffices and its charge injection does not track the signal.
+xbpp xp sbpg vsum vss sg13_lv_nmos w=20u l=0.13u ng=4
+xbpn xn sbpg vsum vss sg13_lv_nmos w=20u l=0.13u ng=4
 
 * feedback switches, driven from the ota side
 xfbp vdd vss outp bpp ph2 ph2b bootsw
