@@ -32,6 +32,14 @@ BOOT_CAP = 36.0
 BOOT_PORTS = ["vss", "in", "out", "clk", "clkb", "vdd"]
 BOOT_TRACKS = BOOT_PORTS + sorted({net for row in BOOTSW for net in row[4:]} - set(BOOT_PORTS) | {"top", "bottom"})
 
+# summing-node switch driver, the same table form
+SBP_DRIVER = [
+    ("xsbd1n", "nmos", 1, 1, "sbpgb", "ph1a", "vss"),
+    ("xsbd2n", "nmos", 4, 2, "sbpg", "sbpgb", "vss"),
+    ("xsbd1p", "pmos", 2, 1, "sbpgb", "ph1a", "vdd"),
+    ("xsbd2p", "pmos", 8, 2, "sbpg", "sbpgb", "vdd"),
+]
+
 UNIT = 12.86
 KICK = 12.5
 DRAW_KICK = True
@@ -510,10 +518,10 @@ def build():
         if net != "outp":
             taps["right"][right_net].append((y, 3))
 
-    # summing-node switches above the bars, same orientation on both sides
+    # summing-node switches above the bars, same orientation on both sides, and their driver above them
     sbp_y = core["top"] + 12.0
-    tracks = {"vss": sbp_y + 7.5, "vsum": sbp_y + 8.5, "ph1a": sbp_y + 9.5}
-    device = [("x", "nmos", 20, 4, "x", "ph1a", "vsum")]
+    tracks = {net: sbp_y + 7.5 + i for i, net in enumerate(["vss", "vsum", "sbpg", "ph1a", "sbpgb", "vdd"])}
+    device = [("x", "nmos", 20, 4, "x", "sbpg", "vsum")]
     track_x = {net: [] for net in tracks}
     for net, x in (("xp", center - 12.0), ("xn", center + 12.0 - 2.34)):
         pins, _, _ = row(top, device, x, sbp_y, tracks)
@@ -523,14 +531,18 @@ def build():
         drain_x, drain_y = pins["x"][0]
         vwire(top, 2, drain_x, drain_y, core["bar"][net], 0.3)
         stack(top, 2, 5, drain_x, core["bar"][net])
+    pins, _, _ = row(top, SBP_DRIVER, center - 32.0, tracks["vdd"] + 4.0, tracks, bulk_p="vdd")
+    for name, points in pins.items():
+        if name in tracks:
+            track_x[name] += [p[0] for p in points]
     for net, y in tracks.items():
-        if net == "vss":
-            hwire(top, 3, bus("left", "vss"), bus("right", "vss"), y, 0.4)
-            taps["left"]["vss"].append((y, 3))
-            taps["right"]["vss"].append((y, 3))
+        if net in ("vss", "vdd"):
+            hwire(top, 3, bus("left", net), bus("right", net), y, 0.4)
+            taps["left"][net].append((y, 3))
+            taps["right"][net].append((y, 3))
         else:
             hwire(top, 3, min(track_x[net]), max(track_x[net]), y, 0.4)
-    spare_y = tracks["ph1a"] + 1.0
+    spare_y = tracks["vdd"] + 1.0
     hwire(top, 3, center - 3.0, center + 3.0, spare_y, 0.4)
 
     for side, nets in taps.items():
