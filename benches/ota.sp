@@ -35,19 +35,17 @@ if abs(cm - 0.6) > 0.02
   echo error: output common mode $&cm V
   let bad = 1
 end
-* saturation margins, vds - vdss
+* saturation at the centre of the swing, vds - vdss
 let margin = vector(11)
-let margin[0] = abs(@n.xota.xtail.nsg13_lv_pmos[vds]) - abs(@n.xota.xtail.nsg13_lv_pmos[vdss])
-let margin[1] = abs(@n.xota.xinp.nsg13_lv_pmos[vds]) - abs(@n.xota.xinp.nsg13_lv_pmos[vdss])
-let margin[2] = abs(@n.xota.xinn.nsg13_lv_pmos[vds]) - abs(@n.xota.xinn.nsg13_lv_pmos[vdss])
-let margin[3] = abs(@n.xota.xfolda.nsg13_lv_nmos[vds]) - abs(@n.xota.xfolda.nsg13_lv_nmos[vdss])
-let margin[4] = abs(@n.xota.xfoldb.nsg13_lv_nmos[vds]) - abs(@n.xota.xfoldb.nsg13_lv_nmos[vdss])
-let margin[5] = abs(@n.xota.xcasna.nsg13_lv_nmos[vds]) - abs(@n.xota.xcasna.nsg13_lv_nmos[vdss])
-let margin[6] = abs(@n.xota.xcasnb.nsg13_lv_nmos[vds]) - abs(@n.xota.xcasnb.nsg13_lv_nmos[vdss])
-let margin[7] = abs(@n.xota.xcaspa.nsg13_lv_pmos[vds]) - abs(@n.xota.xcaspa.nsg13_lv_pmos[vdss])
-let margin[8] = abs(@n.xota.xcaspb.nsg13_lv_pmos[vds]) - abs(@n.xota.xcaspb.nsg13_lv_pmos[vdss])
-let margin[9] = abs(@n.xota.xsrca.nsg13_lv_pmos[vds]) - abs(@n.xota.xsrca.nsg13_lv_pmos[vdss])
-let margin[10] = abs(@n.xota.xsrcb.nsg13_lv_pmos[vds]) - abs(@n.xota.xsrcb.nsg13_lv_pmos[vdss])
+let index = 0
+foreach device xtail xinp xinn xcaspa xcaspb xsrca xsrcb
+  let margin[index] = abs(@n.xota.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xota.{$device}.nsg13_lv_pmos[vdss])
+  let index = index + 1
+end
+foreach device xfolda xfoldb xcasna xcasnb
+  let margin[index] = @n.xota.{$device}.nsg13_lv_nmos[vds] - @n.xota.{$device}.nsg13_lv_nmos[vdss]
+  let index = index + 1
+end
 if vecmin(margin) < 0
   echo error: ota device out of saturation
   print margin
@@ -66,6 +64,8 @@ meas dc vidlo find v(ind) when vod=-0.4
 meas dc vidhi find v(ind) when vod=0.4
 meas dc gain0 find gain when vod=0
 meas dc gainmin min gain from=vidlo to=vidhi
+set vidlo = $&vidlo
+set vidhi = $&vidhi
 let a0_db = db(gain0)
 let gain_swing_db = db(gainmin)
 echo a0_db = $&a0_db
@@ -75,5 +75,26 @@ echo gain_swing_db = $&gain_swing_db
 noise v(outp,outn) vid lin 1 20meg 20meg
 let gamma_nf = inoise_spectrum^2 * op1.gm1 / (8 * 1.380649e-23 * op1.tk)
 echo gamma_nf = $&gamma_nf
+
+* drain current, gm/id and vds - vdss of every device at the centre and the ends of the swing
+foreach point 0 $vidlo $vidhi
+  alter vid dc = $point
+  op
+  let vout = v(outp) - v(outn)
+  foreach device xtail xinp xinn xcaspa xcaspb xsrca xsrcb
+    let id = abs(@n.xota.{$device}.nsg13_lv_pmos[ids])
+    let gmid = @n.xota.{$device}.nsg13_lv_pmos[gm] / id
+    let headroom = abs(@n.xota.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xota.{$device}.nsg13_lv_pmos[vdss])
+    let microamps = id * 1e6
+    echo vod $&vout device $device id $&microamps uA gmid $&gmid headroom $&headroom V
+  end
+  foreach device xfolda xfoldb xcasna xcasnb
+    let id = @n.xota.{$device}.nsg13_lv_nmos[ids]
+    let gmid = @n.xota.{$device}.nsg13_lv_nmos[gm] / id
+    let headroom = @n.xota.{$device}.nsg13_lv_nmos[vds] - @n.xota.{$device}.nsg13_lv_nmos[vdss]
+    let microamps = id * 1e6
+    echo vod $&vout device $device id $&microamps uA gmid $&gmid headroom $&headroom V
+  end
+end
 .endc
 .end

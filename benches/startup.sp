@@ -6,7 +6,7 @@ vpd pd 0 pwl(0 0 25u 0 25.1u {vdd} 27u {vdd} 27.1u 0)
 xbias vdd 0 pd vbp vbpc vbnc vbref vsum bias
 
 * mirror copy of the 20 uA reference
-xcopy copy vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xcopy copy vbp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8
 vcopy copy 0 0.6
 
 .control

@@ -4,15 +4,17 @@
 xinvp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u
 xinvn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* constant-gm core, 20u a branch
-xcorep1 vbn vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
-xcorep2 vbp vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
-xcoren1 vbn vbn vss vss sg13_lv_nmos w=10u l=2u ng=2
-xcoren2a vbp vbn rtop vss sg13_lv_nmos w=10u l=2u ng=2
-xcoren2b vbp vbn rtop vss sg13_lv_nmos w=10u l=2u ng=2
-xcoren2c vbp vbn rtop vss sg13_lv_nmos w=10u l=2u ng=2
-xcoren2d vbp vbn rtop vss sg13_lv_nmos w=10u l=2u ng=2
-xrcore rtop vss vss rppd w=1u l=19u
+* constant-gm core, 40u a branch
+* rsil rises with temperature about as fast as the mobility falls, so the current stays flat from -40 to 85 C
+* twice the copies' current, so the core charges the 10 pF on vbp within 300 ns of the pd release
+xcorep1 vbn vbp vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16
+xcorep2 vbp vbp vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16
+xcoren1 vbn vbn vss vss sg13_lv_nmos w=20u l=2u ng=4
+xcoren2a vbp vbn rtop vss sg13_lv_nmos w=20u l=2u ng=4
+xcoren2b vbp vbn rtop vss sg13_lv_nmos w=20u l=2u ng=4
+xcoren2c vbp vbn rtop vss sg13_lv_nmos w=20u l=2u ng=4
+xcoren2d vbp vbn rtop vss sg13_lv_nmos w=20u l=2u ng=4
+xrcore rtop vss vss rsil w=1u l=364u
 
 * start-up
 xsup sup pd vdd vdd sg13_lv_pmos w=0.15u l=10u
@@ -21,19 +23,21 @@ xsuoff sup pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 xsuinj vbp sup vbn vss sg13_lv_nmos w=1u l=0.5u
 
 * nmos cascode bias
-xbncp vbnc vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
-xbncn1 vbnc vbnc bncm vss sg13_lv_nmos w=21.3u l=1u ng=2
-xbncn2 bncm vbnc vss vss sg13_lv_nmos w=3u l=2u
+* the narrow diode tracks the fold vdsat over corners; its width shares the headroom under a 0.4 V
+* output equally between fold and cascode at ff, 85 C, 1.08 V
+xbncp vbnc vbp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8
+xbncn vbnc vbnc vss vss sg13_lv_nmos w=2.6u l=1u
 
 * pmos cascode bias
+* the cascode replica sits on 7.4 kohm of rppd, which holds the pmos sources about 45 mV above vdsat at tt
 xbpcn vbpc vbn vss vss sg13_lv_nmos w=10u l=2u ng=2
-xbpcp1 vbpc vbpc bpcm vdd sg13_lv_pmos w=21.3u l=0.25u ng=2
-xbpcp2 bpcm vbpc vdd vdd sg13_lv_pmos w=6u l=1u
+xbpcp vbpc vbpc bpcm vdd sg13_lv_pmos w=64u l=0.5u ng=8
+xbpcr vdd bpcm vdd rppd w=1u l=28.6u
 
 * fold-source replica for vbref
-xrefp vbref vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4
-xrefc vbref vbnc reff vss sg13_lv_nmos w=21.3u l=1u ng=2
-xreff reff vbref vss vss sg13_lv_nmos w=9.8u l=2u
+xrefp vbref vbp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8
+xrefc vbref vbnc reff vss sg13_lv_nmos w=32u l=1u ng=4
+xreff reff vbref vss vss sg13_lv_nmos w=16u l=1u ng=2
 
 * vsum
 xsumsw sumt pd vdd vdd sg13_lv_pmos w=4u l=0.13u

@@ -1,26 +1,29 @@
 .subckt ota vdd vss inp inn outp outn vbp vbpc vbnc vcmc
 
-* tail, 400u
-xtail tail vbp vdd vdd sg13_lv_pmos w=640u l=1u ng=64
+* tail, 400u, twenty copies of the 20u reference
+xtail tail vbp vdd vdd sg13_lv_pmos w=1280u l=0.5u ng=128
 
 * input pair, gm/id 19 at l=0.35u, wells on the tail
 xinp fa inp tail tail sg13_lv_pmos w=320u l=0.35u ng=32
 xinn fb inn tail tail sg13_lv_pmos w=320u l=0.35u ng=32
 
-* fold sources, gm/id 11 at l=2u
-xfolda fa vcmc vss vss sg13_lv_nmos w=160u l=2u ng=16
-xfoldb fb vcmc vss vss sg13_lv_nmos w=160u l=2u ng=16
+* fold sources, 300u at gm/id 17 (13 at ff, 85 C)
+* l=1u keeps vdsat near 0.16 V at 85 C and the gate area that the cmfb capacitors drive small
+xfolda fa vcmc vss vss sg13_lv_nmos w=240u l=1u ng=24
+xfoldb fb vcmc vss vss sg13_lv_nmos w=240u l=1u ng=24
 
-* nmos cascodes, gm/id 19 at l=1u
+* nmos cascodes, 100u at gm/id 20
+* l=1u because the source capacitance of a longer device brings the fold pole near the loop crossover
 xcasna outn vbnc fa vss sg13_lv_nmos w=160u l=1u ng=16
 xcasnb outp vbnc fb vss sg13_lv_nmos w=160u l=1u ng=16
 
-* pmos cascodes, gm/id 18 at l=0.25u
-xcaspa outn vbpc pa vdd sg13_lv_pmos w=160u l=0.25u ng=16
-xcaspb outp vbpc pb vdd sg13_lv_pmos w=160u l=0.25u ng=16
+* pmos cascodes, 100u at gm/id 21
+xcaspa outn vbpc pa vdd sg13_lv_pmos w=320u l=0.5u ng=32
+xcaspb outp vbpc pb vdd sg13_lv_pmos w=320u l=0.5u ng=32
 
-* pmos sources, gm/id 14 at l=1u
-xsrca pa vbp vdd vdd sg13_lv_pmos w=240u l=1u ng=24
-xsrcb pb vbp vdd vdd sg13_lv_pmos w=240u l=1u ng=24
+* pmos sources, 100u at gm/id 20, five copies of the reference
+* source and cascode share 0.28 V above the 0.8 V output at 1.08 V, so both sit near weak inversion
+xsrca pa vbp vdd vdd sg13_lv_pmos w=320u l=0.5u ng=32
+xsrcb pb vbp vdd vdd sg13_lv_pmos w=320u l=0.5u ng=32
 
 .ends ota
