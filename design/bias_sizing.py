@@ -10,8 +10,8 @@ from kit import MODELS, header, simulate
 # plan
 REFERENCE = 20e-6
 CORE_CURRENT = 40e-6
-BRANCH = 100e-6
-FOLD = 300e-6
+BRANCH = 150e-6
+FOLD = 350e-6
 CORE_RATIO = 4
 CORE_UNIT = 20.0
 CORE_LENGTH = 2.0
@@ -35,7 +35,7 @@ PASSIVES = {"tt": "typ", "ss_cold": "wcs", "ff_hot": "bcs"}
 
 # drawn values (um)
 NETLIST = Path(__file__).resolve().parent.parent / "spice" / "bias.spice"
-OTA = {"fold": (240.0, 1.0), "cascode": (160.0, 1.0), "source": (320.0, 0.5)}
+OTA = {"fold": (280.0, 1.0), "cascode": (240.0, 1.0), "source": (480.0, 0.5)}
 
 
 def solve(function, low, high, count=60):
@@ -168,8 +168,16 @@ def main():
     rows.append(("xbpcr", "rppd", rppd,
                  f"{drop * 1e3:.0f} mV at {current * 1e6:.1f} uA, {SOURCE_MARGIN * 1e3:.0f} mV over the source vdsat"))
 
-    rows.append(("xrefc", "nmos", REFERENCE / (BRANCH / cascode_width), "the ota cascode density"))
-    rows.append(("xreff", "nmos", REFERENCE / (FOLD / fold_width), "the ota fold density"))
+    # the copy sits at about 0.9 V of vds against 0.4 V in the core diode, and the ota sources at 0.17 V
+    copy = lookup("pmos", "tt", PMOS_LENGTH, 0.6, 0.0, gm_id=PMOS_GM_ID)
+    copy_current = REFERENCE * (1 + 0.5 * copy["gm_id"] / copy["gm_gds"])
+    source_current = BRANCH * (1 - 0.23 * source["gm_id"] / source["gm_gds"])
+    fold_current = FOLD - BRANCH + source_current
+    rows.append(("xrefc", "nmos", copy_current / (source_current / cascode_width),
+                 f"the ota cascode density, {source_current * 1e6:.0f} uA in {cascode_width:g}u"))
+    rows.append(("xreff", "nmos", copy_current / (fold_current / fold_width),
+                 f"the ota fold density, {fold_current * 1e6:.0f} uA in {fold_width:g}u, so vbref is the fold gate "
+                 f"voltage at 0.6 V out"))
 
     failures = 0
     print(f"{'device':8} {'type':5} {'derived':>8} {'drawn':>8}  reason")

@@ -12,7 +12,7 @@ VDD_MIN = 1.08
 OUTPUT_CM = 0.6
 SWING = 0.2
 TAIL = 400e-6
-BRANCH = 100e-6
+BRANCH = 150e-6
 REFERENCE = 20e-6
 REFERENCE_WIDTH = 64.0
 
@@ -68,7 +68,7 @@ def main():
     failures = 0
     for name, kind, length, current, vds, vsb, (rule, value), reason in devices():
         if rule == "ratio":
-            width = REFERENCE_WIDTH * value
+            width = round(REFERENCE_WIDTH * value, 3)
         else:
             width = current / lookup(kind, "tt", length, vds, vsb, gm_id=value)["id_w"]
             width = max(GRID, GRID * round(width / GRID))
