@@ -10,8 +10,8 @@ from kit import MODELS, header, simulate
 # plan
 REFERENCE = 20e-6
 CORE_CURRENT = 40e-6
-BRANCH = 150e-6
-FOLD = 350e-6
+BRANCH = 100e-6
+FOLD = 300e-6
 CORE_RATIO = 4
 CORE_UNIT = 20.0
 CORE_LENGTH = 2.0
@@ -35,7 +35,7 @@ PASSIVES = {"tt": "typ", "ss_cold": "wcs", "ff_hot": "bcs"}
 
 # drawn values (um)
 NETLIST = Path(__file__).resolve().parent.parent / "spice" / "bias.spice"
-OTA = {"fold": (280.0, 1.0), "cascode": (240.0, 1.0), "source": (480.0, 0.5)}
+OTA = {"fold": (240.0, 1.0), "cascode": (160.0, 1.0), "source": (320.0, 0.5)}
 
 
 def solve(function, low, high, count=60):
@@ -173,8 +173,8 @@ def main():
     copy_current = REFERENCE * (1 + 0.5 * copy["gm_id"] / copy["gm_gds"])
     source_current = BRANCH * (1 - 0.23 * source["gm_id"] / source["gm_gds"])
     fold_current = FOLD - BRANCH + source_current
-    rows.append(("xrefc", "nmos", copy_current / (source_current / cascode_width),
-                 f"the ota cascode density, {source_current * 1e6:.0f} uA in {cascode_width:g}u"))
+    # the cascode replica only sets the replica fold's vds, to which vbref is insensitive
+    rows.append(("xrefc", "nmos", REFERENCE / (BRANCH / cascode_width), "the ota cascode density"))
     rows.append(("xreff", "nmos", copy_current / (fold_current / fold_width),
                  f"the ota fold density, {fold_current * 1e6:.0f} uA in {fold_width:g}u, so vbref is the fold gate "
                  f"voltage at 0.6 V out"))

@@ -36,7 +36,7 @@ xbpcr vdd bpcm vdd rppd w=1u l=28.6u
 
 * fold-source replica for vbref
 xrefp vbref vbp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8
-xrefc vbref vbnc reff vss sg13_lv_nmos w=38u l=1u ng=4
+xrefc vbref vbnc reff vss sg13_lv_nmos w=32u l=1u ng=4
 xreff reff vbref vss vss sg13_lv_nmos w=18u l=1u ng=2
 
 * vsum
