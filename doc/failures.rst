@@ -4,14 +4,44 @@ Design failures
 Each entry gives what failed, its cause and the fix, or says that the failure is still open. Every figure is from
 the schematic, from signoff runs of the bench that the entry names at the corner given.
 
-OTA gain over the output swing (open)
--------------------------------------
-The plain folded cascode reaches 53 dB over the swing at tt and 45 dB at ff_hot, against 62 dB. At a drain-source
-voltage of 0.25 to 0.3 V the kit's low-voltage NMOS gives a gm/gds of only 20 to 30, even at L of 2 to 8 um, so
-the NMOS side of the output sets about 150 kohm. At ff_hot the fold node sits at 0.30 V, because the cascode bias
-does not track the wider current spread of the constant-gm reference, and the NMOS cascode leaves saturation at
-the low end of the swing. A fix needs a change of architecture (gain boosting or less fold current), which is
-left for the OTA's own work. SFDR at ff_hot and the ota_gain_swing row stay open.
+OTA gain over the output swing (out of reach with a plain folded cascode)
+-------------------------------------------------------------------------
+The first cut reached 53 dB over the swing at tt and 45 dB at ff_hot, against 62 dB, and at ff, 85 C, 1.08 V its
+gain fell to 41 dB (114 V/V at the ends of the swing) and SFDR to 64.8 dBc. The constant-gm reference ran 1.5
+times its typical current at 85 C, and the fold node had no room left at 1.08 V. The reference resistor is now
+rsil, whose rise with temperature offsets the mobility's fall, so the bias current spans 15.3 to 26.5 uA over the
+corners. The NMOS cascode bias is a narrow diode that tracks the fold devices' vdsat, the PMOS cascode bias a
+replica on rppd, and the OTA devices sit near weak inversion at L = 0.5 to 1 um. SFDR is now 76.1 dBc or more at
+every corner and at both hot crossings, with the swing gain between 48.3 and 53.9 dB (ota bench, schematic).
+
+Four attempts at the 62 dB were recorded (swing gain over A0 in dB, in the order tt, ss_cold, ff_hot, ff 85 C
+1.08 V, ss 85 C 1.08 V, ff -40 C 1.08 V, ff -40 C 1.32 V):
+
+1. The kept design: 52.0/52.2, 53.9/54.4, 50.1/51.0, 48.3/50.6, 49.6/50.4, 52.6/53.7, 53.6/53.9.
+2. Fold sources 480u/2u: 53.4/53.6, 55.1/55.6, 51.5/52.4, 49.4/52.0, 51.0/51.9, 53.7/54.9, 54.8/55.1. The fold
+   gate area on the CMFB node is four times larger, so it was not kept.
+3. As 2, with NMOS cascodes 320u/2u: 55.1/55.4, 56.7/57.3, 53.4/54.2, 50.8/53.7, 52.6/53.6, 55.2/56.6,
+   56.5/56.9. Noise rose to 116.5 uV at 85 C and the phase margin fell to 63.8 degrees at ff_hot.
+4. Branches at 150 uA: 50.8/51.0, 52.5/53.1, 49.0/49.9, 46.7/49.4, 48.2/49.2, 51.2/52.4, 52.4/52.7, with SFDR
+   73.5 dBc at ff, 85 C, 1.08 V and noise 115.0 uV.
+
+The kit's low-voltage NMOS gives gm/gds of only 20 to 38 for L of 1 to 4 um at VDS of 0.2 to 0.4 V, so the
+NMOS side sets about 80 to 150 kohm at the output, which with 3.7 mS of input gm is 50 to 56 dB. 62 dB needs four
+times that resistance, which takes gain boosting or another device, not a longer channel. The row stays open.
+
+PMOS cascode bias off by 0.14 V
+-------------------------------
+The PMOS cascode replica was drawn with 32 um fingers, for which the kit's model gives a much higher source-gate
+voltage than for the OTA's 10 um fingers at the same current density. Every current mirror now keeps its fingers
+at 8 to 10 um.
+
+Output common mode 10 mV low
+----------------------------
+With the new bias the output common mode was 10 to 11 mV low at every corner, and SFDR at ff_hot fell to 74.4 dBc,
+because the vbref replica carried the mirrors' errors in a different ratio from the fold sources. The replica's
+fold device is now 18 um, which brings the common mode within 2 mV. The SFDR at ff_hot then moved to 76.7 dBc.
+Its third harmonic moves from -99.7 to -73.5 dBc between small changes of the OTA, which suggests two terms of
+opposite sign, so the hot rows have 6 to 7 dB of margin rather than more.
 
 First samples after a wake-up (open at ff_hot)
 ----------------------------------------------
@@ -74,3 +104,35 @@ Operating point of the whole circuit
 At ss_cold the operating point of the whole circuit failed after gmin and source stepping, because the
 bootstrap and summing nodes float at dc. A 1 Tohm shunt from every node to ground (the ngspice option rshunt) now
 lets gmin stepping converge. Its time constant on the summing node is seconds.
+
+Feedback factor of the noise bench
+----------------------------------
+The noise bench took the hold feedback factor as 0.78, from the input pair's gate capacitance at the operating
+point and an estimated 40 fF of wiring. It now measures it as the summing node's response to the output at
+100 MHz, with the output driven in series with the OTA. That reads 0.648 at tt on the schematic and 0.619 on the
+extracted core (the noise bench at tt, 27 C), because the input pair's gate-drain capacitance is multiplied by the
+swing of the fold node and the core's summing-node routes add 76 fF a side. The noise row still holds, since the
+figure is read across the next stage's capacitors and does not use the factor except for its dc path.
+
+Advance unreadable on the extracted core
+----------------------------------------
+The phases bench read the gate of each summing-node switch at the device. An extracted netlist renumbers its
+devices, and the gate net is the core's ph1a port, so on the extracted core the bench gave no figure, and a bench
+that read the top-level ph1a net no longer caught the core's ph1 and ph1a swapped (+0.56 ns instead of a negative
+lead). The core now drives both switches from one local buffer (sbpg). The bench reads that net inside the core,
+and the swap reads -0.53 ns at tt on the extracted core. The buffer also gives both sides one sampling edge.
+
+Floating switch gates in the static benches
+-------------------------------------------
+The noise and loop benches bias the bootstrapped gates through resistors to nets named inside the core. On the
+extracted core those nets are named xinp_gate and so on, and the resistors landed on new, empty nodes. The gates
+floated and the switches were open, yet the operating point still passed its checks (phase margin 81.5 instead
+of 83.4 degrees, noise 110.2 instead of 108.6 uV at tt). The benches now use the extracted names, and each gives
+no figure unless both bottom plates sit within 1 mV of the outputs in hold.
+
+Layout of the core
+------------------
+The first drawings failed DRC and LVS twice. A TopMetal1 connector of the output load ran along the gap between
+two MIM units (MIM.e), and is now centred on a unit row. A via of the dummy ring's vss tie landed on the input
+switch's input track and shorted vss to inp and inn, and the Metal2 ties had no via2 at the buses. The tie now
+sits at a free height, with via2 and via3 stacked there.
