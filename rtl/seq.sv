@@ -1,6 +1,6 @@
 module seq #(
-    parameter int unsigned RELEASE_COUNT = 3,
-    parameter int unsigned READY_COUNT = 5
+    parameter int unsigned RELEASE_COUNT = 2,
+    parameter int unsigned READY_COUNT = 4
 ) (
     input  logic clk,
     input  logic pd,
