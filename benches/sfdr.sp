@@ -20,13 +20,14 @@ xload vdd 0 outp outn ph2 ph2b ph2a ap an bp bn nextstage
 
 .tran 0.5n 14.05u
 .control
-save v(ap) v(an) v(bp) v(bn)
+save v(ap) v(an) v(bp) v(bn) v(sp) v(sn)
 run
 
 * the next-stage capacitors hold each sample through the following ph1
 let held = v(ap) - v(bp) - v(an) + v(bn)
-linearize held
-wrdata held.txt held
+let source = v(sp) - v(sn)
+linearize held source
+wrdata held.txt held source
 rusage time
 .endc
 .end
