@@ -8,24 +8,42 @@ xcboot top bottom cap_cmim w=36u l=36u
 
 * precharge while off
 xcharge vdd gate top top sg13_lv_pmos w=4u l=0.13u ng=2
-xdischarge bottom clkb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xdischarge bottom late vss vss sg13_lv_nmos w=1u l=0.13u
+
+* delayed discharge and output lift
+* late rises about 0.5 ns after clk falls and drops at once when clk rises. The bottom plate is
+* grounded only after the gate has left the input, because xtrack conducts while the gate is high
+* and would short the input to ground. xlift gives back to a floating output the charge that the
+* falling gate couples into it, which would otherwise pull the next stage's far plate below ground.
+xlatep late clk vdd vdd sg13_lv_pmos w=1u l=0.5u
+xlaten late clk vss vss sg13_lv_nmos w=1u l=0.13u
+xlift out late cap_cmim w=7u l=7u
 
 * bottom plate follows the input
 xtrack in gate bottom vss sg13_lv_nmos w=10u l=0.13u ng=4
-
-* holds the bottom plate while the gate charges, or its junctions
-* forward-bias as the top plate dumps charge onto the gate
 xbypass in clk bottom vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * top plate onto the gate
 xtop gate pgate top top sg13_lv_pmos w=12u l=0.13u ng=4
-xpgate_up pgate clk vdd top sg13_lv_pmos w=2u l=0.13u
-xpgate_down pgate clk bottom vss sg13_lv_nmos w=2u l=0.13u
+xpgate_up pgate gate top top sg13_lv_pmos w=2u l=0.13u
+
+* pgate to the bottom plate while on
+* The transmission gate passes the whole input range, so pgate settles within the phase. The pmos
+* sits in the top-plate well, because pmid rises above vdd at turn-off. xbleed gives pmid a dc
+* level while off, without which the operating point fails at ss, -40 C.
+xpgate_track pgate top pmid vss sg13_lv_nmos w=4u l=0.13u ng=2
+xpgate_down pmid clk bottom vss sg13_lv_nmos w=4u l=0.13u ng=2
+xpgate_downp pmid clkb bottom top sg13_lv_pmos w=4u l=0.13u ng=2
+xbleed pmid vdd bottom vss sg13_lv_nmos w=0.15u l=5u
+
+* pgate kick
+* clkb lifts pgate to the level of the top plate, which turns xtop off before the gate is pulled
+* down. A pull-up to vdd would leave xtop on, and the boot capacitor would discharge through the
+* input while the gate falls.
+xkick pgate clkb cap_cmim w=10u l=10u
 
 * gate pull-down, protected
-* kept weak on purpose: a slow gate fall sends the channel charge to the
-* driven side and keeps the floating bottom plate from dipping below ground
-xprotect gate vdd mid vss sg13_lv_nmos w=1.5u l=0.13u
-xoff mid clkb vss vss sg13_lv_nmos w=1.5u l=0.13u
+xprotect gate vdd mid vss sg13_lv_nmos w=2u l=0.13u
+xoff mid clkb vss vss sg13_lv_nmos w=1u l=0.13u
 
 .ends bootsw
