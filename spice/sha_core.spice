@@ -22,12 +22,6 @@ xcsn6 xn bpn cap_cmim w=12.86u l=12.86u
 xcsn7 xn bpn cap_cmim w=12.86u l=12.86u
 xcsn8 xn bpn cap_cmim w=12.86u l=12.86u
 
-* bottom-plate kick, 240 ff
-* Lifts the floating bottom plate as ph1b rises, against the input switch's turn-off charge, so the
-* summing node stays above ground through the flip. 120 fF left it at -3 mV at ff_hot.
-xkickp bpp ph1b cap_cmim w=12.5u l=12.5u
-xkickn bpn ph1b cap_cmim w=12.5u l=12.5u
-
 * summing-node switches
 * ph1ab is not used. vsum is fixed, so a plain nmos suffices and its
 * charge injection does not track the signal.
