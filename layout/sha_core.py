@@ -42,7 +42,7 @@ SBP_DRIVER = [
 
 UNIT = 12.86
 KICK = 12.5
-DRAW_KICK = True
+DRAW_KICK = False
 
 # sampling array, rows top to bottom: p units are sampled from inp
 PATTERN = ["ppnn", "nnpp", "nnpp", "ppnn"]
