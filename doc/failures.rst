@@ -43,8 +43,8 @@ fold device is now 18 um, which brings the common mode within 2 mV. The SFDR at 
 Its third harmonic moves from -99.7 to -73.5 dBc between small changes of the OTA, which suggests two terms of
 opposite sign, so the hot rows have 6 to 7 dB of margin rather than more.
 
-First samples after a wake-up (open at ff_hot)
-----------------------------------------------
+First samples after a wake-up
+----------------------------
 With 8 um preset switches the running OTA pushed the outputs up to 130 mV away from vcm while ready was low, and at
 ss_cold the first hold flagged ready had its common mode 32 mV off. Two attempts followed, each with the wake bench
 at all three corners:
@@ -59,8 +59,20 @@ at all three corners:
 The remaining error is a gain error that follows the output common mode. At ff_hot the fold sources carry about
 530 uA, need 0.23 V, and leave the NMOS cascode little room at the low end of the swing, so the OTA's gain moves
 with the common mode (see the first entry). After the release the common mode starts about 9 mV above its steady
-value and the CMFB removes about 40% of that per cycle. A flatter OTA gain at ff_hot, or releasing the preset two
-or three cycles before ready, are the candidate fixes.
+value and the CMFB removes about 40% of that per cycle.
+
+A probe of the wake bench at ff_hot then showed the cause of that start. When the preset was released, 500 ns after
+pd fell, vbref was still 7 mV below its final value, so the CMFB capacitors held the wrong charge, and the 6.7 pF of
+fold-source gates on vcmc multiplied that error about six times at the outputs (29 mV). Two further attempts
+followed:
+
+3. seq gained a second output, preset, released two counted edges before ready, and the refresh capacitors were
+   doubled to 1.2 pF, so that each refresh removes more of the error. With ready on the fifth edge the first
+   flagged hold at ff_hot was 99 uV off, too close to the limit.
+4. The bias reaches 90% within 127 to 266 ns after the new reference (see the first entry). With ready back on the
+   fourth counted edge and the preset released on the second, the first flagged hold is within 2.2 uV at
+   ff_hot, 1.7 uV at ss_cold and 0.8 uV at tt, and wake_ns is 700.2, 700.6 and 700.3 ns (wake bench, schematic,
+   before the drawn core and the new switch).
 
 Bootstrap capacitor bottom plate below ground
 ---------------------------------------------
@@ -73,7 +85,41 @@ Floating bottom plate after the input switch opens
 Once the input switch opens, the bottom plate carries little capacitance, and the switch's turn-off charge pulled
 it down by about 0.35 V, taking the summing node below ground before the flip. A capacitor from ph1b onto each
 bottom plate lifts it as ph1b rises. The sampled charge is unchanged, because the summing node already floats.
-With 120 fF the summing node still reached -3 mV at ff_hot once the CMFB capacitors had grown, so it is 240 fF.
+With 120 fF the summing node still reached -3 mV at ff_hot once the CMFB capacitors had grown, so it was 240 fF.
+The switch that turns off in order (below) made them unnecessary, and they are gone.
+
+Bootstrapped switch shorting its input at turn-off
+--------------------------------------------------
+In the first switch the gate of the top-plate PMOS was pulled only to vdd while the top plate sat at vin + vdd,
+so that PMOS stayed on, and the bottom plate was grounded while the tracking device and the main switch still
+conducted. At ff, -40 C, 1.32 V, as ph2 fell, the output fell from 0.865 V to 0.451 V while the next stage was
+still sampling. The same crowbar kicked the input at the end of ph1, took the summing node below ground (against
+which 240 fF kick capacitors had been added), and made the output common-mode spikes of every cycle. Now clkb
+kicks the PMOS gate (pgate) up to the top plate through a 10 um square MIM, so that PMOS is off before the gate
+falls, and the bottom plate is grounded only from a delayed clock (late), about 0.5 ns after clk falls. The kick
+capacitors are gone, and the lowest summing-node voltage is still 35 mV or more (phases bench, schematic).
+
+Four further failures were met on the way, each in the bench named:
+
+1. At ff, -40 C, 1.32 V the switch never turned on (bootsw bench, gate stuck at 0.76 V), because pgate was pulled
+   down through a path gated by the switch's own gate. xpgate_track now takes its gate from the top plate.
+2. At ss_cold the input switch never turned on (phases bench), because the ph1b edge takes about 1 ns there and
+   the 2 um pull-down of pgate lost to the kick. That path is now 4 um wide.
+3. Settling read 126.9 uV at tt (hold bench), because an NMOS on clk could not pass inputs near vdd - Vt to pgate,
+   and its subthreshold tail drew charge from the output through the hold. A transmission gate (xpgate_downp)
+   brought it to 29.8 uV.
+4. SFDR read 75.8 dBc at tt with a held gain of 0.972 (sfdr bench), because the falling gate coupled charge into
+   the next stage's floating plates and took the far plate to -0.28 to -0.36 V, where its ph2a switch leaks. A
+   7 um square MIM from late onto the output (xlift) gives that charge back. The sfdr bench now prints held_gain,
+   the held tone over the source tone, so that such a loss shows.
+
+At ss_cold the operating point of the sfdr bench failed until pmid got a dc level, from a 0.15/5 um bleed.
+
+Next stage's far plate below ground
+-----------------------------------
+The benches' next stage had its far plates grounded through an NMOS on ph2a. Just after ph2a fell they went to
+-0.36 to -0.47 V, that NMOS conducted with its source below ground, and the next stage lost 2.4% (tt) to 3.6%
+(ff_hot) of its held amplitude. The far plates now go to a 0.3 V reference, as in the MDAC that will follow.
 
 Output common mode and settling with 100 fF CMFB capacitors
 -----------------------------------------------------------
