@@ -71,8 +71,8 @@ followed:
    flagged hold at ff_hot was 99 uV off, too close to the limit.
 4. The bias reaches 90% within 127 to 266 ns after the new reference (see the first entry). With ready back on the
    fourth counted edge and the preset released on the second, the first flagged hold is within 2.2 uV at
-   ff_hot, 1.7 uV at ss_cold and 0.8 uV at tt, and wake_ns is 700.2, 700.6 and 700.3 ns (wake bench, schematic,
-   before the drawn core and the new switch).
+   ff_hot, 1.7 uV at ss_cold and 0.8 uV at tt, and wake_ns is 700.2, 700.6 and 700.3 ns (wake bench, extracted
+   core with the first switch).
 
 Bootstrap capacitor bottom plate below ground
 ---------------------------------------------
