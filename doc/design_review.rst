@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work began, by reviewers who had no part in it and worked concrete cases
-through it. A second review of the plan added cases S1 to S3. Each finding is listed once, with the run or test
-that now covers it. "Not yet" means that no run covers it so far.
+through it. A second review of the plan added cases S1 to S3. Runs of the first transistor circuit at the
+crossings of the specification's ranges, outside CI, added cases C1 to C9. Each finding is listed once, with the
+run or test that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -86,9 +87,9 @@ that now covers it. "Not yet" means that no run covers it so far.
      - The binding rows are run with the schematic core while the core is drawn, so routing capacitance on the
        summing nodes could cost SFDR and settling unseen.
      - serious
-     - Once the core is drawn, its layout key makes every bench of the configuration simulate the extracted
-       core, and the core-alone row is an addition.
-     - not yet (the core is not drawn)
+     - The core is drawn (layout/sha_core.py). Its layout key makes every bench of signoff/sha.toml simulate
+       the extracted core, and signoff/sha_core.toml adds DRC, LVS and the core-alone row core_sfdr.
+     - every bench of signoff/sha.toml; signoff/sha_core.toml
    * - S2
      - The CMFB switches sit near 0.6 V, where a transmission gate of short devices does not conduct at
        ss_cold.
@@ -103,3 +104,62 @@ that now covers it. "Not yet" means that no run covers it so far.
      - The input alternates at full scale. wake_ns is the end of the first hold flagged ready, and the run gives
        no figure unless that hold and the next three are within 100 uV and 20 mV.
      - wake bench and the tests of its post script
+   * - C1
+     - At ff, 85 C, 1.08 V SFDR was 64.8 dBc, because the constant-gm reference ran 1.5 times its typical
+       current and the fold node had no room at the low end of the swing. ss, 85 C, 1.08 V gave 70.2 dBc.
+     - serious
+     - rsil reference, whose temperature coefficient offsets the mobility's; cascode biases that track the
+       fold vdsat; OTA devices near weak inversion. The swing gain stays below 62 dB (four recorded attempts).
+     - rows sfdr_fast_hot_low_supply and sfdr_slow_hot_low_supply; ota_gain_swing (pending)
+   * - C2
+     - At ff_hot the first sample flagged ready was 168 uV off, because vbref was still 7 mV low when the
+       CMFB preset was released.
+     - serious
+     - Faster bias start-up; seq releases the preset two counted edges before ready; refresh capacitors of
+       1.2 pF.
+     - wake row at every corner
+   * - C3
+     - In a stretched hold at ff_hot the output moved 34 uV after 47 ns, so the settling figure was mostly a
+       tail.
+     - serious
+     - The tail was the common mode of the floating summing nodes drifting with leakage at 85 C (2.7 mV in
+       1 us) through the OTA's common-mode-dependent gain, and the CM loop still converging. The flatter OTA
+       and the faster CMFB remove most of it. The hold bench prints drift_uv from 250 ns to 1 us.
+     - settling row; drift_uv of the hold bench
+   * - C4
+     - An output common-mode figure under 1 mV is judged not measured, so a better CMFB could fail CI.
+     - minor
+     - The hold bench lists settle_uv, drift_uv, cm_mv and offset_mv in as_printed.
+     - output_cm rows
+   * - C5
+     - The bootstrapped switch shorted its input at turn-off: the top-plate PMOS stayed on and the bottom plate
+       was grounded while the switch conducted (outp fell from 0.865 to 0.451 V at ff, -40 C, 1.32 V).
+     - serious
+     - pgate is kicked to the top plate by clkb, and the bottom plate is grounded from a delayed clock. The
+       kick capacitors on the bottom plates are gone.
+     - bootsw bench and row bootsw_vgs; phases and hold benches; summing_node_min row
+   * - C6
+     - The next stage lost 2.4 to 3.6% of what it held, because its far plate fell below ground and its ph2a
+       switch leaked.
+     - serious
+     - The next stage's far plates go to a 0.3 V reference; xlift gives back the gate's coupled charge; the
+       sfdr bench prints held_gain.
+     - sfdr bench (held_gain)
+   * - C7
+     - The top level's connectivity was written twice, in spice/sha.spice and in the static benches.
+     - minor
+     - spice/sha_analog.spice holds the analog part once, with the OTA's inputs, outputs and CM input as
+       ports of their own; the top level and the static benches instantiate it.
+     - noise and loop benches, which now also check that the feedback switches conduct
+   * - C8
+     - The OTA's sizes could not be read from the tables, which had no 0.35 um length and held VDS and VSB
+       fixed.
+     - minor
+     - design/gmid.py covers VDS, VSB and the lengths used; design/ota_sizing.py and design/bias_sizing.py
+       derive the sizes; the ota bench prints each device's current, gm/ID and vds - vdsat.
+     - tests/test_gmid.py; ota bench
+   * - C9
+     - A fresh machine could not draw the plots, because matplotlib was not installed.
+     - minor
+     - requirements.txt installs it; the README says how to run one bench by hand.
+     - .ci/run
