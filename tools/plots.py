@@ -15,7 +15,7 @@ import wake
 
 
 def spectrum(run, out):
-    time, value = sfdr.load(run / "sfdr" / "tt" / "held.txt")
+    time, value, _ = sfdr.load(run / "sfdr" / "tt" / "held.txt")
     record = sfdr.samples(time, value)
     power = sfdr.power_spectrum(record)
     dbfs = 10 * np.log10(power / power[sfdr.TONE_BIN] + 1e-30)
