@@ -3,6 +3,7 @@ import sys
 
 import numpy as np
 
+import record
 import sfdr
 
 PERIOD = 100e-9
@@ -19,7 +20,7 @@ def samples(time, value):
 
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    time, value = sfdr.load(os.path.join(folder, "held.txt"))
+    time, value = record.load(os.path.join(folder, "held.txt"), 2, "core")
     print(f"sfdr_dbc = {sfdr.sfdr_dbc(samples(time, value)):.3f}")
 
 
