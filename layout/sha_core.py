@@ -1,3 +1,4 @@
+import itertools
 import json
 import os
 import subprocess
@@ -15,34 +16,41 @@ LAYER = {
 }
 METAL = {1: "m1", 2: "m2", 3: "m3", 4: "m4", 5: "m5", 6: "tm1"}
 
-# bootstrapped switch: name, kind, w (um), ng, drain, gate, source
+# bootstrapped switch: name, kind, w (um), l (um), ng, drain, gate, source, bulk
 BOOTSW = [
-    ("xsw", "nmos", 100, 20, "in", "gate", "out"),
-    ("xtrack", "nmos", 10, 4, "in", "gate", "bottom"),
-    ("xbypass", "nmos", 4, 2, "in", "clk", "bottom"),
-    ("xdischarge", "nmos", 4, 2, "bottom", "clkb", "vss"),
-    ("xpgate_down", "nmos", 2, 1, "pgate", "clk", "bottom"),
-    ("xprotect", "nmos", 1.5, 1, "gate", "vdd", "mid"),
-    ("xoff", "nmos", 1.5, 1, "mid", "clkb", "vss"),
-    ("xcharge", "pmos", 4, 2, "vdd", "gate", "top"),
-    ("xtop", "pmos", 12, 4, "gate", "pgate", "top"),
-    ("xpgate_up", "pmos", 2, 1, "pgate", "clk", "vdd"),
+    ("xsw", "nmos", 100, 0.13, 20, "in", "gate", "out", "vss"),
+    ("xtrack", "nmos", 10, 0.13, 4, "in", "gate", "bottom", "vss"),
+    ("xbypass", "nmos", 4, 0.13, 2, "in", "clk", "bottom", "vss"),
+    ("xdischarge", "nmos", 1, 0.13, 1, "bottom", "late", "vss", "vss"),
+    ("xlaten", "nmos", 1, 0.13, 1, "late", "clk", "vss", "vss"),
+    ("xpgate_track", "nmos", 4, 0.13, 2, "pgate", "top", "pmid", "vss"),
+    ("xpgate_down", "nmos", 4, 0.13, 2, "pmid", "clk", "bottom", "vss"),
+    ("xbleed", "nmos", 0.15, 5, 1, "pmid", "vdd", "bottom", "vss"),
+    ("xprotect", "nmos", 2, 0.13, 1, "gate", "vdd", "mid", "vss"),
+    ("xoff", "nmos", 1, 0.13, 1, "mid", "clkb", "vss", "vss"),
+    ("xcharge", "pmos", 4, 0.13, 2, "vdd", "gate", "top", "top"),
+    ("xtop", "pmos", 12, 0.13, 4, "gate", "pgate", "top", "top"),
+    ("xpgate_up", "pmos", 2, 0.13, 1, "pgate", "gate", "top", "top"),
+    ("xpgate_downp", "pmos", 4, 0.13, 2, "pmid", "clkb", "bottom", "top"),
+    ("xlatep", "pmos", 1, 0.5, 1, "late", "clk", "vdd", "vdd"),
 ]
 BOOT_CAP = 36.0
+
+# small capacitors above the tracks: name, side (um), top plate, bottom plate
+BOOT_CAPS = [("xlift", 7, "out", "late"), ("xkick", 10, "pgate", "clkb")]
 BOOT_PORTS = ["vss", "in", "out", "clk", "clkb", "vdd"]
-BOOT_TRACKS = BOOT_PORTS + sorted({net for row in BOOTSW for net in row[4:]} - set(BOOT_PORTS) | {"top", "bottom"})
+BOOT_NETS = {net for device in BOOTSW for net in device[5:]} | {net for cap in BOOT_CAPS for net in cap[2:]}
+BOOT_TRACKS = BOOT_PORTS + sorted(BOOT_NETS - set(BOOT_PORTS) | {"top", "bottom"})
 
 # summing-node switch driver, the same table form
 SBP_DRIVER = [
-    ("xsbd1n", "nmos", 1, 1, "sbpgb", "ph1a", "vss"),
-    ("xsbd2n", "nmos", 4, 2, "sbpg", "sbpgb", "vss"),
-    ("xsbd1p", "pmos", 2, 1, "sbpgb", "ph1a", "vdd"),
-    ("xsbd2p", "pmos", 8, 2, "sbpg", "sbpgb", "vdd"),
+    ("xsbd1n", "nmos", 1, 0.13, 1, "sbpgb", "ph1a", "vss", "vss"),
+    ("xsbd2n", "nmos", 4, 0.13, 2, "sbpg", "sbpgb", "vss", "vss"),
+    ("xsbd1p", "pmos", 2, 0.13, 1, "sbpgb", "ph1a", "vdd", "vdd"),
+    ("xsbd2p", "pmos", 8, 0.13, 2, "sbpg", "sbpgb", "vdd", "vdd"),
 ]
 
 UNIT = 12.86
-KICK = 12.5
-DRAW_KICK = False
 
 # sampling array, rows top to bottom: p units are sampled from inp
 PATTERN = ["ppnn", "nnpp", "nnpp", "ppnn"]
@@ -151,17 +159,21 @@ def label(cell, level, text, x, y):
 
 # transistors
 
-def mos(cell, kind, w, ng, x, y):
-    finger = w / ng
-    cell.add(gdstk.Reference(pcell(kind, w=f"{w}u", l="0.13u", ng=ng), (x, y)))
-    width = 0.3 + 0.51 * ng
-    strips = [x + 0.15 + 0.51 * i for i in range(ng + 1)]
-    gates = [x + 0.405 + 0.51 * i for i in range(ng)]
+def mos(cell, kind, w, length, ng, x, y):
+    cell.add(gdstk.Reference(pcell(kind, w=f"{w}u", l=f"{length}u", ng=ng), (x, y)))
+
+    # a finger under 0.3 um still has 0.3 um contact pads, and its gate keeps 0.07 um from them
+    finger = max(w / ng, 0.3)
+    offset = 0.37 if w / ng < 0.3 else 0.34
+    pitch = 2 * offset - 0.3 + length
+    width = 0.3 + pitch * ng
+    strips = [x + 0.15 + pitch * i for i in range(ng + 1)]
+    gates = [x + offset + length / 2 + pitch * i for i in range(ng)]
     top = y + finger
 
     # gate bar above the channel
     for gate in gates:
-        rect(cell, "poly", gate - 0.065, top, gate + 0.065, top + 0.3)
+        rect(cell, "poly", gate - length / 2, top, gate + length / 2, top + 0.3)
     bar0, bar1 = gates[0] - 0.15, gates[-1] + 0.15
     rect(cell, "poly", bar0, top + 0.25, bar1, top + 0.55)
     count = int((bar1 - bar0 - 0.3) / 0.4) + 1
@@ -193,39 +205,41 @@ def riser(cell, start, y):
     via(cell, 2, x, y)
 
 
-def row(cell, devices, x0, y0, tracks, bulk_p=None):
+def row(cell, devices, x0, y0, tracks):
     # every terminal rises on metal2 to its own track on metal3
     taps = {}
     x = x0
     top = y0
     nmos_end = x0
-    well = None
-    for name, kind, w, ng, drain, gate, source in devices:
-        if kind == "pmos" and well is None:
+    for (kind, bulk), group in itertools.groupby(devices, key=lambda device: (device[1], device[8])):
+        well = x
+        if kind == "pmos":
             x += 1.0
-            well = x - 1.0
-        pins, end, height = mos(cell, kind, w, ng, x, y0)
-        top = max(top, height)
-        for terminal, net in zip("dgs", (drain, gate, source)):
-            taps.setdefault(net, []).append(pins[terminal])
-        if kind == "nmos":
-            nmos_end = end
-        x = end + 2.4
+        group_top = y0
+        for name, kind, w, length, ng, drain, gate, source, bulk in group:
+            pins, end, height = mos(cell, kind, w, length, ng, x, y0)
+            group_top = max(group_top, height)
+            for terminal, net in zip("dgs", (drain, gate, source)):
+                taps.setdefault(net, []).append(pins[terminal])
+            if kind == "nmos":
+                nmos_end = end
+            x = end + 2.4
+        top = max(top, group_top)
+
+        # well tie right of each pmos group, wells of other nets 2 um apart
+        if kind == "pmos":
+            tap_x = x - 1.4
+            cell.add(gdstk.Reference(pcell("ntap1", w="1u", l="3u"), (tap_x, y0)))
+            via(cell, 1, tap_x + 0.5, y0 + 1.5)
+            taps.setdefault(bulk, []).append((tap_x + 0.5, y0 + 1.5))
+            rect(cell, "nwell", well, y0 - 0.8, tap_x + 1.5, max(group_top + 0.4, y0 + 3.3))
+            x = tap_x + 3.6
 
     # substrate tie under the nmos devices
     length = round(nmos_end - x0 + 3.0, 1)
     cell.add(gdstk.Reference(pcell("ptap1", w=f"{length}u", l="1u"), (x0 - 2.0, y0 - 3.0)))
     via(cell, 1, x0 - 1.5, y0 - 2.5)
     taps.setdefault("vss", []).append((x0 - 1.5, y0 - 2.5))
-
-    # well tie right of the pmos devices
-    if well is not None:
-        tap_x = x - 1.4
-        cell.add(gdstk.Reference(pcell("ntap1", w="1u", l="3u"), (tap_x, y0)))
-        via(cell, 1, tap_x + 0.5, y0 + 1.5)
-        taps.setdefault(bulk_p, []).append((tap_x + 0.5, y0 + 1.5))
-        rect(cell, "nwell", well, y0 - 0.8, tap_x + 1.5, top + 0.4)
-        x = tap_x + 2.4
 
     for net, points in taps.items():
         if net in tracks:
@@ -238,9 +252,9 @@ def row(cell, devices, x0, y0, tracks, bulk_p=None):
 
 def bootsw():
     cell = gdstk.Cell("bootsw")
-    device_top = max(w / ng for _, _, w, ng, *_ in BOOTSW) + 0.6
+    device_top = max(max(w / ng, 0.3) for _, _, w, _, ng, *_ in BOOTSW) + 0.6
     tracks = {net: device_top + 1.5 + i for i, net in enumerate(BOOT_TRACKS)}
-    taps, end, _ = row(cell, BOOTSW, 0.0, 0.0, tracks, bulk_p="top")
+    taps, end, _ = row(cell, BOOTSW, 0.0, 0.0, tracks)
     port_x = end + 1.0
 
     # boot capacitor left of the row, bottom plate on a tab, top plate on an island
@@ -256,6 +270,21 @@ def bootsw():
     stack(cell, 3, 5, cap_x - 6.9, top_y)
     taps["bottom"].append((cap_x - 1.8, bottom_y))
     taps["top"].append((cap_x - 6.9, top_y))
+
+    # lift and kick capacitors: bottom plate down on metal5, top plate out on TopMetal1
+    x, y = 2.0, max(tracks.values()) + 2.0
+    for name, side, plus, minus in BOOT_CAPS:
+        cell.add(gdstk.Reference(pcell("cmim", w=f"{side}u", l=f"{side}u"), (x, y)))
+        vwire(cell, 5, x + 1.0, y, tracks[minus], 1.0)
+        stack(cell, 3, 5, x + 1.0, tracks[minus])
+        taps[minus].append((x + 1.0, tracks[minus]))
+        middle = y + side / 2
+        rect(cell, "tm1", x + side - 1.0, middle - 0.82, x + side + 3.02, middle + 0.82)
+        topvia(cell, x + side + 2.2, middle)
+        vwire(cell, 5, x + side + 2.2, middle, tracks[plus], 1.0)
+        stack(cell, 3, 5, x + side + 2.2, tracks[plus])
+        taps[plus].append((x + side + 2.2, tracks[plus]))
+        x += side + 5.0
 
     for net, y in tracks.items():
         xs = [point[0] for point in taps[net]]
@@ -446,29 +475,6 @@ def build():
         hwire(top, 2, bus(side, "vss"), ring_x, ring_y, 0.4)
         taps[side]["vss"].append((ring_y, 2))
 
-    # kick capacitors below the output load: top plate on bp, bottom plate on ph1b
-    if DRAW_KICK:
-        kick = pcell("cmim", w=f"{KICK}u", l=f"{KICK}u")
-        kick_y = ys[4]
-        for side in sides:
-            sign = 1 if side == "left" else -1
-            x = cn_right - 0.6 - KICK if side == "left" else mirror(cn_right - 0.6)
-            top.add(gdstk.Reference(kick, (x, kick_y)))
-            edge = x - 0.6 if side == "left" else x + KICK + 0.6
-            plate_y, bottom_y = kick_y + KICK / 2 + 2.0, kick_y + KICK / 2 - 3.0
-            island = edge - sign * 2.5
-            rect(top, "m5", island - 1.0, plate_y - 0.8, island + 1.0, plate_y + 0.8)
-            topvia(top, island + sign * 0.3, plate_y)
-            near = x + 0.13 if side == "left" else x + KICK - 0.13
-            rect(top, "tm1", island - sign * 0.52, plate_y - 0.82, near + sign * 1.0, plate_y + 0.82)
-            via(top, 4, island - sign * 0.6, plate_y)
-            hwire(top, 4, bus(side, "bp"), island - sign * 0.6, plate_y, 0.6)
-            joins[side].append(plate_y)
-            rect(top, "m5", edge - sign * 2.0, bottom_y - 0.8, edge + sign * 0.1, bottom_y + 0.8)
-            stack(top, 2, 5, edge - sign * 1.2, bottom_y)
-            hwire(top, 2, bus(side, "ph1b"), edge - sign * 1.2, bottom_y, 0.4)
-            taps[side]["ph1b"].append((bottom_y, 2))
-
     # bootstrapped switches on both sides, ports facing the buses
     boot_edge = bus_x["ph1"] - 1.5
     boot_height = BOOT_CAP + 1.2
@@ -493,7 +499,7 @@ def build():
 
     # reset switch below the array, jumpers on metal4 down to the bottom lines
     reset_y = core["bottom"] - boot_height - 4.0
-    reset_edge = center + 20.0
+    reset_edge = center + 45.0
     ports = place(top, boot, boot_ports, reset_edge - port_x, reset_y + 3.0)
     bottom_nets = ["ph1", "ph1b", "ph2", "ph2b", "vdd", "vss", "outp", "outn"]
     line_y = {net: reset_y - 4.0 - 1.2 * i for i, net in enumerate(bottom_nets)}
@@ -521,7 +527,7 @@ def build():
     # summing-node switches above the bars, same orientation on both sides, and their driver above them
     sbp_y = core["top"] + 12.0
     tracks = {net: sbp_y + 7.5 + i for i, net in enumerate(["vss", "vsum", "sbpg", "ph1a", "sbpgb", "vdd"])}
-    device = [("x", "nmos", 20, 4, "x", "sbpg", "vsum")]
+    device = [("x", "nmos", 20, 0.13, 4, "x", "sbpg", "vsum", "vss")]
     track_x = {net: [] for net in tracks}
     for net, x in (("xp", center - 12.0), ("xn", center + 12.0 - 2.34)):
         pins, _, _ = row(top, device, x, sbp_y, tracks)
@@ -531,7 +537,7 @@ def build():
         drain_x, drain_y = pins["x"][0]
         vwire(top, 2, drain_x, drain_y, core["bar"][net], 0.3)
         stack(top, 2, 5, drain_x, core["bar"][net])
-    pins, _, _ = row(top, SBP_DRIVER, center - 32.0, tracks["vdd"] + 4.0, tracks, bulk_p="vdd")
+    pins, _, _ = row(top, SBP_DRIVER, center - 32.0, tracks["vdd"] + 4.0, tracks)
     for name, points in pins.items():
         if name in tracks:
             track_x[name] += [p[0] for p in points]
