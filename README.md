@@ -14,8 +14,8 @@ CMFB sets the output common mode to vcm (0.6 V). The supply is 1.08 to 1.32 V an
                                    [S_bp, ph1a] to vsum │  cascode   │        │
   inn ── mirror of the above ─────────────── xn ─┴───┤+ OTA       ├── outn ─┴─ [S_rst, boot, ph1]
                                                       └──┬──────┬──┘
-  clk ─► clkgen ─► ph1 ph1a ph2 ph2a    vcm, ready ─► SC CMFB    bias ─► vbp vbpc vbnc vbref vsum
-  pd ──► seq (logic) ─► ready                                     ▲ pd
+  clk ─► clkgen ─► ph1 ph1a ph2 ph2a    vcm, preset ─► SC CMFB   bias ─► vbp vbpc vbnc vbref vsum
+  pd ──► seq (logic) ─► preset, ready                             ▲ pd
 ```
 
 ## Results
@@ -74,29 +74,46 @@ Two commands on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make` | synthesises the sequencer to the kit's cells (build/seq.spice) and runs the SFDR bench at tt, printing its figures |
-| `make check` | the tests of the post scripts, then `signoff run` on every configuration in signoff/, then the pending list (what CI runs) |
+| `make` | synthesises the sequencer to the kit's cells (build/seq.spice), draws the core (build/gds/sha_core.gds) and runs the SFDR bench at tt, printing its figures |
+| `make check` | the tests of the post scripts and design scripts, then `signoff run` on every configuration in signoff/, then the pending list (what CI runs) |
 
-`make tables` writes the gm/ID and inverter-delay tables that the sizes were taken from (design/gmid.py and
-design/delay.py, into build/tables). `python3 tools/plots.py` redraws the plots of doc/ from a sign-off run, and
-`python3 tools/runtimes.py` lists the wall time of its bench runs.
+Other targets:
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Yosys, OpenROAD
-and IHP SG13G2 under PDK_ROOT. signoff judges every row of the specification over corners and mismatch. Only its
-last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+| command | what it does |
+|---|---|
+| `make layout` | draws the core with layout/sha_core.py and redraws doc/sha_core_layout.png |
+| `make tables` | the gm/ID tables over VDS, VSB and length, and the inverter-delay tables (design/gmid.py, design/delay.py, into build/tables) |
+| `make crossings` | the shortest bench of each block at the crossings of the specification's ranges, into doc/crossings.rst (outside CI) |
+| `make mismatch` | the hold bench on 30 fixed-seed mismatch samples at tt, into doc/mismatch.rst (outside CI) |
+
+`python3 design/ota_sizing.py` and `python3 design/bias_sizing.py` derive the OTA and bias sizes from the tables
+and print a summary that matches the netlists. `python3 tools/plots.py` redraws the plots of doc/ from a sign-off
+run, and `python3 tools/runtimes.py` lists the wall time of its bench runs.
+
+One bench runs by hand at one corner with `signoff sim signoff/sha.toml hold --corner tt` (after `make seq layout`);
+`--samples 0` leaves out the mismatch samples and `--at vdd=1.08 --at temp=85` moves the corner's supply and
+temperature. The assembled deck of each run is build/signoff/sha.sim.hold/spec/hold/tt/run.sp, beside its log
+run.log and the records that the post scripts read. The core alone runs with
+`signoff sim signoff/sha_core.toml core --corner tt`.
+
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Yosys, OpenROAD,
+KLayout's Python module ($PYTHON_EXE) and IHP SG13G2 under PDK_ROOT. signoff judges every row of the specification
+over corners and mismatch. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything
+that failed is on the pending list.
 
 ## Blocks
 
 | block | file | function |
 |---|---|---|
-| sha | spice/sha.spice | top level, joining the blocks with estimated wire loads (cparasitic) |
-| sha_core | spice/sha_core.spice | input, summing-node, feedback and reset switches, 2 x 8 units of 250 fF Cs, Cn of 2.0 pF a side |
-| bootsw | spice/bootsw.spice | bootstrapped NMOS switch with a 1.95 pF boot capacitor |
-| ota | spice/ota.spice | folded cascode, PMOS input, tail 400 uA |
-| cmfb | spice/cmfb.spice | switched-capacitor CMFB, Cc = Cr = 600 fF, preset while ready is low |
-| bias | spice/bias.spice | constant-gm reference with rppd, start-up and power-down, vsum divider |
+| sha | spice/sha.spice | top level: clkgen and sha_analog |
+| sha_analog | spice/sha_analog.spice | bias, core, OTA and CMFB with the wire loads of the top-level routes; the static benches use it too |
+| sha_core | spice/sha_core.spice, layout/sha_core.py | input, summing-node, feedback and reset switches, the summing-node switch driver, 2 x 8 units of 250 fF Cs in a common-centroid array with a dummy ring, Cn of 2.0 pF a side; drawn and extracted |
+| bootsw | spice/bootsw.spice | bootstrapped NMOS switch, 1.95 pF boot capacitor, pgate kicked off before the gate falls, bottom plate discharged late |
+| ota | spice/ota.spice | folded cascode, PMOS input, tail 400 uA, branches 100 uA |
+| cmfb | spice/cmfb.spice | switched-capacitor CMFB, Cc = 600 fF, Cr = 1.2 pF, preset while preset is high |
+| bias | spice/bias.spice | constant-gm reference on rsil, start-up and power-down, tracking cascode biases, vbref replica, vsum divider |
 | clkgen | spice/clkgen.spice | non-overlapping phases with ph1a and ph2a leading by about 1.2 ns, pd gate |
-| seq | rtl/seq.sv | pd synchroniser, four-cycle count behind sg13g2_lgcp_1, ready |
+| seq | rtl/seq.sv | pd synchroniser, count behind sg13g2_lgcp_1, preset released on the second counted edge, ready on the fourth |
 
 ## Ports
 
@@ -108,31 +125,34 @@ last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that
 | clk | input | 0 to vdd, 10 MHz | high is sampling |
 | vcm | input | 0.6 V | common-mode reference of the CMFB |
 | pd | input | 0 to vdd | power-down, active high, asynchronous |
-| ready | output of seq, input of sha | 0 to vdd | samples are valid; the CMFB is preset while it is low |
+| preset | output of seq, input of sha | 0 to vdd | high in power-down and for the first two counted edges; the CMFB is preset while it is high |
+| ready | output of seq | 0 to vdd | samples are valid, from the fourth counted edge after the synchronised release |
 | ph2, ph2b, ph2a | output | 0 to vdd | the next stage's sampling phase, its complement and its advanced phase |
 
 ## Benches
 
 Every bench drives the inputs through 100 ohm and the clock with 200 ps edges, and loads the outputs with the next
-stage's sampling network (a bootstrapped switch on ph2 into 2.0 pF, bottom plate grounded on ph2a). Benches that do
-not exercise the wake-up tie ready high.
+stage's sampling network (a bootstrapped switch on ph2 into 2.0 pF, far plate to a 0.3 V reference through an NMOS
+on ph2a, as in the MDAC that follows). Benches that do not exercise the wake-up tie preset low.
 
 | bench | deck | figures |
 |---|---|---|
-| hold | benches/hold.sp | gain, settle_uv (against a hold stretched to 1 us), cm_mv, offset_mv |
-| sfdr | benches/sfdr.sp, benches/sfdr.py | sfdr_dbc from 128 held samples of a 4.609375 MHz tone, after 12 discarded |
-| noise | benches/noise.sp | noise_uv, ota_uv: static hold, read across the next-stage capacitors |
+| hold | benches/hold.sp | gain, settle_uv (against a hold stretched to 1 us), drift_uv (that hold from 250 ns to 1 us), cm_mv, offset_mv |
+| sfdr | benches/sfdr.sp, benches/sfdr.py | sfdr_dbc from 128 held samples of a 4.609375 MHz tone, after 12 discarded; held_gain, the held tone over the source's |
+| noise | benches/noise.sp | beta (hold feedback factor at 100 MHz), noise_uv, ota_uv: static hold, read across the next-stage capacitors |
 | loop | benches/loop.sp, benches/loop.py | pm_deg, cm_pm_deg by double injection, differential at the OTA inputs, common mode at the CMFB output |
-| phases | benches/phases.sp | advance_ns, sum_min_mv, sbp_charge_fc |
+| phases | benches/phases.sp | advance_ns (the summing-node switch driver's output against the input switch's gate), sum_min_mv |
 | wake | benches/wake.sp, benches/wake.py | wake_ns, with the gate netlist of seq |
 | power | benches/power.sp | active_mw, pd_ua, with the gate netlist of seq |
 | startup | benches/startup.sp | start_ratio of the bias alone |
-| ota | benches/ota.sp | a0_db, gain_swing_db, gamma_nf |
+| ota | benches/ota.sp | a0_db, gain_swing_db, gamma_nf, and each device's current, gm/ID and vds - vdsat as diagnostic lines |
+| bootsw | benches/bootsw.sp | ron_max_ohm, ron_min_ohm over the 0.4 to 0.8 V input, q_in_fc, q_out_fc, kick_mv, vgs_max_v, vds_max_v |
+| core (signoff/sha_core.toml) | benches/core.sp, benches/core.py | sfdr_dbc of the charge that the extracted core alone samples and flips, read at xp and xn |
 
 The noise and loop benches give the floating nodes a dc level with noiseless elements and give no figure unless
-the operating point has the output common mode within 20 mV of 0.6 V and every OTA device saturated. The wake
-post script gives no figure unless the first hold flagged ready and the three after it are within 100 uV of their
-final values and 20 mV of the common mode.
+the operating point has the output common mode within 20 mV of 0.6 V, every OTA device saturated and the bottom
+plates within 1 mV of the outputs. The wake post script gives no figure unless the first hold flagged ready and the
+three after it are within 100 uV of their final values and 20 mV of the common mode.
 
 ## Run times
 
