@@ -182,3 +182,13 @@ The first drawings failed DRC and LVS twice. A TopMetal1 connector of the output
 two MIM units (MIM.e), and is now centred on a unit row. A via of the dummy ring's vss tie landed on the input
 switch's input track and shorted vss to inp and inn, and the Metal2 ties had no via2 at the buses. The tie now
 sits at a free height, with via2 and via3 stacked there.
+
+Settling at ss, 85 C, 1.08 V (open)
+-----------------------------------
+The crossing runs (doc/crossings.rst) found the settling row missed at ss, 85 C, 1.08 V with the capacitors at
+wcs: 355.7 uV against 100 uV, on the extracted core. Every other crossing settles within 72 uV. A probe of that
+hold shows the outputs slewing for about 22 ns, the rising side on the 100 uA PMOS branch while the output common
+mode dips by 80 mV, and then a linear time constant of 4.1 ns, twice the plan's 1.9 ns at ss_cold, so the error
+at the end of the 47 ns hold is still 0.35 mV. The branch current is the lever, but 150 uA branches were the
+fourth attempt on the OTA gain above, and cost SFDR at ff, 85 C, 1.08 V (73.5 dBc) and noise (115.0 uV). The case
+is on the pending list.

@@ -22,6 +22,10 @@ CASES = [
 ]
 
 
+NETLIST = ("As in signoff/sha.toml, sha_core is simulated from its extraction and the other blocks from their "
+           "schematics. signoff's tables call such a mix 'schematic'.")
+
+
 def simulate(case, out, benches):
     name, corner, settings, _ = case
     command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "--samples", "0",
@@ -30,6 +34,7 @@ def simulate(case, out, benches):
         command += ["--at", setting]
     result = subprocess.run(command, capture_output=True, text=True)
     (out / f"{name}.log").write_text(result.stdout + result.stderr)
+    (out / f"{name}.code").write_text(f"{result.returncode}\n")
     return result.returncode
 
 
@@ -41,26 +46,20 @@ def describe_run():
     return f"commit {commit or 'unknown'}{' with uncommitted changes' if dirty else ''}, run on {day}"
 
 
-def netlists(folder):
-    values = folder / "spec" / "values.csv"
-    if not values.exists():
-        return set()
-    lines = values.read_text().splitlines()[1:]
-    return {line.rsplit(",", 1)[-1] for line in lines if line}
-
-
 def literal(table):
     return ["::", ""] + ["   " + row for row in table.read_text().splitlines()] + [""]
 
 
-def report(out, codes, benches):
+def report(out, codes, benches, run):
     lines = [
         "Crossings",
         "=========",
         "",
         "The shortest bench of each block was run once at each crossing that the specification's ranges",
         "allow, outside CI, by ``make crossings`` (tools/crossings.py). Each table below is the signoff table of",
-        f"that case. Run: {describe_run()}, benches {', '.join(benches)}.",
+        f"that case. Run: {run}, benches {', '.join(benches)}.",
+        "",
+        NETLIST,
         "",
     ]
     for case in CASES:
@@ -69,9 +68,7 @@ def report(out, codes, benches):
         table = folder / "spec" / "table.md"
         title = f"{about} ({corner}{''.join(' ' + s for s in settings)})"
         lines += [title, "-" * len(title), ""]
-        kinds = netlists(folder)
-        if kinds:
-            lines += [f"Netlist: {', '.join(sorted(kinds))}. signoff sim exited with {codes[name]}.", ""]
+        lines += [f"signoff sim exited with {codes[name]}.", ""]
         if table.exists():
             lines += literal(table)
         else:
@@ -85,15 +82,22 @@ def main():
     parser.add_argument("--doc", type=Path, default=Path("doc/crossings.rst"))
     parser.add_argument("--workers", type=int, default=3)
     parser.add_argument("--benches", nargs="+", default=BENCHES)
+    parser.add_argument("--report-only", action="store_true", help="write the doc from the last runs")
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
 
-    with ThreadPoolExecutor(args.workers) as pool:
-        codes = dict(zip([case[0] for case in CASES],
-                         pool.map(lambda case: simulate(case, args.out, args.benches), CASES)))
-    args.doc.write_text(report(args.out, codes, args.benches))
+    if not args.report_only:
+        (args.out / "run.txt").write_text(describe_run() + "\n")
+    if args.report_only:
+        codes = {case[0]: (args.out / f"{case[0]}.code").read_text().strip() for case in CASES}
+    else:
+        with ThreadPoolExecutor(args.workers) as pool:
+            codes = dict(zip([case[0] for case in CASES],
+                             pool.map(lambda case: simulate(case, args.out, args.benches), CASES)))
+    run = (args.out / "run.txt").read_text().strip()
+    args.doc.write_text(report(args.out, codes, args.benches, run))
     print(f"wrote {args.doc}")
-    return 0 if all(code == 0 for code in codes.values()) else 1
+    return 0 if all(str(code) == "0" for code in codes.values()) else 1
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from crossings import describe_run, literal, netlists
+from crossings import NETLIST, describe_run, literal
 
 
 def main():
@@ -15,7 +15,7 @@ def main():
     args = parser.parse_args()
 
     command = ["signoff", "sim", "signoff/sha.toml", "hold", "--corner", "tt", "--samples", str(args.samples),
-               "-j", "6", "--out", str(args.out)]
+               "-j", "4", "--out", str(args.out)]
     result = subprocess.run(command, capture_output=True, text=True)
     args.out.mkdir(parents=True, exist_ok=True)
     (args.out / "sim.log").write_text(result.stdout + result.stderr)
@@ -26,7 +26,7 @@ def main():
         "",
         f"The hold bench was run on {args.samples} fixed-seed mismatch samples at tt, outside CI, by",
         f"``make mismatch`` (tools/mismatch.py). Run: {describe_run()}.",
-        f"Netlist: {', '.join(sorted(netlists(args.out))) or 'none'}. signoff sim exited with {result.returncode}.",
+        f"{NETLIST} signoff sim exited with {result.returncode}.",
         "The rows with samples are the offset sigma and the worst output common mode over the samples.",
         "",
     ]
