@@ -192,3 +192,12 @@ mode dips by 80 mV, and then a linear time constant of 4.1 ns, twice the plan's 
 at the end of the 47 ns hold is still 0.35 mV. The branch current is the lever, but 150 uA branches were the
 fourth attempt on the OTA gain above, and cost SFDR at ff, 85 C, 1.08 V (73.5 dBc) and noise (115.0 uV). The case
 is on the pending list.
+
+Power-down current of the new switch
+------------------------------------
+The clean-clone CI run of the new bootstrapped switch read 37.5 uA of power-down current at ff_hot, against 5 uA.
+A bleed device from pmid to the bottom plate, added to give pmid a dc level for the operating point at ss_cold,
+formed a path from the top plate through xpgate_up and xpgate_track to the grounded bottom plate, 5 uA in each of
+the seven switches of the bench. pmid already follows pgate through xpgate_track while the switch is off, and
+without the bleed the sfdr, hold and wake operating points at ss_cold converge by gmin stepping. The bleed is gone,
+and the power bench reads 2.9 uA at ff_hot (schematic run of the core).

@@ -25,7 +25,6 @@ BOOTSW = [
     ("xlaten", "nmos", 1, 0.13, 1, "late", "clk", "vss", "vss"),
     ("xpgate_track", "nmos", 4, 0.13, 2, "pgate", "top", "pmid", "vss"),
     ("xpgate_down", "nmos", 4, 0.13, 2, "pmid", "clk", "bottom", "vss"),
-    ("xbleed", "nmos", 0.15, 5, 1, "pmid", "vdd", "bottom", "vss"),
     ("xprotect", "nmos", 2, 0.13, 1, "gate", "vdd", "mid", "vss"),
     ("xoff", "nmos", 1, 0.13, 1, "mid", "clkb", "vss", "vss"),
     ("xcharge", "pmos", 4, 0.13, 2, "vdd", "gate", "top", "top"),

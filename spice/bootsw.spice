@@ -29,12 +29,10 @@ xpgate_up pgate gate top top sg13_lv_pmos w=2u l=0.13u
 
 * pgate to the bottom plate while on
 * The transmission gate passes the whole input range, so pgate settles within the phase. The pmos
-* sits in the top-plate well, because pmid rises above vdd at turn-off. xbleed gives pmid a dc
-* level while off, without which the operating point fails at ss, -40 C.
+* sits in the top-plate well, because pmid rises above vdd at turn-off.
 xpgate_track pgate top pmid vss sg13_lv_nmos w=4u l=0.13u ng=2
 xpgate_down pmid clk bottom vss sg13_lv_nmos w=4u l=0.13u ng=2
 xpgate_downp pmid clkb bottom top sg13_lv_pmos w=4u l=0.13u ng=2
-xbleed pmid vdd bottom vss sg13_lv_nmos w=0.15u l=5u
 
 * pgate kick
 * clkb lifts pgate to the level of the top plate, which turns xtop off before the gate is pulled

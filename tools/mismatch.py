@@ -16,6 +16,7 @@ def main():
 
     command = ["signoff", "sim", "signoff/sha.toml", "hold", "--corner", "tt", "--samples", str(args.samples),
                "-j", "4", "--out", str(args.out)]
+    run = describe_run()
     result = subprocess.run(command, capture_output=True, text=True)
     args.out.mkdir(parents=True, exist_ok=True)
     (args.out / "sim.log").write_text(result.stdout + result.stderr)
@@ -25,7 +26,7 @@ def main():
         "========",
         "",
         f"The hold bench was run on {args.samples} fixed-seed mismatch samples at tt, outside CI, by",
-        f"``make mismatch`` (tools/mismatch.py). Run: {describe_run()}.",
+        f"``make mismatch`` (tools/mismatch.py). Run: {run}.",
         f"{NETLIST} signoff sim exited with {result.returncode}.",
         "The rows with samples are the offset sigma and the worst output common mode over the samples.",
         "",
