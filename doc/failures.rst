@@ -201,3 +201,11 @@ formed a path from the top plate through xpgate_up and xpgate_track to the groun
 the seven switches of the bench. pmid already follows pgate through xpgate_track while the switch is off, and
 without the bleed the sfdr, hold and wake operating points at ss_cold converge by gmin stepping. The bleed is gone,
 and the power bench reads 2.9 uA at ff_hot (schematic run of the core).
+
+Operating point of the wake bench at ss_cold
+--------------------------------------------
+With the drawn core and the new switch, the wake bench's operating point at ss_cold (everything in power-down)
+failed in gmin stepping, source stepping and the transient fallback, with trouble at node inp, and the clean-clone
+CI run gave no wake figure there. The node shunt of the ngspice options is now 100 Gohm instead of 1 Tohm, and
+dynamic gmin stepping converges. Its time constant on the 2.6 pF summing node is 0.26 s, so it moves a 1 us hold
+by about 1 uV.

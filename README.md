@@ -179,6 +179,10 @@ tt mismatch sample 2).
 ## Documents
 
 - doc/design_review.rst: the review findings and the run or test that covers each.
-- doc/failures.rst: the design failures met, with their causes and fixes.
+- doc/failures.rst: the design failures met, with their causes and fixes, and the attempts on the rows still open.
+- doc/crossings.rst: the shortest bench of each block at the crossings of the specification's ranges, written by
+  `make crossings` (tools/crossings.py).
+- doc/mismatch.rst: the hold bench on 30 mismatch samples, written by `make mismatch` (tools/mismatch.py).
+- doc/sha_core_layout.png: the drawn core, written by `make layout`.
 - doc/spectrum_tt.png and doc/wake_tt.png: the SFDR spectrum and the wake-up at tt, drawn by tools/plots.py from
-  the sign-off run of the results above (schematic).
+  the sign-off run of the results above (extracted core).
