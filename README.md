@@ -65,7 +65,7 @@ The drawn core alone (signoff/sha_core.toml) passes DRC with zero errors and LVS
 
 | row | limit | worst | unit | where | status | netlist |
 |---|---|---|---|---|---|---|
-| SFDR of the charge sampled by the core alone at 4.609 MHz full scale | at least 70 | 79.165 | dBc | ss_cold | met | schematic (block alone) |
+| SFDR of the charge sampled by the core alone at 4.609 MHz full scale | at least 70 | 79.165 | dBc | ss_cold | met | extracted core alone |
 
 The last lines of that run are SIGNOFF OPEN for signoff/sha.toml and SIGNOFF PASS for signoff/sha_core.toml. Every row that fails, and every part not built yet, is on the pending
 list (signoff/pending), so nothing is signed off yet. The feedback factor of the hold, measured by the noise bench on
