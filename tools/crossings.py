@@ -86,11 +86,10 @@ def main():
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
 
-    if not args.report_only:
-        (args.out / "run.txt").write_text(describe_run() + "\n")
     if args.report_only:
         codes = {case[0]: (args.out / f"{case[0]}.code").read_text().strip() for case in CASES}
     else:
+        (args.out / "run.txt").write_text(describe_run() + "\n")
         with ThreadPoolExecutor(args.workers) as pool:
             codes = dict(zip([case[0] for case in CASES],
                              pool.map(lambda case: simulate(case, args.out, args.benches), CASES)))
