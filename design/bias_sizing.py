@@ -10,8 +10,8 @@ from kit import MODELS, header, simulate
 # plan
 REFERENCE = 20e-6
 CORE_CURRENT = 40e-6
-BRANCH = 100e-6
-FOLD = 300e-6
+BRANCH = 150e-6
+FOLD = 350e-6
 CORE_RATIO = 4
 CORE_UNIT = 20.0
 CORE_LENGTH = 2.0
@@ -35,7 +35,7 @@ PASSIVES = {"tt": "typ", "ss_cold": "wcs", "ff_hot": "bcs"}
 
 # drawn values (um)
 NETLIST = Path(__file__).resolve().parent.parent / "spice" / "bias.spice"
-OTA = {"fold": (240.0, 1.0), "cascode": (160.0, 1.0), "source": (320.0, 0.5)}
+OTA = {"fold": (280.0, 1.0), "cascode": (240.0, 1.0), "source": (480.0, 0.5)}
 
 
 def solve(function, low, high, count=60):

@@ -183,15 +183,20 @@ two MIM units (MIM.e), and is now centred on a unit row. A via of the dummy ring
 switch's input track and shorted vss to inp and inn, and the Metal2 ties had no via2 at the buses. The tie now
 sits at a free height, with via2 and via3 stacked there.
 
-Settling at ss, 85 C, 1.08 V (open)
------------------------------------
-The crossing runs (doc/crossings.rst) found the settling row missed at ss, 85 C, 1.08 V with the capacitors at
-wcs: 355.7 uV against 100 uV, on the extracted core. Every other crossing settles within 72 uV. A probe of that
-hold shows the outputs slewing for about 22 ns, the rising side on the 100 uA PMOS branch while the output common
-mode dips by 80 mV, and then a linear time constant of 4.1 ns, twice the plan's 1.9 ns at ss_cold, so the error
-at the end of the 47 ns hold is still 0.35 mV. The branch current is the lever, but 150 uA branches were the
-fourth attempt on the OTA gain above, and cost SFDR at ff, 85 C, 1.08 V (73.5 dBc) and noise (115.0 uV). The case
-is on the pending list.
+Settling at ss, 85 C, 1.08 V
+----------------------------
+The crossing runs found the settling row missed at ss, 85 C, 1.08 V with the capacitors at wcs: 355.7 uV against
+100 uV, on the extracted core (329.9 uV again at commit f2e165f, hold bench, ``--corner ss_cold --at temp=85``).
+Every other crossing settled within 72 uV. A probe of that hold shows the outputs slewing for about 22 ns, the
+rising side on the 100 uA PMOS branch while the output common mode dips by 80 mV, and then a linear time constant of
+4.1 ns, twice the plan's 1.9 ns at ss_cold, so the error at the end of the 47 ns hold was still 0.33 mV.
+
+Fix: the branches carry 150 uA, as the plan has them, with the PMOS sources and cascodes and the NMOS cascodes
+widened by 1.5 and the fold sources to 280u, so that every device keeps its current density, vdsat and bias
+replica. The same hold bench gives 47.9 uV at that crossing. SFDR at ff, 85 C, 1.08 V is 79.9 dBc (81.9 before)
+and at ss, 85 C, 1.08 V 87.3 dBc (72.5 before); noise at tt and 85 C rises from 109.1 to 114.5 uV (noise bench,
+.noise estimate), and the active power by 0.12 mW. The earlier run of 150 uA branches (attempt 4 on the OTA gain
+above) kept the old widths, so its devices ran at a higher density and lost headroom at 1.08 V.
 
 Power-down current of the new switch
 ------------------------------------

@@ -121,7 +121,7 @@ that failed is on the pending list.
 | sha_analog | spice/sha_analog.spice | bias, core, OTA and CMFB with the wire loads of the top-level routes; the static benches use it too |
 | sha_core | spice/sha_core.spice, layout/sha_core.py | input, summing-node, feedback and reset switches, the summing-node switch driver, 2 x 8 units of 250 fF Cs in a common-centroid array with a dummy ring, Cn of 2.0 pF a side; drawn and extracted |
 | bootsw | spice/bootsw.spice | bootstrapped NMOS switch, 1.95 pF boot capacitor, pgate kicked off before the gate falls, bottom plate discharged late |
-| ota | spice/ota.spice | folded cascode, PMOS input, tail 400 uA, branches 100 uA |
+| ota | spice/ota.spice | folded cascode, PMOS input, tail 400 uA, branches 150 uA |
 | cmfb | spice/cmfb.spice | switched-capacitor CMFB, Cc = 600 fF, Cr = 1.2 pF, preset while preset is high |
 | bias | spice/bias.spice | constant-gm reference on rsil, start-up and power-down, tracking cascode biases, vbref replica, vsum divider |
 | clkgen | spice/clkgen.spice | non-overlapping phases with ph1a and ph2a leading by about 1.2 ns, pd gate |
