@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work began, by reviewers who had no part in it and worked concrete cases
 through it. A second review of the plan added cases S1 to S3. Runs of the first transistor circuit at the
-crossings of the specification's ranges, outside CI, added cases C1 to C9. Each finding is listed once, with the
+crossings of the specification's ranges, outside CI, added cases C1 to C9, and the crossing runs of the drawn core case C10. Each finding is listed once, with the
 run or test that now covers it.
 
 .. list-table::
@@ -163,3 +163,10 @@ run or test that now covers it.
      - minor
      - requirements.txt installs it; the README says how to run one bench by hand.
      - .ci/run
+   * - C10
+     - At ss, 85 C, 1.08 V with the capacitors at wcs the hold settled to 355.7 uV against 100 uV: the rising
+       output slewed for about 22 ns on the 100 uA PMOS branch.
+     - serious
+     - Branches of 150 uA, as the plan has them, with the widths scaled so that every density and bias
+       replica stays as it was.
+     - make crossings (hold at ss, 85 C, 1.08 V); settling row at the three corners
