@@ -6,12 +6,13 @@ from pathlib import Path
 
 from gmid import lookup
 from kit import MODELS, header, simulate
+import ota_sizing
 
 # plan
-REFERENCE = 20e-6
+REFERENCE = ota_sizing.REFERENCE
 CORE_CURRENT = 40e-6
-BRANCH = 150e-6
-FOLD = 350e-6
+BRANCH = ota_sizing.BRANCH
+FOLD = ota_sizing.TAIL / 2 + ota_sizing.BRANCH
 CORE_RATIO = 4
 CORE_UNIT = 20.0
 CORE_LENGTH = 2.0
@@ -33,9 +34,10 @@ SOURCE_MARGIN = 0.045
 WORST = ("ff_hot", 1.08, 0.4)
 PASSIVES = {"tt": "typ", "ss_cold": "wcs", "ff_hot": "bcs"}
 
-# drawn values (um)
+# drawn values (um), the ota's read from its netlist
 NETLIST = Path(__file__).resolve().parent.parent / "spice" / "bias.spice"
-OTA = {"fold": (280.0, 1.0), "cascode": (240.0, 1.0), "source": (480.0, 0.5)}
+OTA = {role: ota_sizing.netlist_sizes(ota_sizing.NETLIST)[name][:2]
+       for role, name in (("fold", "xfolda"), ("cascode", "xcasna"), ("source", "xsrca"))}
 
 
 def solve(function, low, high, count=60):
