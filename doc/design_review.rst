@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work began, by reviewers who had no part in it and worked concrete cases
 through it. A second review of the plan added cases S1 to S3. Runs of the first transistor circuit at the
-crossings of the specification's ranges, outside CI, added cases C1 to C9, and the crossing runs of the drawn core case C10. Each finding is listed once, with the
-run or test that now covers it.
+crossings of the specification's ranges, outside CI, added cases C1 to C9, and the crossing runs of the drawn core
+case C10. Each finding is listed once, with the run or test that now covers it.
 
 .. list-table::
    :header-rows: 1

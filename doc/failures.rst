@@ -25,8 +25,9 @@ Four attempts at the 62 dB were recorded (swing gain over A0 in dB, in the order
 4. Branches at 150 uA: 50.8/51.0, 52.5/53.1, 49.0/49.9, 46.7/49.4, 48.2/49.2, 51.2/52.4, 52.4/52.7, with SFDR
    73.5 dBc at ff, 85 C, 1.08 V and noise 115.0 uV.
 
-The settling crossing below then made attempt 4 the kept design: 50.8/51.0, 52.5/53.1, 49.0/49.9, 46.7/49.4, 48.2, 51.2, 52.4 (ota bench at commit b55b116; the crossings
-from make crossings, doc/crossings.rst), with SFDR 79.9 dBc at ff, 85 C, 1.08 V.
+The settling crossing below then made attempt 4 the kept design: 50.8/51.0, 52.5/53.1, 49.0/49.9, 46.7/49.4,
+48.2, 51.2, 52.4 (ota bench at commit b55b116; the crossings from make crossings, doc/crossings.rst), with SFDR
+79.9 dBc at ff, 85 C, 1.08 V.
 
 The kit's low-voltage NMOS gives gm/gds of only 20 to 38 for L of 1 to 4 um at VDS of 0.2 to 0.4 V, so the
 NMOS side sets about 80 to 150 kohm at the output, which with 3.7 mS of input gm is 50 to 56 dB. 62 dB needs four

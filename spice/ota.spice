@@ -22,7 +22,8 @@ xcaspa outn vbpc pa vdd sg13_lv_pmos w=480u l=0.5u ng=48
 xcaspb outp vbpc pb vdd sg13_lv_pmos w=480u l=0.5u ng=48
 
 * pmos sources, 150u at gm/id 20, 7.5 copies of the reference
-* 150u rather than 100u: the rising output slews on this current, and at ss, 85 C, 1.08 V 100u left 0.33 mV at the end of hold
+* 150u rather than 100u: the rising output slews on this current; 100u left 0.33 mV at the end of hold
+* at ss, 85 C, 1.08 V
 * source and cascode share 0.28 V above the 0.8 V output at 1.08 V, so both sit near weak inversion
 xsrca pa vbp vdd vdd sg13_lv_pmos w=480u l=0.5u ng=48
 xsrcb pb vbp vdd vdd sg13_lv_pmos w=480u l=0.5u ng=48
