@@ -4,18 +4,23 @@ module seq #(
 ) (
     input  logic clk,
     input  logic pd,
+    input  logic por,
     output logic preset,
     output logic ready
 );
 
+    logic clear;
     logic sync_meta;
     logic run;
     logic gated_clk;
     logic [2:0] count;
 
+    // the power-on reset acts as pd, so the flops start known with pd low at power-up
+    assign clear = pd | por;
+
     // pd synchroniser
-    always_ff @(posedge clk or posedge pd) begin
-        if (pd) begin
+    always_ff @(posedge clk or posedge clear) begin
+        if (clear) begin
             sync_meta <= 1'b0;
             run <= 1'b0;
         end else begin
@@ -34,8 +39,8 @@ module seq #(
     // settle count
     // The cmfb preset ends some cycles before ready, so that the common mode has settled again
     // from the release's charge when the first flagged sample is taken.
-    always_ff @(posedge gated_clk or posedge pd) begin
-        if (pd) begin
+    always_ff @(posedge gated_clk or posedge clear) begin
+        if (clear) begin
             count <= 3'd0;
             preset <= 1'b1;
             ready <= 1'b0;
