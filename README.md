@@ -20,31 +20,34 @@ CMFB sets the output common mode to vcm (0.6 V). The supply is 1.08 to 1.32 V an
 
 ## Results
 
-The tables are spec/table.md of the clean-clone CI run of this version (`bash .ci/run`, which runs `signoff run`
+The tables are spec/table.md of the clean-clone CI run of commit 542d8c2 (`bash .ci/run`, which runs `signoff run`
 on signoff/sha.toml at every corner and on the fixed-seed mismatch samples, and on signoff/sha_core.toml). The
 benches of the whole circuit simulate the core (sha_core) from its extracted layout and the other blocks from their
 schematics, which signoff's own tables call "schematic". The last column says which netlist each row ran on. Noise
-is an estimate from .noise (2kT/C of the sampling capacitor plus the hold-phase OTA noise).
+is an estimate from .noise (2kT/C of the sampling capacitor plus the hold-phase OTA noise). At ss_cold the
+operating points of the hold, sfdr and phases benches, and of the core alone, converge only through ngspice's
+transient fallback, which signoff notes. The hold bench reads from its tenth clock cycle, phases from its fifth and
+sfdr and the core alone from their thirteenth.
 
 | row | limit | worst | unit | where | status | netlist |
 |---|---|---|---|---|---|---|
-| Hold gain, typical corner | at least 0.99, at most 1.01 | 0.9944 | V/V | tt | met | extracted core |
-| Hold gain | at least 0.99, at most 1.01 | 0.99301 | V/V | ff_hot | met | extracted core |
-| SFDR at 4.609 MHz full scale, typical corner | at least 70 | 99.172 | dBc | tt | met | extracted core |
-| SFDR at 4.609 MHz full scale | at least 70 | 79.029 | dBc | ss_cold | met | extracted core |
-| SFDR at 4.609 MHz full scale, mismatch samples | at least 70 | 96.92 | dBc | tt sample 2 | met | extracted core |
-| SFDR stretch target | at least 76 | 79.029 | dBc | ss_cold | met (stretch) | extracted core |
-| Settling error at the end of hold | at most 100 | 50.2 | uV | ss_cold | met | extracted core |
-| Input-referred noise (estimate: 2kT/C plus hold-phase .noise) | at most 120 | 109.06 | uV | tt temp=85 | met | extracted core |
-| Phase margin of the hold feedback loop | at least 55 | 82.076 | deg | ff_hot | met | extracted core |
-| Phase margin of the common-mode feedback loop | at least 45 | 62.741 | deg | ff_hot | met | extracted core |
-| Output common-mode error from 0.6 V | at most 20 | 3.8396 | mV | ss_cold | met | extracted core |
-| Output common-mode error from 0.6 V, mismatch samples | at most 20 | 3.6576 | mV | tt sample 5 | met | extracted core |
-| Input-referred offset, sigma over mismatch samples (reported only) | no limit | 1.0717 | mV | tt, sigma of 8 samples | measured (stretch) | extracted core |
-| Lead of the advanced phase over the input-switch phase | at least 0 | 1.245 | ns | ff_hot | met | extracted core |
+| Hold gain, typical corner | at least 0.99, at most 1.01 | 0.99389 | V/V | tt | met | extracted core |
+| Hold gain | at least 0.99, at most 1.01 | 0.99242 | V/V | ff_hot | met | extracted core |
+| SFDR at 4.609 MHz full scale, typical corner | at least 70 | 99.631 | dBc | tt | met | extracted core |
+| SFDR at 4.609 MHz full scale | at least 70 | 79.419 | dBc | ss_cold | met | extracted core |
+| SFDR at 4.609 MHz full scale, mismatch samples | at least 70 | 97.692 | dBc | tt sample 4 | met | extracted core |
+| SFDR stretch target | at least 76 | 79.419 | dBc | ss_cold | met (stretch) | extracted core |
+| Settling error at the end of hold | at most 100 | 18.5 | uV | tt | met | extracted core |
+| Input-referred noise (estimate: 2kT/C plus hold-phase .noise) | at most 120 | 114.53 | uV | tt temp=85 | met | extracted core |
+| Phase margin of the hold feedback loop | at least 55 | 82.247 | deg | ff_hot | met | extracted core |
+| Phase margin of the common-mode feedback loop | at least 45 | 65.584 | deg | ff_hot | met | extracted core |
+| Output common-mode error from 0.6 V | at most 20 | 5.0216 | mV | ss_cold | met | extracted core |
+| Output common-mode error from 0.6 V, mismatch samples | at most 20 | 3.9655 | mV | tt sample 5 | met | extracted core |
+| Input-referred offset, sigma over mismatch samples (reported only) | no limit | 1.103 | mV | tt, sigma of 8 samples | measured (stretch) | extracted core |
+| Lead of the advanced phase over the input-switch phase | at least 0 | 1.2449 | ns | ff_hot | met | extracted core |
 | Power-down release to first settled sample | at most 1000 | 700.59 | ns | ss_cold | met | extracted core |
-| Active power | at most 3 | 0.94446 | mW | tt | met | extracted core |
-| Power-down supply current | at most 5 | 2.9162 | uA | ff_hot | met | extracted core |
+| Active power | at most 3 | 1.0533 | mW | tt | met | extracted core |
+| Power-down supply current | at most 5 | 2.9553 | uA | ff_hot | met | extracted core |
 | Bias current after a slow supply ramp over that after a power-down release | at least 0.95, at most 1.05 | 1 | A/A | tt | met | schematic (block alone) |
 | Model SFDR at 4.609 MHz full scale, typical corner | at least 70 |  | dBc |  | not measured |  |
 | Failed checks of the sequencer bench | at most 0 |  |  |  | not measured |  |
@@ -55,10 +58,10 @@ is an estimate from .noise (2kT/C of the sampling capacitor plus the hold-phase 
 | Hold slack, slow corner, 5% derate | at least 0 |  | ns |  | not measured |  |
 | Setup slack, fast corner, 5% derate | at least 0 |  | ns |  | not measured |  |
 | Hold slack, fast corner, 5% derate | at least 0 |  | ns |  | not measured |  |
-| OTA differential gain, lowest over the 0.4 to 0.8 V output swing | at least 62 | 50.129 | dB | ff_hot | missed | schematic (block alone) |
-| SFDR at 4.609 MHz full scale, ff at 85 C and 1.08 V | at least 70 | 81.946 | dBc | ff_hot vdd=1.08 | met | extracted core |
-| SFDR at 4.609 MHz full scale, ss at 85 C and 1.08 V | at least 70 | 72.466 | dBc | ss_cold temp=85 | met | extracted core |
-| Lowest summing-node voltage after the flip, full scale (S_bp gate at 0 V) | at least 0 | 54.019 | mV | ss_cold | met | extracted core |
+| OTA differential gain, lowest over the 0.4 to 0.8 V output swing | at least 62 | 48.984 | dB | ff_hot | missed | schematic (block alone) |
+| SFDR at 4.609 MHz full scale, ff at 85 C and 1.08 V | at least 70 | 79.919 | dBc | ff_hot vdd=1.08 | met | extracted core |
+| SFDR at 4.609 MHz full scale, ss at 85 C and 1.08 V | at least 70 | 87.303 | dBc | ss_cold temp=85 | met | extracted core |
+| Lowest summing-node voltage after the flip, full scale (S_bp gate at 0 V) | at least 0 | 42.235 | mV | ss_cold | met | extracted core |
 | Largest gate-source voltage of a bootstrapped-switch device (the kit's rating) | at most 1.65 | 1.5082 | V | ff_hot | met | schematic (block alone) |
 
 The drawn core alone (signoff/sha_core.toml) passes DRC with zero errors and LVS, and its own row:
@@ -69,7 +72,7 @@ The drawn core alone (signoff/sha_core.toml) passes DRC with zero errors and LVS
 
 The last lines of that run are SIGNOFF OPEN for signoff/sha.toml and SIGNOFF PASS for signoff/sha_core.toml. Every row that fails, and every part not built yet, is on the pending
 list (signoff/pending), so nothing is signed off yet. The feedback factor of the hold, measured by the noise bench on
-the extracted core, is 0.632 at tt, 27 C (0.633 at 85 C).
+the extracted core, is 0.650 at tt, 27 C (0.652 at 85 C).
 
 Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C,
 bcs). The rows of the project's own are the OTA gain over the output swing (ota_gain_swing), the lowest
@@ -169,24 +172,24 @@ three after it are within 100 uV of their final values and 20 mV of the common m
 ## Run times
 
 Wall time of each bench run in the same CI run (`bash .ci/run` on 8 cores, eight runs at a time), read from the
-run folders by tools/runtimes.py. The whole CI took 40 min 20 s. The whole-circuit SFDR runs dominate: each
+run folders by tools/runtimes.py. The whole CI took 32 min 5 s. The whole-circuit SFDR runs dominate: each
 simulates 14 us of the circuit with the extracted core. The noise bench runs at tt only, at 27 C and 85 C, and the
 hold and sfdr benches add 8 and 4 mismatch samples at tt; sfdr also runs at the two crossing rows.
 
 | bench | tt | ss_cold | ff_hot | mismatch and other runs |
 |---|---|---|---|---|
-| bootsw | 4 s | 4 s | 4 s |  |
-| hold | 197 s | 207 s | 212 s | 8 runs, 164 to 197 s |
-| loop | 14 s | 12 s | 13 s |  |
-| noise |  |  |  | 2 runs, 7 to 9 s |
-| ota | 11 s | 11 s | 6 s |  |
-| phases | 120 s | 130 s | 124 s |  |
-| power | 871 s |  | 869 s |  |
-| sfdr | 896 s | 849 s | 847 s | 6 runs, 814 to 902 s |
+| bootsw | 4 s | 4 s | 3 s |  |
+| hold | 139 s | 147 s | 135 s | 8 runs, 141 to 171 s |
+| loop | 11 s | 11 s | 12 s |  |
+| noise |  |  |  | 2 runs, 7 to 7 s |
+| ota | 8 s | 8 s | 8 s |  |
+| phases | 105 s | 114 s | 105 s |  |
+| power | 617 s |  | 618 s |  |
+| sfdr | 649 s | 683 s | 638 s | 6 runs, 640 to 682 s |
 | startup | 1 s | 1 s | 1 s |  |
-| wake | 784 s | 824 s | 807 s |  |
+| wake | 554 s | 561 s | 528 s |  |
 
-longest run by ngspice's analysis time: sfdr tt_sample_1, 900 s of CPU
+longest run by ngspice's analysis time: sfdr ss_cold, 682 s of CPU
 
 ## Documents
 
