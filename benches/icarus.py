@@ -12,11 +12,14 @@ BENCHES = {
         "top": "seq_bench",
         "sources": ["benches/seq.sv", "model/sha.sv", "rtl/seq.sv"],
         "figures": ["failures", "checks"],
+        # noiseless, so that one sample is compared with another to 100 uV
+        "plusargs": ["+noise=0"],
     },
     "reset": {
         "top": "reset_bench",
         "sources": ["benches/reset.sv", "rtl/seq.sv"],
         "figures": ["unknown_bits"],
+        "plusargs": [],
     },
 }
 
@@ -62,7 +65,7 @@ def main():
         sys.stderr.writelines(line for line in compiled.stderr.splitlines(True) if "sorry: ifnone" not in line)
         raise SystemExit(f"{name}: iverilog failed")
 
-    run = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, cwd=folder)
+    run = subprocess.run(["vvp", "-n", str(program)] + bench["plusargs"], capture_output=True, text=True, cwd=folder)
     (folder / "vvp.log").write_text(run.stdout + run.stderr)
     sys.stdout.write(run.stdout)
     if run.returncode != 0:

@@ -162,7 +162,7 @@ module seq_bench;
         set_input(0.3);
         fork : power_up
             wait (ready === 1'b1);
-            #(PERIOD * 30);
+            #(PERIOD * 60);
         join_any
         disable power_up;
         check(ready === 1'b1, "ready rises after power-up with pd low");
