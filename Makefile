@@ -9,12 +9,14 @@ all: seq layout
 
 seq: build/seq.spice
 
-build/seq.v: rtl/seq.sv syn/seq.tcl
-	mkdir -p build
-	TMPDIR=/tmp yosys -q -l build/seq_yosys.log -c syn/seq.tcl
+# the stock flow, routed in build/flow (python3 syn/flow.py also checks and times it)
+ROUTED := build/flow/results/ihp-sg13g2/seq/base/6_final.v
+
+$(ROUTED): rtl/seq.sv syn/config.mk syn/seq.sdc syn/flow.py
+	python3 syn/flow.py build/flow --route
 
 # write_cdl maps pins by name onto the kit's cdl masters, whose order matches its spice cells
-build/seq.spice: build/seq.v syn/seq_cdl.tcl
+build/seq.spice: $(ROUTED) syn/seq_cdl.tcl
 	openroad -no_init -no_splash -exit syn/seq_cdl.tcl > build/seq_cdl.log
 
 layout: build/gds/sha_core.gds

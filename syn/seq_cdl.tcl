@@ -3,7 +3,7 @@ set kit $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 read_lef $kit/lef/sg13g2_tech.lef
 read_lef $kit/lef/sg13g2_stdcell.lef
 read_liberty $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-read_verilog build/seq.v
+read_verilog build/flow/results/ihp-sg13g2/seq/base/6_final.v
 link_design seq
 
 # supply ports
