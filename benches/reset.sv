@@ -64,7 +64,7 @@ module reset_bench;
         samples++;
         unknown_bits += count;
         if (count != 0)
-            $display("%0t ns: %s has preset = %b, ready = %b", $time, instance_name, preset, ready);
+            $display("%t: %s has preset = %b, ready = %b", $time, instance_name, preset, ready);
     endtask
 
     task automatic sample_all();

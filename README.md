@@ -86,13 +86,14 @@ Two commands on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make` | synthesises the sequencer to the kit's cells (build/seq.spice), draws the core (build/gds/sha_core.gds) and runs the SFDR bench at tt, printing its figures |
+| `make` | places and routes the sequencer with the stock OpenROAD flow and writes its routed netlist (build/seq.spice), draws the core (build/gds/sha_core.gds) and runs the SFDR bench at tt, printing its figures |
 | `make check` | the tests of the post scripts and design scripts, then `signoff run` on every configuration in signoff/, then the pending list (what CI runs) |
 
 Other targets:
 
 | command | what it does |
 |---|---|
+| `make seq` | runs seq through the stock OpenROAD flow up to the routed result (syn/flow.py --route, in build/flow) and writes build/seq.spice from its routed netlist, with the kit's pin order (write_cdl) and the ports clk pd por preset ready vdd vss |
 | `make layout` | draws the core with layout/sha_core.py and redraws doc/sha_core_layout.png |
 | `make tables` | the gm/ID tables over VDS, VSB and length, and the inverter-delay tables (design/gmid.py, design/delay.py, into build/tables) |
 | `make crossings` | the shortest bench of each block at the crossings of the specification's ranges, into doc/crossings.rst (outside CI) |
@@ -109,7 +110,8 @@ run.log and the records that the post scripts read. The core alone runs with
 `signoff sim signoff/sha_core.toml core --corner tt`.
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Yosys, OpenROAD,
-KLayout's Python module ($PYTHON_EXE) and IHP SG13G2 under PDK_ROOT. signoff judges every row of the specification
+the stock OpenROAD flow under FLOW_HOME, Icarus Verilog, KLayout and its Python module ($PYTHON_EXE) and IHP SG13G2
+under PDK_ROOT. signoff judges every row of the specification
 over corners and mismatch. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list.
 
@@ -154,17 +156,33 @@ on ph2a, as in the MDAC that follows). Benches that do not exercise the wake-up 
 | noise | benches/noise.sp | beta (hold feedback factor at 100 MHz), noise_uv, ota_uv: static hold, read across the next-stage capacitors |
 | loop | benches/loop.sp, benches/loop.py | pm_deg, cm_pm_deg by double injection, differential at the OTA inputs, common mode at the CMFB output |
 | phases | benches/phases.sp | advance_ns (the summing-node switch driver's output against the input switch's gate), sum_min_mv |
-| wake | benches/wake.sp, benches/wake.py | wake_ns, with the gate netlist of seq |
-| power | benches/power.sp | active_mw, pd_ua, with the gate netlist of seq |
+| wake | benches/wake.sp, benches/wake.py | wake_ns, with the routed netlist of seq |
+| power | benches/power.sp | active_mw, pd_ua, with the routed netlist of seq |
 | startup | benches/startup.sp | start_ratio of the bias alone |
 | ota | benches/ota.sp | a0_db, gain_swing_db, gamma_nf, and each device's current, gm/ID and vds - vdsat as diagnostic lines |
 | bootsw | benches/bootsw.sp | ron_max_ohm, ron_min_ohm over the 0.4 to 0.8 V input, q_in_fc, q_out_fc, kick_mv, vgs_max_v, vds_max_v |
+| seq | benches/seq.sv, benches/icarus.py | failures, checks: rtl/seq.sv inside the real-number model (model/sha.sv, noise off) in Icarus |
+| reset | benches/reset.sv, benches/icarus.py | unknown_bits of preset and ready in Icarus: pd high from time zero with the clock running and stopped, and power-up with pd low behind por |
+| flow | syn/flow.py, syn/config.mk, syn/seq.sdc, syn/sta.tcl | violations (detailed routing, antennas and the kit's DRC), setup_slow_ns, hold_slow_ns, setup_fast_ns, hold_fast_ns |
 | core (signoff/sha_core.toml) | benches/core.sp, benches/core.py | sfdr_dbc of the charge that the extracted core alone samples and flips, read at xp and xn |
 
 The noise and loop benches give the floating nodes a dc level with noiseless elements and give no figure unless
 the operating point has the output common mode within 20 mV of 0.6 V, every OTA device saturated and the bottom
 plates within 1 mV of the outputs. The wake post script gives no figure unless the first hold flagged ready and the
 three after it are within 100 uV of their final values and 20 mV of the common mode.
+
+The sequencer bench releases pd at ten phases of the clock period and checks that ready rises on exactly the sixth
+rising edge after each release (two synchroniser edges and four counted ones), and that the first sample it flags
+is within 100 uV of the same input held 40 samples later. It also checks that pd lowers ready at once with the
+clock stopped high or low, that a pd pulse shorter than a period restarts the count, that a clock stopped in
+power-down does no harm, and that ready is known at every clock edge from power-up with pd low, which the model's
+power-on reset covers.
+
+The flow bench runs the stock OpenROAD flow (platform ihp-sg13g2, CORNERS slow and fast) in its own folder, then
+the kit's KLayout DRC and OpenSTA at each corner alone. The DRC leaves out the density rules, which hold for the
+filled chip and not for a 115 um block. Timing reads OpenRCX parasitics scaled by 1.1 at the slow corner and 0.9 at
+the fast one, with the SDC's 5% derate, early and late. pd and por are asynchronous, so the SDC bounds them at
+25 ns to the reset pins and checks no hold on them.
 
 ## Run times
 
