@@ -41,10 +41,10 @@ def power_spectrum(record):
     return np.abs(np.fft.rfft(record - record.mean())) ** 2
 
 
-def sfdr_dbc(record):
+def sfdr_dbc(record, tone_bin=TONE_BIN):
     power = power_spectrum(record)
-    tone = power[TONE_BIN]
-    spurs = np.delete(power[1:], TONE_BIN - 1)
+    tone = power[tone_bin]
+    spurs = np.delete(power[1:], tone_bin - 1)
     if tone <= 0 or tone < spurs.max():
         raise SystemExit("sfdr: the largest line is not the test tone")
     return 10 * np.log10(tone / spurs.max())

@@ -1,0 +1,274 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop  # noqa: E402
+import record  # noqa: E402
+import sfdr  # noqa: E402
+
+CELLS = ("ota", "cmfb", "bias", "clkgen", "sha_core", "bootsw")
+STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+SWING = 0.5
+CURVE_ORDER = 7
+PERIOD_NS = 100.0
+ADVANCE_NS = 1.2
+CORE_SAMPLE_NS = 48.9
+CORE_SKIP = 4
+CORE_SAMPLES = 40
+FULL_SCALE = 0.4
+
+
+def assemble(deck, header, netlist, cells=CELLS):
+    # the listed cells come from the netlist, as signoff's own runs take them
+    lines = deck.read_text().splitlines()
+    body = [f'.include "{header}"', f'.include "{netlist}"']
+    for line in lines[1:]:
+        body += expand(line, deck.parent, cells)
+    return "\n".join([lines[0], *body, ".end", ""])
+
+
+def expand(line, folder, cells):
+    match = re.match(r"(?i)^\.include\s+\"?([^\"\s]+)\"?\s*$", line.strip())
+    if line.strip().lower() == ".end":
+        return []
+    if not match:
+        return [line]
+    path = (folder / match[1]).resolve()
+    text, skipping = [], False
+    for inner in path.read_text().splitlines():
+        words = inner.split()
+        if words[:1] and words[0].lower() == ".subckt" and words[1].lower() in cells:
+            skipping = True
+        elif skipping and words[:1] and words[0].lower() == ".ends":
+            skipping = False
+            continue
+        if not skipping:
+            text += expand(inner, path.parent, cells)
+    return text
+
+
+def simulate(name, deck, folder, header, netlist, stop=None):
+    run = folder / name
+    run.mkdir(parents=True, exist_ok=True)
+    text = assemble(deck, header, netlist)
+    if stop is not None:
+        text, count = re.subn(r"(?im)^(\.tran\s+\S+\s+)\S+", rf"\g<1>{stop}", text)
+        if count != 1:
+            raise SystemExit(f"model: {deck} has no single .tran line to shorten")
+    (run / "run.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
+    (run / "run.log").write_text(done.stdout + done.stderr)
+    problems = [line for line in (done.stdout + done.stderr).splitlines()
+                if re.match(r"(?i)\s*(error|.*failed!|.*timestep too small)", line)]
+    if done.returncode != 0 or problems:
+        raise SystemExit(f"model: the {name} simulation failed: {(problems or ['exit code %d' % done.returncode])[0]}; see {run}/run.log")
+    return run, done.stdout
+
+
+def figures(text):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", text)}
+
+
+def fit_ota_curve(vod, vid, swing=SWING, order=CURVE_ORDER):
+    # ota input against output over the swing, lowest power first
+    inside = np.abs(vod) <= swing
+    if inside.sum() <= 2 * order or vod[inside].min() > -0.9 * swing or vod[inside].max() < 0.9 * swing:
+        raise SystemExit(f"model: the ota sweep does not span +-{swing} V at the output")
+    coefficients = np.polynomial.polynomial.polyfit(vod[inside], vid[inside], order)
+    residual = vid[inside] - np.polynomial.polynomial.polyval(vod[inside], coefficients)
+    if np.sqrt(np.mean(residual ** 2)) > 1e-3 * np.ptp(vid[inside]):
+        raise SystemExit("model: the ota curve does not fit a polynomial of order %d" % order)
+    return coefficients
+
+
+def gain_db(coefficients, vod):
+    return 20 * np.log10(1 / np.polynomial.polynomial.polyval(vod, np.polynomial.polynomial.polyder(coefficients)))
+
+
+def switch_regressors(v, slope):
+    return np.column_stack([np.ones_like(v), v, v ** 2, v ** 3, slope, v * slope, v ** 2 * slope])
+
+
+def fit_switch(v, slope, held):
+    # held = gain (v + s0 + s2 v^2 + s3 v^3 - (d0 + d1 v + d2 v^2) dv/dt), the gain and its sign free
+    solution, *_ = np.linalg.lstsq(switch_regressors(v, slope), held, rcond=None)
+    offset, gain, square, cube, delay, delay_linear, delay_square = solution / solution[1]
+    if not np.isfinite(solution).all() or abs(solution[1]) < 0.1:
+        raise SystemExit("model: the core's held record does not follow its input")
+    return {"switch_static_0": offset, "switch_static_2": square, "switch_static_3": cube,
+            "switch_dynamic_0": -delay, "switch_dynamic_1": -delay_linear, "switch_dynamic_2": -delay_square}
+
+
+def core_samples(time, held, skip=CORE_SKIP, count=CORE_SAMPLES):
+    # sample k is flipped onto the summing nodes at the end of cycle k
+    instants = np.arange(skip + count) * PERIOD_NS * 1e-9
+    if instants[-1] + 99e-9 > time[-1]:
+        raise SystemExit("model: the core record ends before its last sample")
+    values = np.interp(instants + 99e-9, time, held)[skip:]
+    sample_at = instants[skip:] + CORE_SAMPLE_NS * 1e-9
+    omega = 2 * np.pi * sfdr.TONE_BIN / sfdr.RECORD / (PERIOD_NS * 1e-9)
+    v = FULL_SCALE * np.sin(omega * sample_at)
+    slope = FULL_SCALE * omega * np.cos(omega * sample_at) * 1e-9
+    return v, slope, values
+
+
+def crossings(time, value, level, rising):
+    above = value > level
+    edges = np.flatnonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))
+    share = (level - value[edges]) / (value[edges + 1] - value[edges])
+    return time[edges] + share * (time[edges + 1] - time[edges])
+
+
+def fit_step(time, vod, clock, ph2, ph2a, vdd):
+    # slew from the steepest slope between a quarter and three quarters of the step, which leaves out the
+    # coupling spike at the flip, from each hold after the first two; and the delays of the phases
+    half = vdd / 2
+    clock_rise, clock_fall = crossings(time, clock, half, True), crossings(time, clock, half, False)
+    hold_start, hold_end = crossings(time, ph2, half, True), crossings(time, ph2a, half, False)
+    if len(hold_start) < 4 or len(hold_end) < 4:
+        raise SystemExit("model: the step record has fewer than four holds")
+    slopes = []
+    for start in hold_start[2:]:
+        ends = hold_end[hold_end > start]
+        if len(ends) == 0:
+            break
+        inside = (time >= start) & (time <= ends[0])
+        final = np.interp(ends[0], time, vod)
+        middle = np.abs(vod[inside] - final) <= 0.75 * abs(final)
+        middle &= np.abs(vod[inside] - final) >= 0.25 * abs(final)
+        if not middle.any():
+            raise SystemExit("model: a hold of the step record never crosses the middle of its step")
+        slopes.append(np.max(np.abs(np.gradient(vod[inside], time[inside]))[middle]))
+    if not slopes:
+        raise SystemExit("model: the step record has no complete hold")
+    clock_delay = np.median([end - clock_rise[clock_rise < end][-1] for end in hold_end if np.any(clock_rise < end)])
+    hold_delay = np.median([start - clock_fall[clock_fall < start][-1] for start in hold_start if np.any(clock_fall < start)])
+    return {"slew": np.min(slopes) * 1e-9, "clock_delay": clock_delay * 1e9,
+            "nonoverlap": hold_delay * 1e9 - clock_delay * 1e9 - ADVANCE_NS}
+
+
+def write_parameters(path, parameters):
+    with open(path, "w") as out:
+        for name, value in parameters.items():
+            out.write(f"{name} {value:.12e}\n")
+
+
+def read_parameters(path):
+    parameters = {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise SystemExit(f"model: cannot read {path}: {error}")
+    for line in lines:
+        words = line.split()
+        try:
+            name, value = words
+            parameters[name] = float(value)
+        except ValueError:
+            raise SystemExit(f"model: {path} has a line that is not a name and a number: {line!r}")
+    if not parameters:
+        raise SystemExit(f"model: {path} holds no parameter")
+    return parameters
+
+
+def build_model(folder):
+    library = Path(os.environ["PDK_ROOT"]) / STDCELL
+    sources = [ROOT / "model/sha.sv", ROOT / "model/record_tb.sv", ROOT / "rtl/seq.sv",
+               library / "sg13g2_stdcell.v", library / "sg13g2_udp.v"]
+    binary = Path(folder) / "record_tb.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-s", "record_tb", "-o", str(binary), *map(str, sources)],
+                          capture_output=True, text=True)
+    errors = [line for line in done.stderr.splitlines() if "sorry: ifnone" not in line]
+    if done.returncode != 0 or not binary.exists():
+        raise SystemExit("model: iverilog failed: " + " ".join(errors[:3]))
+    return binary
+
+
+def run_model(binary, parameters, output, tone_bin, samples, amplitude, noise, seed=1):
+    done = subprocess.run(["vvp", "-n", str(binary), f"+model_parameters={parameters}", f"+out={output}",
+                           f"+bin={tone_bin}", f"+samples={samples}", f"+amplitude={amplitude}",
+                           f"+noise={1 if noise else 0}", f"+seed={seed}"], capture_output=True, text=True)
+    if done.returncode != 0 or "error" in done.stdout.lower() or "fatal" in done.stdout.lower():
+        raise SystemExit(f"model: vvp failed: {(done.stdout + done.stderr).strip()[-300:]}")
+    values = record_values(output)
+    if len(values) != samples:
+        raise SystemExit(f"model: {output} holds {len(values)} samples, not {samples}")
+    return values
+
+
+def record_values(path):
+    try:
+        values = np.loadtxt(path, ndmin=1)
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"model: cannot read {path}: {error}")
+    if values.ndim != 1 or not np.all(np.isfinite(values)):
+        raise SystemExit(f"model: {path} is not one column of finite numbers")
+    return values
+
+
+def fit(folder, header, netlist, vdd, vcm, kelvin):
+    parameters = {"vdd": vdd, "vcm": vcm, "kelvin": kelvin}
+
+    # ota gain against output
+    run, _ = simulate("ota_curve", ROOT / "model/ota_curve.sp", folder, header, netlist)
+    vod, vid = record.load(run / "ota_curve.txt", 4, "model")[[1, 3]]
+    curve = fit_ota_curve(vod, vid)
+    parameters |= {f"ota_curve_{k}": value for k, value in enumerate(curve)}
+
+    # hold loop crossover
+    run, _ = simulate("loop", ROOT / "benches/loop.sp", folder, header, netlist)
+    _, crossover = loop.phase_margin(*loop.loop_gain(run / "dm_hold.txt"))
+    parameters["tau"] = 1e9 / (2 * np.pi * crossover)
+
+    # noise and feedback factor
+    _, text = simulate("noise", ROOT / "benches/noise.sp", folder, header, netlist)
+    noise = figures(text)
+    if "ota_uv" not in noise or "beta" not in noise:
+        raise SystemExit("model: the noise simulation printed no ota_uv or beta")
+    parameters["feedback_factor"] = noise["beta"]
+    parameters["ota_noise"] = noise["ota_uv"] * 1e-6
+
+    # slew and phases
+    run, _ = simulate("step", ROOT / "model/step.sp", folder, header, netlist)
+    parameters |= fit_step(*record.load(run / "step.txt", 5, "model"), vdd)
+
+    # switch tracking from the core alone, on a shorter record than its own bench
+    stop = f"{(CORE_SKIP + CORE_SAMPLES) * PERIOD_NS + 50:g}n"
+    run, _ = simulate("core", ROOT / "benches/core.sp", folder, header, netlist, stop)
+    parameters |= fit_switch(*core_samples(*record.load(run / "held.txt", 2, "model")))
+    return parameters
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd, temperature = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    vcm = float(os.environ["SIGNOFF_VCM"])
+    parameters = fit(folder, header, netlist, vdd, vcm, temperature + 273.15)
+    write_parameters(folder / "model.parameters", parameters)
+
+    curve = [parameters[f"ota_curve_{k}"] for k in range(CURVE_ORDER + 1)]
+    print(f"ota_gain_mid_db = {gain_db(curve, 0.0):.3f}")
+    print(f"ota_gain_edge_db = {min(gain_db(curve, -FULL_SCALE), gain_db(curve, FULL_SCALE)):.3f}")
+    print(f"tau_ns = {parameters['tau']:.4f}")
+    print(f"slew_v_per_us = {parameters['slew'] * 1e3:.3f}")
+    print(f"ota_noise_uv = {parameters['ota_noise'] * 1e6:.3f}")
+    print(f"switch_cube_per_v2 = {parameters['switch_static_3']:.4e}")
+
+    # ngspice's transient devices make no noise, so the figure compared with the transistors is the model's with its noise off
+    binary = build_model(folder)
+    held = run_model(binary, folder / "model.parameters", folder / "model_held.txt", sfdr.TONE_BIN, sfdr.RECORD,
+                     FULL_SCALE, noise=False)
+    print(f"held_gain = {np.abs(np.fft.rfft(held))[sfdr.TONE_BIN] * 2 / sfdr.RECORD / FULL_SCALE:.5f}")
+    print(f"sfdr_dbc = {sfdr.sfdr_dbc(held):.3f}")
+
+
+if __name__ == "__main__":
+    main()
