@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq layout tables check test signoff crossings mismatch
+.PHONY: all seq layout tables check test signoff crossings mismatch spectra
 
 all: seq layout
 	signoff sim signoff/sha.toml sfdr --corner tt --samples 0
@@ -42,3 +42,7 @@ crossings: seq layout
 
 mismatch: seq layout
 	python3 tools/mismatch.py
+
+# outside CI: model spectra from the parameters of a model bench run (RUN=folder), or from a new fit at tt
+spectra: seq layout
+	python3 model/spectra.py $(RUN)

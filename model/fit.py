@@ -15,8 +15,9 @@ import sfdr  # noqa: E402
 
 CELLS = ("ota", "cmfb", "bias", "clkgen", "sha_core", "bootsw")
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
-SWING = 0.5
-CURVE_ORDER = 7
+CURVE_POINTS = 161
+CURVE_REACH = 0.8
+CURVE_LEAST_GAIN = 2.0
 PERIOD_NS = 100.0
 ADVANCE_NS = 1.2
 CORE_SAMPLE_NS = 48.9
@@ -76,20 +77,36 @@ def figures(text):
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", text)}
 
 
-def fit_ota_curve(vod, vid, swing=SWING, order=CURVE_ORDER):
-    # ota input against output over the swing, lowest power first
-    inside = np.abs(vod) <= swing
-    if inside.sum() <= 2 * order or vod[inside].min() > -0.9 * swing or vod[inside].max() < 0.9 * swing:
-        raise SystemExit(f"model: the ota sweep does not span +-{swing} V at the output")
-    coefficients = np.polynomial.polynomial.polyfit(vod[inside], vid[inside], order)
-    residual = vid[inside] - np.polynomial.polynomial.polyval(vod[inside], coefficients)
-    if np.sqrt(np.mean(residual ** 2)) > 1e-3 * np.ptp(vid[inside]):
-        raise SystemExit("model: the ota curve does not fit a polynomial of order %d" % order)
-    return coefficients
+def fit_ota_curve(vod, vid, points=CURVE_POINTS, reach=CURVE_REACH, least_gain=CURVE_LEAST_GAIN):
+    # the table spans the output range around zero where the ota still has gain, within +-reach
+    order = np.argsort(vid)
+    vod, vid = vod[order], vid[order]
+    gain = np.gradient(vod, vid)
+    centre = int(np.argmin(np.abs(vod)))
+    if abs(vod[centre]) > 0.05 or gain[centre] < least_gain:
+        raise SystemExit("model: the ota sweep has no gain at zero output")
+    low = centre
+    while low > 0 and gain[low - 1] >= least_gain and vod[low - 1] >= -reach:
+        low -= 1
+    high = centre
+    while high < len(vod) - 1 and gain[high + 1] >= least_gain and vod[high + 1] <= reach:
+        high += 1
+    if vod[high] - vod[low] < 0.1:
+        raise SystemExit("model: the ota curve spans less than 0.1 V of output")
+    grid = np.linspace(vod[low], vod[high], points)
+    return grid, np.interp(grid, vod[low:high + 1], vid[low:high + 1])
 
 
-def gain_db(coefficients, vod):
-    return 20 * np.log10(1 / np.polynomial.polynomial.polyval(vod, np.polynomial.polynomial.polyder(coefficients)))
+def gain_db(table, vod):
+    grid, values = table
+    return 20 * np.log10(np.interp(vod, grid, np.gradient(grid, values)))
+
+
+def swing_gain_db(table, swing=FULL_SCALE):
+    # lowest gain over the part of the swing that the table reaches
+    grid, values = table
+    inside = np.abs(grid) <= swing
+    return 20 * np.log10(np.min(np.gradient(grid, values)[inside]))
 
 
 def switch_regressors(v, slope):
@@ -154,14 +171,17 @@ def fit_step(time, vod, clock, ph2, ph2a, vdd):
             "nonoverlap": hold_delay * 1e9 - clock_delay * 1e9 - ADVANCE_NS}
 
 
-def write_parameters(path, parameters):
+def write_parameters(path, parameters, curve=None):
     with open(path, "w") as out:
         for name, value in parameters.items():
             out.write(f"{name} {value:.12e}\n")
+        for vod, vid in zip(*(curve if curve is not None else ((), ()))):
+            out.write(f"ota_curve {vod:.12e} {vid:.12e}\n")
 
 
 def read_parameters(path):
-    parameters = {}
+    # the named values and the ota curve
+    parameters, curve = {}, []
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -169,13 +189,17 @@ def read_parameters(path):
     for line in lines:
         words = line.split()
         try:
-            name, value = words
-            parameters[name] = float(value)
+            if words[:1] == ["ota_curve"] and len(words) == 3:
+                curve.append((float(words[1]), float(words[2])))
+            elif len(words) == 2 and words[0] != "ota_curve":
+                parameters[words[0]] = float(words[1])
+            else:
+                raise ValueError
         except ValueError:
             raise SystemExit(f"model: {path} has a line that is not a name and a number: {line!r}")
     if not parameters:
         raise SystemExit(f"model: {path} holds no parameter")
-    return parameters
+    return parameters, (np.array([point[0] for point in curve]), np.array([point[1] for point in curve]))
 
 
 def build_model(folder):
@@ -220,7 +244,6 @@ def fit(folder, header, netlist, vdd, vcm, kelvin):
     run, _ = simulate("ota_curve", ROOT / "model/ota_curve.sp", folder, header, netlist)
     vod, vid = record.load(run / "ota_curve.txt", 4, "model")[[1, 3]]
     curve = fit_ota_curve(vod, vid)
-    parameters |= {f"ota_curve_{k}": value for k, value in enumerate(curve)}
 
     # hold loop crossover
     run, _ = simulate("loop", ROOT / "benches/loop.sp", folder, header, netlist)
@@ -243,7 +266,7 @@ def fit(folder, header, netlist, vdd, vcm, kelvin):
     stop = f"{(CORE_SKIP + CORE_SAMPLES) * PERIOD_NS + 50:g}n"
     run, _ = simulate("core", ROOT / "benches/core.sp", folder, header, netlist, stop)
     parameters |= fit_switch(*core_samples(*record.load(run / "held.txt", 2, "model")))
-    return parameters
+    return parameters, curve
 
 
 def main():
@@ -251,12 +274,12 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd, temperature = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     vcm = float(os.environ["SIGNOFF_VCM"])
-    parameters = fit(folder, header, netlist, vdd, vcm, temperature + 273.15)
-    write_parameters(folder / "model.parameters", parameters)
+    parameters, curve = fit(folder, header, netlist, vdd, vcm, temperature + 273.15)
+    write_parameters(folder / "model.parameters", parameters, curve)
 
-    curve = [parameters[f"ota_curve_{k}"] for k in range(CURVE_ORDER + 1)]
     print(f"ota_gain_mid_db = {gain_db(curve, 0.0):.3f}")
-    print(f"ota_gain_edge_db = {min(gain_db(curve, -FULL_SCALE), gain_db(curve, FULL_SCALE)):.3f}")
+    print(f"ota_gain_swing_db = {swing_gain_db(curve):.3f}")
+    print(f"ota_reach_v = {min(-curve[0][0], curve[0][-1]):.4f}")
     print(f"tau_ns = {parameters['tau']:.4f}")
     print(f"slew_v_per_us = {parameters['slew'] * 1e3:.3f}")
     print(f"ota_noise_uv = {parameters['ota_noise'] * 1e6:.3f}")

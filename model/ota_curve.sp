@@ -21,7 +21,7 @@ rcm cmdrive vcmc 1e6
 ccm vcmc 0 1
 
 .control
-dc vid -4m 4m 10u
+dc vid -20m 20m 20u
 let vod = v(outp) - v(outn)
 let vin = v(ind)
 wrdata ota_curve.txt vod vin

@@ -35,8 +35,11 @@ module sha_model #(
     real nonoverlap = 1.0;
     real output_step = 0.5;
 
-    // ota input against output, vid = sum of ota_curve[k] vod**k
-    real ota_curve[0:7];
+    // ota input against output, a table rising in vod
+    localparam int TABLE = 256;
+    real ota_vod[0:TABLE-1];
+    real ota_vid[0:TABLE-1];
+    integer ota_points;
 
     // sampling error, v + switch_static[k] v**k - (switch_dynamic[k] v**k) dv/dt, dv/dt in V/ns
     real switch_static[0:3];
@@ -59,15 +62,14 @@ module sha_model #(
         .ready(ready)
     );
 
-    // parameter file
+    // parameter file, lines of a name and a value, or ota_curve, vod and vid
     integer file, count;
     reg [8*40-1:0] name;
-    real value;
-    string path;
+    real value, second;
+    string path, line;
 
     initial begin
-        for (int k = 0; k < 8; k++) ota_curve[k] = 0.0;
-        ota_curve[1] = 1.0 / 355.0;
+        ota_points = 0;
         for (int k = 0; k < 4; k++) switch_static[k] = 0.0;
         for (int k = 0; k < 3; k++) switch_dynamic[k] = 0.0;
         path = PARAMETERS;
@@ -77,15 +79,19 @@ module sha_model #(
             if (file == 0) begin
                 $fatal(1, "sha_model cannot open %s", path);
             end
-            while (!$feof(file)) begin
-                count = $fscanf(file, "%s %f\n", name, value);
-                if (count == 2) assign_parameter(name, value);
-                else if (count > 0) begin
-                    $fatal(1, "sha_model cannot read a line of %s", path);
-                end
+            while ($fgets(line, file)) begin
+                count = $sscanf(line, "%s %f %f", name, value, second);
+                if (count == 3 && name == "ota_curve") add_point(value, second);
+                else if (count == 2 && name != "ota_curve") assign_parameter(name, value);
+                else $fatal(1, "sha_model cannot read the line '%0s' of %0s", line, path);
             end
             $fclose(file);
         end
+        if (ota_points == 0) begin
+            add_point(-0.8, -0.8 / 355.0);
+            add_point(0.8, 0.8 / 355.0);
+        end
+        if (ota_points < 2) $fatal(1, "sha_model needs two points of the ota curve or none");
         if ($value$plusargs("noise=%f", noise)) file = 0;
         if ($value$plusargs("seed=%d", seed)) file = 0;
     end
@@ -105,14 +111,6 @@ module sha_model #(
             "clock_delay": clock_delay = number;
             "advance": advance = number;
             "nonoverlap": nonoverlap = number;
-            "ota_curve_0": ota_curve[0] = number;
-            "ota_curve_1": ota_curve[1] = number;
-            "ota_curve_2": ota_curve[2] = number;
-            "ota_curve_3": ota_curve[3] = number;
-            "ota_curve_4": ota_curve[4] = number;
-            "ota_curve_5": ota_curve[5] = number;
-            "ota_curve_6": ota_curve[6] = number;
-            "ota_curve_7": ota_curve[7] = number;
             "switch_static_0": switch_static[0] = number;
             "switch_static_2": switch_static[2] = number;
             "switch_static_3": switch_static[3] = number;
@@ -123,6 +121,15 @@ module sha_model #(
                 $fatal(1, "sha_model has no parameter %0s", key);
             end
         endcase
+    endtask
+
+    task automatic add_point(input real vod, input real vid);
+        if (ota_points == TABLE) $fatal(1, "sha_model takes at most %0d points of the ota curve", TABLE);
+        if (ota_points > 0 && (vod <= ota_vod[ota_points - 1] || vid <= ota_vid[ota_points - 1]))
+            $fatal(1, "sha_model needs an ota curve that rises in vod and vid");
+        ota_vod[ota_points] = vod;
+        ota_vid[ota_points] = vid;
+        ota_points++;
     endtask
 
     function automatic real gaussian();
@@ -169,25 +176,32 @@ module sha_model #(
         return sampled;
     endfunction
 
+    // beyond the ends of the table the ota has a gain of one
     function automatic real ota_input(input real vod);
-        real vid, power;
-        vid = 0.0;
-        power = 1.0;
-        for (int k = 0; k < 8; k++) begin
-            vid += ota_curve[k] * power;
-            power *= vod;
+        int low, high, middle;
+        if (vod <= ota_vod[0]) return ota_vid[0] + (vod - ota_vod[0]);
+        if (vod >= ota_vod[ota_points - 1]) return ota_vid[ota_points - 1] + (vod - ota_vod[ota_points - 1]);
+        low = 0;
+        high = ota_points - 1;
+        while (high - low > 1) begin
+            middle = (low + high) / 2;
+            if (ota_vod[middle] < vod) low = middle;
+            else high = middle;
         end
-        return vid;
+        return ota_vid[low] + (ota_vid[high] - ota_vid[low]) * (vod - ota_vod[low]) / (ota_vod[high] - ota_vod[low]);
     endfunction
 
-    // flip: vout = vs - vid(vout) / beta, the gain shrinking with the bias
+    // flip: vout + vid(vout) / beta = vs, the gain shrinking with the bias
     function automatic real flip(input real sampled, input real strength);
-        real vout;
-        vout = sampled;
-        for (int k = 0; k < 20; k++) vout = sampled - ota_input(vout) / (feedback_factor * strength);
-        if (vout > vdd) vout = vdd;
-        if (vout < -vdd) vout = -vdd;
-        return vout;
+        real low, high, middle;
+        low = -vdd;
+        high = vdd;
+        for (int k = 0; k < 60; k++) begin
+            middle = (low + high) / 2.0;
+            if (middle + ota_input(middle) / (feedback_factor * strength) > sampled) high = middle;
+            else low = middle;
+        end
+        return (low + high) / 2.0;
     endfunction
 
     // slew to within slew * tau of the target, then exponential

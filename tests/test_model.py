@@ -15,32 +15,44 @@ import spectrum  # noqa: E402
 import sfdr  # noqa: E402
 
 
-def known_curve():
-    return np.array([1e-4, 1 / 350, 2e-4, 3e-3, 0, 0, 0, 0])
+def polynomial_sweep(cube):
+    vod = np.linspace(-0.9, 0.9, 2001)
+    return vod, 1e-4 + vod / 350 + cube * vod ** 3
 
 
-def test_ota_curve_recovers_known_polynomial():
-    vod = np.linspace(-0.6, 0.6, 601)
-    vid = np.polynomial.polynomial.polyval(vod, known_curve())
-    coefficients = fit.fit_ota_curve(vod, vid)
-    assert coefficients == pytest.approx(known_curve(), abs=1e-9)
-    assert fit.gain_db(coefficients, 0.0) == pytest.approx(20 * np.log10(350), abs=1e-6)
+def test_ota_curve_follows_known_polynomial():
+    vod, vid = polynomial_sweep(3e-3)
+    grid, values = fit.fit_ota_curve(vod, vid)
+    assert grid[0] == pytest.approx(-0.8, abs=1e-3) and grid[-1] == pytest.approx(0.8, abs=1e-3)
+    assert values == pytest.approx(1e-4 + grid / 350 + 3e-3 * grid ** 3, abs=1e-8)
+    assert fit.gain_db((grid, values), 0.0) == pytest.approx(20 * np.log10(350), abs=0.01)
+    assert fit.swing_gain_db((grid, values)) == pytest.approx(-20 * np.log10(1 / 350 + 9e-3 * 0.16), abs=0.01)
 
 
 def test_ota_curve_sign_of_cube():
-    vod = np.linspace(-0.6, 0.6, 601)
-    flipped = known_curve() * np.array([1, 1, 1, -1, 1, 1, 1, 1])
-    coefficients = fit.fit_ota_curve(vod, np.polynomial.polynomial.polyval(vod, flipped))
-    assert coefficients[3] == pytest.approx(-3e-3, rel=1e-6)
     # the gain falls towards the ends with a positive cube and rises with a negative one
-    assert fit.gain_db(known_curve(), 0.4) < fit.gain_db(known_curve(), 0.0)
-    assert fit.gain_db(flipped, 0.4) > fit.gain_db(flipped, 0.0)
+    rising = fit.fit_ota_curve(*polynomial_sweep(3e-3))
+    falling = fit.fit_ota_curve(*polynomial_sweep(-1e-3))
+    assert fit.swing_gain_db(rising) < fit.gain_db(rising, 0.0) - 3
+    assert fit.gain_db(falling, 0.4) > fit.gain_db(falling, 0.0) + 1
 
 
-def test_ota_curve_short_sweep_fails():
-    vod = np.linspace(-0.2, 0.2, 201)
+def test_ota_curve_stops_where_the_gain_is_gone():
+    # vod = 0.5 tanh(350 vid / 0.5) has a gain of two at 0.5 sqrt(1 - 2 / 350)
+    vid = np.linspace(-0.02, 0.02, 4001)
+    vod = 0.5 * np.tanh(350 * vid / 0.5)
+    grid, _ = fit.fit_ota_curve(vod[::-1], vid[::-1])
+    assert grid[-1] == pytest.approx(0.5 * np.sqrt(1 - 2 / 350), abs=2e-3)
+    assert grid[0] == pytest.approx(-0.5 * np.sqrt(1 - 2 / 350), abs=2e-3)
+
+
+def test_ota_curve_without_gain_at_zero_fails():
+    vod = np.linspace(0.2, 0.9, 701)
     with pytest.raises(SystemExit):
         fit.fit_ota_curve(vod, vod / 350)
+    vid = np.linspace(-0.02, 0.02, 401)
+    with pytest.raises(SystemExit):
+        fit.fit_ota_curve(vid, vid)
 
 
 def test_ota_curve_garbled_record_fails():
@@ -159,8 +171,10 @@ def test_spectrum_tone_outside_record_fails():
 
 def test_parameters_round_trip(tmp_path):
     path = tmp_path / "model.parameters"
-    fit.write_parameters(path, {"tau": 3.1, "slew": 0.042})
-    assert fit.read_parameters(path) == pytest.approx({"tau": 3.1, "slew": 0.042})
+    fit.write_parameters(path, {"tau": 3.1, "slew": 0.042}, (np.array([-0.5, 0.5]), np.array([-2e-3, 2e-3])))
+    parameters, (vod, vid) = fit.read_parameters(path)
+    assert parameters == pytest.approx({"tau": 3.1, "slew": 0.042})
+    assert vod == pytest.approx([-0.5, 0.5]) and vid == pytest.approx([-2e-3, 2e-3])
 
 
 def test_parameters_missing_and_garbled_fail(tmp_path):
@@ -183,10 +197,10 @@ def model_binary(tmp_path_factory):
     return fit.build_model(tmp_path_factory.mktemp("model"))
 
 
-def run_ideal(binary, folder, **changes):
-    parameters = {"feedback_factor": 0.5, "ota_curve_1": 1e-9, "tau": 1.0, "slew": 1.0, "ota_noise": 0.0} | changes
+def run_ideal(binary, folder, gain=1e9, **changes):
+    parameters = {"feedback_factor": 0.5, "tau": 1.0, "slew": 1.0, "ota_noise": 0.0} | changes
     path = folder / "model.parameters"
-    fit.write_parameters(path, parameters)
+    fit.write_parameters(path, parameters, (np.array([-0.8, 0.8]), np.array([-0.8, 0.8]) / gain))
     return fit.run_model(binary, path, folder / "held.txt", 59, 128, 0.4, noise=False)
 
 
@@ -196,7 +210,7 @@ def line(held, tone_bin=59):
 
 @needs_icarus
 def test_model_gain_from_ota_gain_and_feedback_factor(model_binary, tmp_path):
-    held = run_ideal(model_binary, tmp_path, ota_curve_1=1 / 100)
+    held = run_ideal(model_binary, tmp_path, gain=100)
     assert line(held) == pytest.approx(0.4 / (1 + 1 / (100 * 0.5)), rel=1e-5)
 
 
@@ -226,6 +240,27 @@ def test_model_noise_switch(model_binary, tmp_path):
     again = fit.run_model(model_binary, path, tmp_path / "again.txt", 59, 128, 0.4, noise=True, seed=3)
     assert np.std(loud - quiet) == pytest.approx(np.sqrt(1e-6 + 2 * 1.380649e-23 * 300.15 / 2e-12), rel=0.25)
     assert np.array_equal(loud, again)
+
+
+@needs_icarus
+def test_model_clips_at_the_end_of_the_ota_curve(model_binary, tmp_path):
+    held = run_ideal(model_binary, tmp_path, gain=1000)
+    assert np.max(np.abs(held)) == pytest.approx(0.4 / (1 + 1 / 500), rel=1e-3)
+    path = tmp_path / "short.parameters"
+    fit.write_parameters(path, {"feedback_factor": 0.5, "tau": 1.0, "slew": 1.0},
+                         (np.array([-0.3, 0.3]), np.array([-0.3, 0.3]) / 1000))
+    short = fit.run_model(model_binary, path, tmp_path / "short.txt", 59, 128, 0.4, noise=False)
+    # past the table the ota has a gain of one, so the output stays within a few mV of its end
+    assert 0.3 < np.max(np.abs(short)) < 0.3 + 0.1 * 0.5
+    assert sfdr.sfdr_dbc(short) < 30
+
+
+@needs_icarus
+def test_model_falling_ota_curve_fails(model_binary, tmp_path):
+    path = tmp_path / "model.parameters"
+    fit.write_parameters(path, {"tau": 1.0}, (np.array([-0.5, 0.5]), np.array([2e-3, -2e-3])))
+    with pytest.raises(SystemExit):
+        fit.run_model(model_binary, path, tmp_path / "held.txt", 59, 128, 0.4, noise=False)
 
 
 @needs_icarus
