@@ -1,4 +1,6 @@
+import os
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -269,3 +271,25 @@ def test_model_unknown_parameter_fails(model_binary, tmp_path):
     fit.write_parameters(path, {"gain_of_nothing": 1.0})
     with pytest.raises(SystemExit):
         fit.run_model(model_binary, path, tmp_path / "held.txt", 59, 128, 0.4, noise=False)
+
+
+@needs_icarus
+def test_model_wake_up(tmp_path):
+    # outputs at 0 V in power-down, early holds wrong while the bias settles; pd falls at 3002 ns, two
+    # synchroniser edges and four counted edges later ready rises at 3550 ns
+    library = Path(os.environ["PDK_ROOT"]) / fit.STDCELL
+    binary = tmp_path / "wake.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "wake_tb", "-o", str(binary), str(ROOT / "model/sha.sv"),
+                    str(CASES / "wake_tb.sv"), str(ROOT / "rtl/seq.sv"), str(library / "sg13g2_stdcell.v"),
+                    str(library / "sg13g2_udp.v")], capture_output=True, check=True)
+    lines = subprocess.run(["vvp", "-n", str(binary), "+noise=0"], capture_output=True, text=True).stdout.splitlines()
+    down = [line.split() for line in lines if line.startswith("powered_down")]
+    assert down == [["powered_down", "0", "0.000000000", "0.000000000"]]
+    held = [(float(time), int(ready), float(value)) for _, time, ready, value in
+            (line.split() for line in lines if line.startswith("held"))]
+    assert len(held) == 12
+    settled = 0.3 / (1 + 1 / (355 * 0.65))
+    first_ready = next(index for index, (_, ready, _) in enumerate(held) if ready)
+    assert held[first_ready][0] == pytest.approx(3552, abs=1)
+    assert all(abs(value - settled) < 100e-6 for _, ready, value in held if ready)
+    assert abs(held[0][2] - settled) > 1e-3

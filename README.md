@@ -97,6 +97,7 @@ Other targets:
 | `make tables` | the gm/ID tables over VDS, VSB and length, and the inverter-delay tables (design/gmid.py, design/delay.py, into build/tables) |
 | `make crossings` | the shortest bench of each block at the crossings of the specification's ranges, into doc/crossings.rst (outside CI) |
 | `make mismatch` | the hold bench on 30 fixed-seed mismatch samples at tt, into doc/mismatch.rst (outside CI) |
+| `make spectra` | the model's SFDR, SNDR and noise floor over eight tones and six amplitudes, 4096 samples each, into doc/spectra.rst and doc/model_sfdr.png, from the parameters of a model bench run (`RUN=folder`) or of a new fit at tt (outside CI) |
 
 `python3 design/ota_sizing.py` and `python3 design/bias_sizing.py` derive the OTA and bias sizes from the tables
 and print a summary that matches the netlists. `python3 tools/plots.py` redraws the plots of doc/ from a sign-off
@@ -126,6 +127,7 @@ that failed is on the pending list.
 | bias | spice/bias.spice | constant-gm reference on rsil, start-up and power-down, tracking cascode biases, vbref replica, vsum divider |
 | clkgen | spice/clkgen.spice | non-overlapping phases with ph1a and ph2a leading by about 1.2 ns, pd gate |
 | seq | rtl/seq.sv | pd synchroniser, count behind sg13g2_lgcp_1, preset released on the second counted edge, ready on the fourth |
+| sha_model | model/sha.sv | real-number model of sha in Icarus, with seq and a power-on reset, fitted by the model bench (doc/model.rst) |
 
 ## Ports
 
@@ -159,6 +161,7 @@ on ph2a, as in the MDAC that follows). Benches that do not exercise the wake-up 
 | startup | benches/startup.sp | start_ratio of the bias alone |
 | ota | benches/ota.sp | a0_db, gain_swing_db, gamma_nf, and each device's current, gm/ID and vds - vdsat as diagnostic lines |
 | bootsw | benches/bootsw.sp | ron_max_ohm, ron_min_ohm over the 0.4 to 0.8 V input, q_in_fc, q_out_fc, kick_mv, vgs_max_v, vds_max_v |
+| model | model/fit.py, model/ota_curve.sp, model/step.sp, with benches/loop.sp, noise.sp and core.sp | sfdr_dbc of the real-number model, noise off, by the definition of the sfdr bench; the fitted OTA gain, tau, slew, OTA noise and switch terms |
 | core (signoff/sha_core.toml) | benches/core.sp, benches/core.py | sfdr_dbc of the charge that the extracted core alone samples and flips, read at xp and xn |
 
 The noise and loop benches give the floating nodes a dc level with noiseless elements and give no figure unless
@@ -195,6 +198,8 @@ longest run by ngspice's analysis time: sfdr tt_sample_1, 900 s of CPU
 - doc/crossings.rst: the shortest bench of each block at the crossings of the specification's ranges, written by
   `make crossings` (tools/crossings.py).
 - doc/mismatch.rst: the hold bench on 30 mismatch samples, written by `make mismatch` (tools/mismatch.py).
+- doc/model.rst: the real-number model, its parameters and how the model bench fits them.
+- doc/spectra.rst and doc/model_sfdr.png: the model's spectra, written by `make spectra` (model/spectra.py).
 - doc/sha_core_layout.png: the drawn core, written by `make layout`.
 - doc/spectrum_tt.png and doc/wake_tt.png: the SFDR spectrum and the wake-up at tt, drawn by tools/plots.py from
   the sign-off run of the results above (extracted core).
