@@ -69,7 +69,8 @@ def simulate(name, deck, folder, header, netlist, stop=None):
     problems = [line for line in (done.stdout + done.stderr).splitlines()
                 if re.match(r"(?i)\s*(error|.*failed!|.*timestep too small)", line)]
     if done.returncode != 0 or problems:
-        raise SystemExit(f"model: the {name} simulation failed: {(problems or ['exit code %d' % done.returncode])[0]}; see {run}/run.log")
+        cause = problems[0] if problems else f"exit code {done.returncode}"
+        raise SystemExit(f"model: the {name} simulation failed: {cause}; see {run}/run.log")
     return run, done.stdout
 
 
@@ -116,9 +117,9 @@ def switch_regressors(v, slope):
 def fit_switch(v, slope, held):
     # held = gain (v + s0 + s2 v^2 + s3 v^3 - (d0 + d1 v + d2 v^2) dv/dt), the gain and its sign free
     solution, *_ = np.linalg.lstsq(switch_regressors(v, slope), held, rcond=None)
-    offset, gain, square, cube, delay, delay_linear, delay_square = solution / solution[1]
     if not np.isfinite(solution).all() or abs(solution[1]) < 0.1:
         raise SystemExit("model: the core's held record does not follow its input")
+    offset, gain, square, cube, delay, delay_linear, delay_square = solution / solution[1]
     return {"switch_static_0": offset, "switch_static_2": square, "switch_static_3": cube,
             "switch_dynamic_0": -delay, "switch_dynamic_1": -delay_linear, "switch_dynamic_2": -delay_square}
 
@@ -166,7 +167,8 @@ def fit_step(time, vod, clock, ph2, ph2a, vdd):
     if not slopes:
         raise SystemExit("model: the step record has no complete hold")
     clock_delay = np.median([end - clock_rise[clock_rise < end][-1] for end in hold_end if np.any(clock_rise < end)])
-    hold_delay = np.median([start - clock_fall[clock_fall < start][-1] for start in hold_start if np.any(clock_fall < start)])
+    hold_delay = np.median([start - clock_fall[clock_fall < start][-1]
+                            for start in hold_start if np.any(clock_fall < start)])
     return {"slew": np.min(slopes) * 1e-9, "clock_delay": clock_delay * 1e9,
             "nonoverlap": hold_delay * 1e9 - clock_delay * 1e9 - ADVANCE_NS}
 
@@ -270,7 +272,7 @@ def fit(folder, header, netlist, vdd, vcm, kelvin):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd, temperature = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     vcm = float(os.environ["SIGNOFF_VCM"])
@@ -285,7 +287,8 @@ def main():
     print(f"ota_noise_uv = {parameters['ota_noise'] * 1e6:.3f}")
     print(f"switch_cube_per_v2 = {parameters['switch_static_3']:.4e}")
 
-    # ngspice's transient devices make no noise, so the figure compared with the transistors is the model's with its noise off
+    # ngspice's transient devices make no noise, so the figure compared with the transistors is the
+    # model's with its noise off
     binary = build_model(folder)
     held = run_model(binary, folder / "model.parameters", folder / "model_held.txt", sfdr.TONE_BIN, sfdr.RECORD,
                      FULL_SCALE, noise=False)

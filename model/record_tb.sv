@@ -46,11 +46,11 @@ module record_tb;
     integer file, taken;
 
     initial begin
-        if ($value$plusargs("bin=%d", bin)) ;
-        if ($value$plusargs("samples=%d", samples)) ;
-        if ($value$plusargs("skip=%d", skip)) ;
-        if ($value$plusargs("amplitude=%f", amplitude)) ;
-        if ($value$plusargs("out=%s", output_path)) ;
+        void'($value$plusargs("bin=%d", bin));
+        void'($value$plusargs("samples=%d", samples));
+        void'($value$plusargs("skip=%d", skip));
+        void'($value$plusargs("amplitude=%f", amplitude));
+        void'($value$plusargs("out=%s", output_path));
         pd = 1'b0;
         file = $fopen(output_path, "w");
         if (file == 0) $fatal(1, "record_tb cannot write %s", output_path);

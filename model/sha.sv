@@ -73,12 +73,10 @@ module sha_model #(
         for (int k = 0; k < 4; k++) switch_static[k] = 0.0;
         for (int k = 0; k < 3; k++) switch_dynamic[k] = 0.0;
         path = PARAMETERS;
-        if ($value$plusargs("model_parameters=%s", path)) file = 0;
+        void'($value$plusargs("model_parameters=%s", path));
         if (path != "") begin
             file = $fopen(path, "r");
-            if (file == 0) begin
-                $fatal(1, "sha_model cannot open %s", path);
-            end
+            if (file == 0) $fatal(1, "sha_model cannot open %s", path);
             while ($fgets(line, file)) begin
                 count = $sscanf(line, "%s %f %f", name, value, second);
                 if (count == 3 && name == "ota_curve") add_point(value, second);
@@ -92,8 +90,8 @@ module sha_model #(
             add_point(0.8, 0.8 / 355.0);
         end
         if (ota_points < 2) $fatal(1, "sha_model needs two points of the ota curve or none");
-        if ($value$plusargs("noise=%f", noise)) file = 0;
-        if ($value$plusargs("seed=%d", seed)) file = 0;
+        void'($value$plusargs("noise=%f", noise));
+        void'($value$plusargs("seed=%d", seed));
     end
 
     task automatic assign_parameter(input reg [8*40-1:0] key, input real number);
@@ -117,9 +115,7 @@ module sha_model #(
             "switch_dynamic_0": switch_dynamic[0] = number;
             "switch_dynamic_1": switch_dynamic[1] = number;
             "switch_dynamic_2": switch_dynamic[2] = number;
-            default: begin
-                $fatal(1, "sha_model has no parameter %0s", key);
-            end
+            default: $fatal(1, "sha_model has no parameter %0s", key);
         endcase
     endtask
 

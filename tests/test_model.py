@@ -1,5 +1,4 @@
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -146,7 +145,8 @@ def test_noise_floor_of_known_spur():
     length, tone_bin = 4096, 1021
     n = np.arange(length)
     amplitude = 0.2
-    record = amplitude * np.sin(2 * np.pi * tone_bin * n / length) + amplitude * 1e-3 * np.sin(2 * np.pi * 77 * n / length)
+    record = amplitude * np.sin(2 * np.pi * tone_bin * n / length)
+    record += amplitude * 1e-3 * np.sin(2 * np.pi * 77 * n / length)
     kept = length // 2 - 1 - len(spectrum.harmonic_bins(tone_bin, length))
     expected = 10 * np.log10((amplitude * 1e-3 / 0.4) ** 2 / kept)
     assert spectrum.noise_floor_dbfs(record, tone_bin, 0.4) == pytest.approx(expected, abs=1e-6)
@@ -191,9 +191,6 @@ def test_model_record_garbled_fails():
         fit.record_values(CASES / "garbled_model_held.txt")
 
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
-
-
 @pytest.fixture(scope="module")
 def model_binary(tmp_path_factory):
     return fit.build_model(tmp_path_factory.mktemp("model"))
@@ -210,13 +207,11 @@ def line(held, tone_bin=59):
     return np.abs(np.fft.rfft(held))[tone_bin] * 2 / len(held)
 
 
-@needs_icarus
 def test_model_gain_from_ota_gain_and_feedback_factor(model_binary, tmp_path):
     held = run_ideal(model_binary, tmp_path, gain=100)
     assert line(held) == pytest.approx(0.4 / (1 + 1 / (100 * 0.5)), rel=1e-5)
 
 
-@needs_icarus
 @pytest.mark.parametrize("cube", [1e-3, -1e-3])
 def test_model_switch_cube(model_binary, tmp_path, cube):
     held = run_ideal(model_binary, tmp_path, switch_static_3=cube)
@@ -225,7 +220,6 @@ def test_model_switch_cube(model_binary, tmp_path, cube):
     assert sfdr.sfdr_dbc(held) == pytest.approx(20 * np.log10(0.4 / (abs(cube) * 0.4 ** 3 / 4)), abs=0.05)
 
 
-@needs_icarus
 def test_model_slew_limits_the_hold(model_binary, tmp_path):
     # 0.4 V in a hold of about 46 ns cannot be reached at 5 mV/ns
     held = run_ideal(model_binary, tmp_path, slew=0.005)
@@ -233,7 +227,6 @@ def test_model_slew_limits_the_hold(model_binary, tmp_path):
     assert np.max(np.abs(held)) > 0.2
 
 
-@needs_icarus
 def test_model_noise_switch(model_binary, tmp_path):
     path = tmp_path / "model.parameters"
     fit.write_parameters(path, {"ota_noise": 1e-3})
@@ -244,7 +237,6 @@ def test_model_noise_switch(model_binary, tmp_path):
     assert np.array_equal(loud, again)
 
 
-@needs_icarus
 def test_model_clips_at_the_end_of_the_ota_curve(model_binary, tmp_path):
     held = run_ideal(model_binary, tmp_path, gain=1000)
     assert np.max(np.abs(held)) == pytest.approx(0.4 / (1 + 1 / 500), rel=1e-3)
@@ -257,7 +249,6 @@ def test_model_clips_at_the_end_of_the_ota_curve(model_binary, tmp_path):
     assert sfdr.sfdr_dbc(short) < 30
 
 
-@needs_icarus
 def test_model_falling_ota_curve_fails(model_binary, tmp_path):
     path = tmp_path / "model.parameters"
     fit.write_parameters(path, {"tau": 1.0}, (np.array([-0.5, 0.5]), np.array([2e-3, -2e-3])))
@@ -265,7 +256,6 @@ def test_model_falling_ota_curve_fails(model_binary, tmp_path):
         fit.run_model(model_binary, path, tmp_path / "held.txt", 59, 128, 0.4, noise=False)
 
 
-@needs_icarus
 def test_model_unknown_parameter_fails(model_binary, tmp_path):
     path = tmp_path / "model.parameters"
     fit.write_parameters(path, {"gain_of_nothing": 1.0})
@@ -273,7 +263,6 @@ def test_model_unknown_parameter_fails(model_binary, tmp_path):
         fit.run_model(model_binary, path, tmp_path / "held.txt", 59, 128, 0.4, noise=False)
 
 
-@needs_icarus
 def test_model_wake_up(tmp_path):
     # outputs at 0 V in power-down, early holds wrong while the bias settles; pd falls at 3002 ns, two
     # synchroniser edges and four counted edges later ready rises at 3550 ns
