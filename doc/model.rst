@@ -139,3 +139,12 @@ The fault tests/faults/bias_cascode_diode.patch draws the NMOS cascode bias diod
 The NMOS cascode on the falling output leaves saturation at 0.4 V of differential output (vds - vdsat of
 -0.11 V), the fitted gain over the swing falls to 32.2 dB, and the model gives 52.2 dBc at tt against the
 row's 70 dBc.
+
+Spectra
+-------
+
+``make spectra`` runs the model over eight coherent tones up to Nyquist and six amplitudes from -40 to 0
+dBFS, 4096 samples each, with the noise on and a fixed seed for each case, and again with the noise off. It
+takes the parameters of a model bench run (``make spectra RUN=folder``, the folder holding model.parameters)
+or runs the model bench at tt into build/model_fit first, and writes doc/spectra.rst and doc/model_sfdr.png.
+
