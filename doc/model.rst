@@ -129,7 +129,7 @@ definition of benches/sfdr.py. It also prints the fitted gain at zero output and
 the reach of the OTA curve, tau, the slew rate, the OTA noise, the switch's cubic term and the held gain. It
 exits non-zero when a simulation, a fit or the model fails.
 
-At tt (``signoff sim signoff/sha.toml model --corner tt --samples 0``, 150 s of wall time) the model gives
+At tt (``signoff sim signoff/sha.toml model --corner tt --samples 0``, 141 s of wall time) the model gives
 100.3 dBc against 99.6 dBc of the transistors (sfdr bench at tt, extracted core), so they agree within 0.7 dB.
 The third harmonic sets both. The fitted OTA curve (51.0 dB at zero output, 50.8 dB at 0.4 V) accounts for
 almost all of it. The switch terms sit near the numerical floor of the core-alone run at tt. Fitted on the

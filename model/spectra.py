@@ -46,7 +46,9 @@ def sweep(binary, parameters, folder):
 
 def commit():
     done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=fit.ROOT, capture_output=True, text=True)
-    return done.stdout.strip() or "unknown"
+    if done.returncode != 0 or not done.stdout.strip():
+        raise SystemExit("spectra: cannot name the commit of the sweep")
+    return done.stdout.strip()
 
 
 def write_document(rows, source, path):
