@@ -74,6 +74,11 @@ if abs(common) < 0.02 and unsaturated = 0
   alter edxp gain = $&beta
   alter edxn gain = $&beta
   noise v(rd) vsp dec 20 10 10g
+  * the density is in the plot before the integrated noise
+  set wr_singlescale
+  setplot previous
+  wrdata noise.txt onoise_spectrum
+  setplot next
   * the integrated noise is now the current plot
   * input-referred with the hold gain of one; Cs is 2.0 pF a side
   let sampled = 2 * 1.380649e-23 * kelvin / 2e-12

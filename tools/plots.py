@@ -10,8 +10,12 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import loop
+import record
 import sfdr
 import wake
+
+PLOTS = ("spectrum", "wake", "loop", "noise")
 
 
 def spectrum(run, out):
@@ -49,13 +53,76 @@ def wakeup(run, out):
     figure.savefig(out / "wake_tt.png", dpi=110)
 
 
+def hold_loop(run, out):
+    frequency, gain = loop.loop_gain(run / "loop" / "tt" / "dm_hold.txt")
+    margin, crossover = loop.phase_margin(frequency, gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+
+    figure, axes = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
+    axes[0].semilogx(frequency, 20 * np.log10(np.abs(gain)), linewidth=1)
+    axes[0].axhline(0, color="grey", linewidth=0.5)
+    axes[0].set_ylabel("gain (dB)")
+    axes[1].semilogx(frequency, phase, linewidth=1)
+    axes[1].axhline(-180, color="grey", linewidth=0.5)
+    axes[1].set_ylabel("phase (deg)")
+    axes[1].set_xlabel("frequency (Hz)")
+    for axis in axes:
+        axis.axvline(crossover, color="grey", linestyle="--", linewidth=0.5)
+        axis.grid(alpha=0.3, which="both")
+    axes[0].set_title(f"hold loop gain at tt, crossover {crossover / 1e6:.0f} MHz, margin {margin:.1f} deg")
+    figure.tight_layout()
+    figure.savefig(out / "loop_tt.png", dpi=110)
+
+
+def load_noise(path):
+    frequency, density = record.load(path, 2, "noise")
+    if np.any(density < 0):
+        raise SystemExit(f"noise: {path} has a negative density")
+    return frequency, density
+
+
+def integrated_rms(frequency, density):
+    # power law between points, as ngspice integrates its .noise
+    power = density**2
+    ratio = frequency[1:] / frequency[:-1]
+    low, high = power[:-1], power[1:]
+    segment = 0.5 * (low + high) * (frequency[1:] - frequency[:-1])
+    both = (low > 0) & (high > 0)
+    slope = np.zeros_like(low)
+    slope[both] = np.log(high[both] / low[both]) / np.log(ratio[both])
+    inverse = both & (np.abs(slope + 1) < 1e-9)
+    power_law = both & ~inverse
+    exponent = slope[power_law] + 1
+    segment[power_law] = (low * frequency[:-1])[power_law] * (ratio[power_law] ** exponent - 1) / exponent
+    segment[inverse] = (low * frequency[:-1] * np.log(ratio))[inverse]
+    return np.sqrt(segment.sum())
+
+
+def noise(run, out):
+    frequency, density = load_noise(run / "noise" / "tt_temp_27" / "noise.txt")
+
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    axes.loglog(frequency, density * 1e9, linewidth=1)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input-referred (nV/sqrt(Hz))")
+    axes.grid(alpha=0.3, which="both")
+    total = integrated_rms(frequency, density) * 1e6
+    axes.set_title(f"OTA noise in hold at tt, 27 C, {total:.1f} uV rms (.noise estimate, no kT/C)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out / "noise_tt.png", dpi=110)
+
+
 def main():
     parser = argparse.ArgumentParser(description="datasheet plots from a sign-off run")
     parser.add_argument("--run", type=Path, default=Path("build/signoff/sha/spec"))
     parser.add_argument("--out", type=Path, default=Path("doc"))
+    parser.add_argument("--only", nargs="+", choices=PLOTS, default=PLOTS)
     args = parser.parse_args()
-    spectrum(args.run, args.out)
-    wakeup(args.run, args.out)
+    if not args.run.is_dir():
+        raise SystemExit(f"plots: no run folder {args.run}")
+    draw = {"spectrum": spectrum, "wake": wakeup, "loop": hold_loop, "noise": noise}
+    for name in args.only:
+        draw[name](args.run, args.out)
 
 
 if __name__ == "__main__":
