@@ -15,7 +15,7 @@ vsn sn 0 sin(0.6 -0.2 4.609375meg)
 rsp sp inp 100
 rsn sn inn 100
 
-xsha vdd 0 inp inn outp outn clk vcm pd preset ph2 ph2b ph2a sha
+xsha vdd 0 inp inn outp outn clk vcm pd preset ph2 ph2b ph2a por sha
 xload vdd 0 outp outn ph2 ph2b ph2a ap an bp bn nextstage
 
 .tran 0.5n 14.05u
