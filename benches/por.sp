@@ -9,6 +9,8 @@ xporfast cellfast 0 porfast por
 xporslow cellslow 0 porslow por
 
 * the load of seq, its clear gate, and the route to it
+* With the whole gate netlist of seq as the load, ngspice stopped at the release with 'timestep too
+* small', so the gate that por drives stands in for it.
 vpd pd 0 0
 xclearfast clearfast pd porfast fast 0 sg13g2_nor2_1
 xclearslow clearslow pd porslow slow 0 sg13g2_nor2_1
@@ -21,6 +23,7 @@ tran 10n 100u
 let failed = 0
 foreach ramp fast slow
   meas tran low when v({$ramp})=0.6 rise=1
+  * 1 mV below the range, because the ramp ends at 1.08 V at ss_cold
   meas tran inside when v({$ramp})=1.079 rise=1
   * the output follows the 1 ns ramp a few ns late
   let lowlate = low + 10n

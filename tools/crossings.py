@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = "crossings/sha_crossings.toml"
-BENCHES = ["ota", "startup", "bootsw", "loop", "phases", "hold"]
+BENCHES = ["ota", "startup", "bootsw", "por", "loop", "phases", "hold"]
 
 # name, corner, extra settings, what the case stresses
 CASES = [

@@ -15,7 +15,7 @@ CMFB sets the output common mode to vcm (0.6 V). The supply is 1.08 to 1.32 V an
   inn ── mirror of the above ─────────────── xn ─┴───┤+ OTA       ├── outn ─┴─ [S_rst, boot, ph1]
                                                       └──┬──────┬──┘
   clk ─► clkgen ─► ph1 ph1a ph2 ph2a    vcm, preset ─► SC CMFB   bias ─► vbp vbpc vbnc vbref vsum
-  pd ──► seq (logic) ─► preset, ready                             ▲ pd
+  pd, por ─► seq (logic) ─► preset, ready                         ▲ pd
 ```
 
 ## Results
@@ -74,8 +74,9 @@ the extracted core, is 0.632 at tt, 27 C (0.633 at 85 C).
 Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C,
 bcs). The rows of the project's own are the OTA gain over the output swing (ota_gain_swing), the lowest
 summing-node voltage after the flip (summing_node_min), SFDR at the two hot, low-supply crossings
-(sfdr_fast_hot_low_supply, sfdr_slow_hot_low_supply) and the bootstrapped switch's largest gate-source voltage
-(bootsw_vgs). The other crossings and a 30-sample mismatch run are recorded in doc/crossings.rst and
+(sfdr_fast_hot_low_supply, sfdr_slow_hot_low_supply), the bootstrapped switch's largest gate-source voltage
+(bootsw_vgs) and the power-on reset's hold time and idle current (por_hold_min, por_hold_max, their two crossings,
+por_idle). The other crossings and a 30-sample mismatch run are recorded in doc/crossings.rst and
 doc/mismatch.rst, outside CI.
 
 ![core layout](doc/sha_core_layout.png)
@@ -117,7 +118,7 @@ that failed is on the pending list.
 
 | block | file | function |
 |---|---|---|
-| sha | spice/sha.spice | top level: clkgen and sha_analog |
+| sha | spice/sha.spice | top level: clkgen, sha_analog and por |
 | sha_analog | spice/sha_analog.spice | bias, core, OTA and CMFB with the wire loads of the top-level routes; the static benches use it too |
 | sha_core | spice/sha_core.spice, layout/sha_core.py | input, summing-node, feedback and reset switches, the summing-node switch driver, 2 x 8 units of 250 fF Cs in a common-centroid array with a dummy ring, Cn of 2.0 pF a side; drawn and extracted |
 | bootsw | spice/bootsw.spice | bootstrapped NMOS switch, 1.95 pF boot capacitor, pgate kicked off before the gate falls, bottom plate discharged late |
@@ -125,7 +126,36 @@ that failed is on the pending list.
 | cmfb | spice/cmfb.spice | switched-capacitor CMFB, Cc = 600 fF, Cr = 1.2 pF, preset while preset is high |
 | bias | spice/bias.spice | constant-gm reference on rsil, start-up and power-down, tracking cascode biases, vbref replica, vsum divider |
 | clkgen | spice/clkgen.spice | non-overlapping phases with ph1a and ph2a leading by about 1.2 ns, pd gate |
+| por | spice/por.spice | power-on reset: eight long PMOS in series charge 2 pF, a Schmitt trigger with a latch back onto the capacitor, no static current |
 | seq | rtl/seq.sv | pd synchroniser, count behind sg13g2_lgcp_1, preset released on the second counted edge, ready on the fourth |
+
+## Power-on reset
+
+The por cell holds seq cleared while the supply comes up, because seq has no reset of its own and its flops start
+in any state when pd is low at power-up. Eight 10 um PMOS in series, their gates at vss, charge 2 pF (ramp) from
+vdd. They conduct only once vdd passes the PMOS threshold, so ramp stays near ground while vdd rises, and por,
+the buffered output of a Schmitt trigger on ramp, follows vdd. When ramp passes the trigger's upper threshold,
+por falls and a PMOS latches ramp to vdd. No current then flows in the stack, the trigger's input sits at the
+rail, and the cell draws leakage alone. The latch also keeps por low through supply noise and dips, so it never
+chatters.
+
+The cell serves supply ramps from 0 to vdd in 1 ns to 50 us. Over that range por stays high until vdd has
+reached 1.08 V and for the times below after it. The figures come from benches/por.sp on the schematic, run with
+`signoff sim signoff/sha.toml por --corner CORNER --samples 0`, which also runs the two crossings.
+
+| corner | held after 1.08 V, 50 us ramp | held after 1.08 V, 1 ns ramp | current once settled |
+|---|---|---|---|
+| tt | 13.8 us | 21.0 us | 1.4 nA |
+| ss_cold | 17.2 us | 27.2 us | 0.35 nA |
+| ff_hot | 10.6 us | 16.3 us | 16 nA |
+| ff, -40 C, 1.32 V | 6.0 us | 11.6 us | 2.6 nA |
+| ss, 85 C, 1.08 V | 28.3 us | 39.3 us | 0.67 nA |
+
+A ramp faster than 1 ns behaves as the 1 ns ramp, with por a few ns behind vdd. On a ramp slower than 50 us the
+delay runs out while vdd is still rising, so por can fall below 1.08 V (at about 0.97 V for a 100 us ramp at ff,
+-40 C). seq has been cleared by then and keeps its state as vdd rises, but the system should hold pd high until
+the supply is within range.
+OUTSIDE
 
 ## Ports
 
@@ -137,6 +167,7 @@ that failed is on the pending list.
 | clk | input | 0 to vdd, 10 MHz | high is sampling |
 | vcm | input | 0.6 V | common-mode reference of the CMFB |
 | pd | input | 0 to vdd | power-down, active high, asynchronous |
+| por | output of sha, input of seq | 0 to vdd | power-on reset, high from power-up until 6 to 39 us after vdd reaches 1.08 V; seq clears on it as on pd |
 | preset | output of seq, input of sha | 0 to vdd | high in power-down and for the first two counted edges; the CMFB is preset while it is high |
 | ready | output of seq | 0 to vdd | samples are valid, from the fourth counted edge after the synchronised release |
 | ph2, ph2b, ph2a | output | 0 to vdd | the next stage's sampling phase, its complement and its advanced phase |
@@ -151,12 +182,13 @@ on ph2a, as in the MDAC that follows). Benches that do not exercise the wake-up 
 |---|---|---|
 | hold | benches/hold.sp | gain, settle_uv (against a hold stretched to 1 us), drift_uv (that hold from 250 ns to 1 us), cm_mv, offset_mv |
 | sfdr | benches/sfdr.sp, benches/sfdr.py | sfdr_dbc from 128 held samples of a 4.609375 MHz tone, after 12 discarded; held_gain, the held tone over the source's |
-| noise | benches/noise.sp | beta (hold feedback factor at 100 MHz), noise_uv, ota_uv: static hold, read across the next-stage capacitors |
+| noise | benches/noise.sp | beta (hold feedback factor at 100 MHz), noise_uv, ota_uv: static hold, read across the next-stage capacitors; the output density into noise.txt |
 | loop | benches/loop.sp, benches/loop.py | pm_deg, cm_pm_deg by double injection, differential at the OTA inputs, common mode at the CMFB output |
 | phases | benches/phases.sp | advance_ns (the summing-node switch driver's output against the input switch's gate), sum_min_mv |
 | wake | benches/wake.sp, benches/wake.py | wake_ns, with the gate netlist of seq |
 | power | benches/power.sp | active_mw, pd_ua, with the gate netlist of seq |
 | startup | benches/startup.sp | start_ratio of the bias alone |
+| por | benches/por.sp | hold_min_us, hold_max_us (por held after vdd passes 1.08 V, over a 1 ns and a 50 us ramp), idle_na (its current over the last 5 us of the 100 us run, after both releases) |
 | ota | benches/ota.sp | a0_db, gain_swing_db, gamma_nf, and each device's current, gm/ID and vds - vdsat as diagnostic lines |
 | bootsw | benches/bootsw.sp | ron_max_ohm, ron_min_ohm over the 0.4 to 0.8 V input, q_in_fc, q_out_fc, kick_mv, vgs_max_v, vds_max_v |
 | core (signoff/sha_core.toml) | benches/core.sp, benches/core.py | sfdr_dbc of the charge that the extracted core alone samples and flips, read at xp and xn |
@@ -198,3 +230,6 @@ longest run by ngspice's analysis time: sfdr tt_sample_1, 900 s of CPU
 - doc/sha_core_layout.png: the drawn core, written by `make layout`.
 - doc/spectrum_tt.png and doc/wake_tt.png: the SFDR spectrum and the wake-up at tt, drawn by tools/plots.py from
   the sign-off run of the results above (extracted core).
+- doc/loop_tt.png and doc/noise_tt.png: the loop gain of the hold feedback loop and the output noise density of the
+  hold (a .noise estimate, without the sampled kT/C) at tt, 27 C, drawn by tools/plots.py from runs of the loop and
+  noise benches alone at tt on the extracted core (`signoff sim signoff/sha.toml loop --corner tt`).
