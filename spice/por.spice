@@ -3,14 +3,16 @@
 * delay
 * Eight 10 um pmos in series charge 2 pF from vdd once vdd passes the pmos threshold, and hold
 * ramp low while vdd rises. The release comes 6 to 39 us after vdd reaches 1.08 V over corners.
-xd1 d1 vss vdd vdd sg13_lv_pmos w=0.15u l=10u
-xd2 d2 vss d1 vdd sg13_lv_pmos w=0.15u l=10u
-xd3 d3 vss d2 vdd sg13_lv_pmos w=0.15u l=10u
-xd4 d4 vss d3 vdd sg13_lv_pmos w=0.15u l=10u
-xd5 d5 vss d4 vdd sg13_lv_pmos w=0.15u l=10u
-xd6 d6 vss d5 vdd sg13_lv_pmos w=0.15u l=10u
-xd7 d7 vss d6 vdd sg13_lv_pmos w=0.15u l=10u
-xd8 ramp vss d7 vdd sg13_lv_pmos w=0.15u l=10u
+* Their gates follow buf, so the stack turns off at the release. With the gates at vss, ngspice
+* stopped with 'timestep too small' while the latch pulled ramp back through the stack.
+xd1 d1 buf vdd vdd sg13_lv_pmos w=0.15u l=10u
+xd2 d2 buf d1 vdd sg13_lv_pmos w=0.15u l=10u
+xd3 d3 buf d2 vdd sg13_lv_pmos w=0.15u l=10u
+xd4 d4 buf d3 vdd sg13_lv_pmos w=0.15u l=10u
+xd5 d5 buf d4 vdd sg13_lv_pmos w=0.15u l=10u
+xd6 d6 buf d5 vdd sg13_lv_pmos w=0.15u l=10u
+xd7 d7 buf d6 vdd sg13_lv_pmos w=0.15u l=10u
+xd8 ramp buf d7 vdd sg13_lv_pmos w=0.15u l=10u
 xcd ramp vss cap_cmim w=36.5u l=36.5u
 
 * schmitt trigger
@@ -23,8 +25,8 @@ xsn2 sch ramp sn vss sg13_lv_nmos w=0.3u l=0.5u
 xsnf vdd sch sn vss sg13_lv_nmos w=0.3u l=0.5u
 
 * latch
-* once released, ramp is tied to vdd, so no current flows in the stack and supply noise cannot
-* bring por back; ramp follows vdd down through this device when the supply is removed
+* once released, ramp is tied to vdd, so supply noise cannot bring por back; ramp follows vdd down
+* through this device when the supply is removed
 xlatch ramp sch vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * output buffer
