@@ -132,12 +132,12 @@ that failed is on the pending list.
 ## Power-on reset
 
 The por cell holds seq cleared while the supply comes up, because seq has no reset of its own and its flops start
-in any state when pd is low at power-up. Eight 10 um PMOS in series, their gates at vss, charge 2 pF (ramp) from
-vdd. They conduct only once vdd passes the PMOS threshold, so ramp stays near ground while vdd rises, and por,
-the buffered output of a Schmitt trigger on ramp, follows vdd. When ramp passes the trigger's upper threshold,
-por falls and a PMOS latches ramp to vdd. No current then flows in the stack, the trigger's input sits at the
-rail, and the cell draws leakage alone. The latch also keeps por low through supply noise and dips, so it never
-chatters.
+in any state when pd is low at power-up. Eight 10 um PMOS in series charge 2 pF (ramp) from vdd. They conduct
+only once vdd passes the PMOS threshold, so ramp stays near ground while vdd rises, and por, the buffered output
+of a Schmitt trigger on ramp, follows vdd. When ramp passes the trigger's upper threshold, por falls, a PMOS
+latches ramp to vdd and the stack, whose gates follow the inverted trigger output, turns off. The trigger's input
+then sits at the rail and the cell draws leakage alone. The latch also keeps por low through supply noise and
+dips, so it never chatters.
 
 The cell serves supply ramps from 0 to vdd in 1 ns to 50 us. Over that range por stays high until vdd has
 reached 1.08 V and for the times below after it. The figures come from benches/por.sp on the schematic, run with
@@ -145,17 +145,22 @@ reached 1.08 V and for the times below after it. The figures come from benches/p
 
 | corner | held after 1.08 V, 50 us ramp | held after 1.08 V, 1 ns ramp | current once settled |
 |---|---|---|---|
-| tt | 13.8 us | 21.0 us | 1.4 nA |
-| ss_cold | 17.2 us | 27.2 us | 0.35 nA |
-| ff_hot | 10.6 us | 16.3 us | 16 nA |
-| ff, -40 C, 1.32 V | 6.0 us | 11.6 us | 2.6 nA |
-| ss, 85 C, 1.08 V | 28.3 us | 39.3 us | 0.67 nA |
+| tt | 13.8 us | 21.0 us | 0.58 nA |
+| ss_cold | 17.2 us | 27.2 us | 0.26 nA |
+| ff_hot | 10.6 us | 16.3 us | 12.8 nA |
+| ff, -40 C, 1.32 V | 6.0 us | 11.6 us | 1.1 nA |
+| ss, 85 C, 1.08 V | 28.3 us | 39.3 us | 0.46 nA |
 
 A ramp faster than 1 ns behaves as the 1 ns ramp, with por a few ns behind vdd. On a ramp slower than 50 us the
 delay runs out while vdd is still rising, so por can fall below 1.08 V (at about 0.97 V for a 100 us ramp at ff,
--40 C). seq has been cleared by then and keeps its state as vdd rises, but the system should hold pd high until
-the supply is within range.
-OUTSIDE
+-40 C). The flops of seq are cleared by then and should keep their state as vdd rises further, which has not been
+simulated, so the system should hold pd high until the supply is within range on such ramps.
+
+When the supply is removed, ramp follows vdd down through the latch to 0.2 to 0.4 V and then discharges by
+leakage. After 1 us at 0 V, a 1 ns ramp gives por again, held 7.8 us (ff, -40 C) to 21 us (ss, 85 C). A dip that
+stays above 0.3 V for 10 us leaves por low at every corner. A 10 us dip to 0.1 V gives a new por at tt, ff_hot and
+both crossings, but not at ss_cold, where the leakage is too low to discharge ramp. These cases were run with the
+cell alone on the schematic at the five corners above, outside the bench.
 
 ## Ports
 
