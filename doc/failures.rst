@@ -219,3 +219,12 @@ failed in gmin stepping, source stepping and the transient fallback, with troubl
 CI run gave no wake figure there. The node shunt of the ngspice options is now 100 Gohm instead of 1 Tohm, and
 dynamic gmin stepping converges. Its time constant on the 2.6 pF summing node is 0.26 s, so it moves a 1 us hold
 by about 1 uV.
+
+Power-on reset stalls the simulator after its release
+-----------------------------------------------------
+In the first cut the gates of the delay stack were at vss. After the release the latch pulled ramp above the
+stack's inner nodes, which then conducted backwards, and ngspice stopped with 'timestep too small' in power-cycle
+runs of the cell alone (outside signoff) at ff, 85 C and ff, -40 C, 1.32 V. The stack's gates now follow the
+inverted trigger output, so the stack turns off at the release. The same runs then pass at tt, ss_cold, ff_hot and
+both crossings, the hold times of the por bench move by less than 0.03 us, and the settled current at ff_hot
+falls from 16.2 to 12.8 nA.

@@ -101,7 +101,8 @@ Other targets:
 
 `python3 design/ota_sizing.py` and `python3 design/bias_sizing.py` derive the OTA and bias sizes from the tables
 and print a summary that matches the netlists. `python3 tools/plots.py` redraws the plots of doc/ from a sign-off
-run, and `python3 tools/runtimes.py` lists the wall time of its bench runs.
+run (`--run FOLDER` names the spec folder of another run, `--only loop noise` draws some of them), and
+`python3 tools/runtimes.py` lists the wall time of its bench runs.
 
 One bench runs by hand at one corner with `signoff sim signoff/sha.toml hold --corner tt` (after `make seq layout`);
 `--samples 0` leaves out the mismatch samples and `--at vdd=1.08 --at temp=85` moves the corner's supply and
