@@ -15,7 +15,7 @@ vsn sn 0 pulse(0.8 0.4 75n 1n 1n 99n 200n)
 rsp sp inp 100
 rsn sn inn 100
 
-xsha vdd 0 inp inn outp outn clk vcm pd preset ph2 ph2b ph2a sha
+xsha vdd 0 inp inn outp outn clk vcm pd preset ph2 ph2b ph2a por sha
 xload vdd 0 outp outn ph2 ph2b ph2a ap an bp bn nextstage
 
 .tran 0.05n 0.45u
