@@ -170,3 +170,11 @@ case C10. Each finding is listed once, with the run or test that now covers it.
      - Branches of 150 uA, as the plan has them, with the widths scaled so that every density and bias
        replica stays as it was.
      - make crossings (hold at ss, 85 C, 1.08 V); settling row at the three corners
+   * - C11
+     - With pd low at power-up the flops of seq start in any state. A gate-level run started from its operating
+       point at ff_hot came up with the count at 3, so ready rose on the third clock edge, with no CMFB preset,
+       and Icarus held ready at x.
+     - serious
+     - A power-on reset cell (por) in the top level, with no static current, holds seq cleared until 6 to 39 us
+       after the supply reaches 1.08 V; seq clears on it as on pd.
+     - reset bench (power-up with pd low behind por); por bench rows at the three corners and two crossings

@@ -228,3 +228,12 @@ runs of the cell alone (outside signoff) at ff, 85 C and ff, -40 C, 1.32 V. The 
 inverted trigger output, so the stack turns off at the release. The same runs then pass at tt, ss_cold, ff_hot and
 both crossings, the hold times of the por bench move by less than 0.03 us, and the settled current at ff_hot
 falls from 16.2 to 12.8 nA.
+
+Power-down current of the routed sequencer
+------------------------------------------
+The first clean-clone CI run with seq from the stock flow read 6.33 uA of power-down current at ff_hot, against
+5 uA (2.97 uA with the synthesised netlist before). The clock keeps running in power-down, and the flow's clock
+tree put eleven sg13g2_buf_4 cells on clk, eight of them ahead of the counter's clock gate, so they switch at
+10 MHz. The tree is now built from sg13g2_buf_1, and the power bench at ff_hot reads 4.47 uA (schematic blocks
+with the extracted core, routed seq). Timing still closes with 24.0 ns of setup and 0.097 ns of hold slack at
+the fast corner.

@@ -21,5 +21,8 @@ export PLACE_DENSITY = 0.3
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
+# the synchroniser's tree runs with the clock in power-down, and buf_4 cells there took 3.4 uA at ff_hot
+export CTS_BUF_LIST = sg13g2_buf_1
+
 # fillers only, no decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
