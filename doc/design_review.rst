@@ -175,6 +175,6 @@ case C10. Each finding is listed once, with the run or test that now covers it.
        point at ff_hot came up with the count at 3, so ready rose on the third clock edge, with no CMFB preset,
        and Icarus held ready at x.
      - serious
-     - A power-on reset cell (por) in the top level, with no static current, holds seq cleared until 6 to 39 us
+     - A power-on reset cell (por) in the top level, with no static current, holds seq cleared until 2.5 to 39 us
        after the supply reaches 1.08 V; seq clears on it as on pd.
      - reset bench (power-up with pd low behind por); por bench rows at the three corners and two crossings

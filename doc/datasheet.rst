@@ -1,0 +1,496 @@
+SHA front-end track-and-hold
+============================
+
+The sha IP is a fully differential flip-around track-and-hold for IHP SG13G2 that runs at 10 MS/s. It is the
+low-noise front end of a 12-bit pipeline ADC in an image-sensor readout, and its input-referred noise is at most
+120 uV rms, so its own SNR sits near 67 dB while pixel noise dominates the readout. It is built from the kit's
+1.2 V core devices and works from 1.08 to 1.32 V and -40 to 85 C.
+
+Each side samples its input on 2.0 pF of cap_cmim through a bootstrapped NMOS switch, with the top plate held at
+vsum (0.3 V) by the summing-node switch S_bp. S_bp opens on the advanced phase ph1a, before the input switch opens
+on ph1, so the sample instant and its charge injection do not depend on the signal. In hold the bottom plates are
+flipped onto the outputs of a folded-cascode OTA with PMOS input, through the bootstrapped feedback switches, and
+the held output equals the sampled input with a gain of one. A switched-capacitor CMFB sets the output common
+mode to vcm. The IP powers down between frames, and a sequencer flags the first settled sample after a
+power-down release or a power-up.
+
+Block diagram
+-------------
+
+::
+
+  inp ──[S_in, boot, ph1]──┬── Cs ──┬── xp ──┐   ┌────────────┐
+                           └──[S_fb, boot, ph2]──┼───┤- folded    ├── outp ─┬─ Cn ─┬─ next stage (ph2, ph2a)
+                                   [S_bp, ph1a] to vsum │  cascode   │        │
+  inn ── mirror of the above ─────────────── xn ─┴───┤+ OTA       ├── outn ─┴─ [S_rst, boot, ph1]
+                                                      └──┬──────┬──┘
+  clk ─► clkgen ─► ph1 ph1a ph2 ph2a    vcm, preset ─► SC CMFB   bias ─► vbp vbpc vbnc vbref vsum
+  pd, por ─► seq (logic) ─► preset, ready                          ▲ pd
+  vdd ─► por cell ─► por
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - contents
+   * - sha_core
+     - bootstrapped input, feedback and reset switches, S_bp and its driver, 2 x 8 units of 250 fF in a
+       common-centroid array with a dummy ring, Cn of 2.0 pF a side (drawn)
+   * - ota
+     - folded cascode with PMOS input, 400 uA tail, 150 uA branches
+   * - cmfb
+     - switched-capacitor CMFB, Cc = 600 fF, Cr = 1.2 pF, preset while preset is high
+   * - bias
+     - constant-gm reference with start-up and power-down, cascode biases, vbref replica, vsum divider
+   * - clkgen
+     - non-overlapping phases ph1, ph1a, ph2, ph2a and their complements, held static in power-down
+   * - por
+     - power-on reset with no static current
+   * - seq
+     - pd synchroniser and settle count, SystemVerilog placed and routed in the kit's standard cells
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - range
+     - description
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+     - analog supply and ground, shared with the logic
+   * - inp, inn
+     - input
+     - 0.6 V common mode, 0.8 Vpp differential
+     - differential input, driven from 100 ohm or less
+   * - outp, outn
+     - output
+     - 0.4 to 0.8 V each
+     - held output, valid at the end of each hold
+   * - clk
+     - input
+     - 0 to vdd, 10 MHz, 50% duty
+     - sampling clock, high is sampling
+   * - vcm
+     - input
+     - 0.6 V
+     - common-mode reference of the CMFB
+   * - pd
+     - input
+     - 0 to vdd
+     - power-down, active high, asynchronous
+   * - ready
+     - output
+     - 0 to vdd
+     - high while the held samples are valid
+   * - ph2, ph2b, ph2a
+     - output
+     - 0 to vdd
+     - the next stage's sampling phase, its complement and its advanced phase
+
+preset and por are internal nets between the analog part and seq.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+   * - supply
+     - 1.08 to 1.32 V
+   * - temperature
+     - -40 to 85 C
+   * - sample rate
+     - 10 MS/s, one sample per clock period
+   * - input
+     - 0.8 Vpp differential full scale, 0.6 V common mode, 100 ohm source per side
+   * - load
+     - the next stage's sampling network per side: a bootstrapped switch on ph2 into 2.0 pF whose far plate goes
+       to a 0.3 V reference through an NMOS switch on ph2a
+   * - supply ramp at power-up
+     - 0 to vdd in 1 ns to 50 us (see Power-up)
+
+Timing
+------
+
+Clock high is the sampling phase (ph1) and clock low is hold (ph2). On the falling clock edge ph1a falls first and
+opens S_bp, which is the sample instant. ph1 follows about 1.2 ns later and opens the input switches, and ph2 and
+ph2a rise after a non-overlap of about 1 ns and close the feedback switches. On the rising edge ph2a falls first,
+ph2 follows, and ph1 and ph1a rise after the same non-overlap. ph2a is the next stage's advanced phase, so the next
+stage takes its sample at the fall of ph2a, about 47 ns after the start of hold. The output must be settled by then.
+The lead of ph1a over ph1 is given in the performance table (advance).
+
+Power-down and wake-up
+----------------------
+
+While pd is high every current source is off, the clock generator is held static with all signal switches open,
+ready is low and the CMFB is preset, with its capacitors held across vcm and vbref. pd clears seq asynchronously,
+so ready falls at once whether or not the clock runs, and a clock that stops in power-down does no harm.
+
+When pd falls, the bias starts and the phases run at once. seq passes the release through a two-flip-flop
+synchroniser and then counts rising clock edges. preset falls on the second counted edge, so the CMFB runs
+freely for two periods before the first flagged sample, and ready rises on the fourth counted edge. With the
+synchroniser that is the sixth rising clock edge after the release, 500 to 600 ns after it. The sample taken in
+the period that ready starts is the first valid one, and it is held by the end of that period. A pd pulse shorter
+than a clock period restarts the count.
+
+Power-up
+--------
+
+The por cell holds seq cleared while the supply comes up, because the flops of seq start in any state and pd
+may be low at power-up. por is high from the start of the ramp until 2.5 to 39 us after vdd has reached 1.08 V
+(over the corners and the crossings of process, supply and temperature, on the schematic), for supply ramps
+from 0 to vdd in 1 ns to 50 us. seq clears on por as on pd, so ready is low and the CMFB preset throughout, and the wake-up sequence above starts
+when por falls, as after a pd release. The cell draws leakage alone once released (12.8 nA at ff_hot, on the
+schematic).
+
+On a ramp slower than 50 us, por can fall before vdd reaches 1.08 V (at about 0.97 V for a 100 us ramp at ff,
+-40 C). Hold pd high until the supply is in range on such ramps. After the supply has been at 0 V for 1 us, a new
+ramp gives a new por. A dip that stays above 0.3 V leaves por low, and a dip to 0.1 V for 10 us gives a new por at
+every corner but ss_cold. Hold pd high through such dips.
+
+Performance
+-----------
+
+The table is the specification's table from the clean-clone CI run of commit 642665d (``bash .ci/run``, which
+runs ``signoff run`` on signoff/sha.toml at every corner and on fixed-seed mismatch samples). Worst is the
+worst figure over the corners (tt at 1.2 V and 27 C, ss_cold at 1.08 V and -40 C with the resistors and
+capacitors at wcs, ff_hot at 1.32 V and 85 C at bcs), and where names the corner that gave it. The benches of the
+whole circuit simulate the drawn core from its extracted layout (capacitance only) and the other analog blocks
+from their schematics, with estimated wire loads on the top-level routes. Noise is an estimate from .noise, 2kT/C
+of the sampling capacitor plus the OTA's hold-phase noise, because ngspice has no periodic noise analysis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst
+     - unit
+     - where
+     - status
+     - source
+   * - Hold gain, typical corner
+     - at least 0.99, at most 1.01
+     - 0.99389
+     - V/V
+     - tt
+     - met
+     - extracted core
+   * - Hold gain
+     - at least 0.99, at most 1.01
+     - 0.99242
+     - V/V
+     - ff_hot
+     - met
+     - extracted core
+   * - SFDR at 4.609 MHz full scale, typical corner
+     - at least 70
+     - 99.07
+     - dBc
+     - tt
+     - met
+     - extracted core
+   * - SFDR at 4.609 MHz full scale
+     - at least 70
+     - 79.491
+     - dBc
+     - ss_cold
+     - met
+     - extracted core
+   * - SFDR at 4.609 MHz full scale, mismatch samples
+     - at least 70
+     - 98.328
+     - dBc
+     - tt sample 2
+     - met
+     - extracted core
+   * - SFDR stretch target
+     - at least 76
+     - 79.491
+     - dBc
+     - ss_cold
+     - met (stretch)
+     - extracted core
+   * - Settling error at the end of hold
+     - at most 100
+     - 18.6
+     - uV
+     - tt
+     - met
+     - extracted core
+   * - Input-referred noise (estimate: 2kT/C plus hold-phase .noise)
+     - at most 120
+     - 114.53
+     - uV
+     - tt temp=85
+     - met
+     - extracted core
+   * - Phase margin of the hold feedback loop
+     - at least 55
+     - 82.247
+     - deg
+     - ff_hot
+     - met
+     - extracted core
+   * - Phase margin of the common-mode feedback loop
+     - at least 45
+     - 65.584
+     - deg
+     - ff_hot
+     - met
+     - extracted core
+   * - Output common-mode error from 0.6 V
+     - at most 20
+     - 4.2714
+     - mV
+     - ss_cold
+     - met
+     - extracted core
+   * - Output common-mode error from 0.6 V, mismatch samples
+     - at most 20
+     - 3.9918
+     - mV
+     - tt sample 5
+     - met
+     - extracted core
+   * - Input-referred offset, sigma over mismatch samples (reported only)
+     - no limit
+     - 1.0991
+     - mV
+     - tt, sigma of 8 samples
+     - measured (stretch)
+     - extracted core
+   * - Lead of the advanced phase over the input-switch phase
+     - at least 0
+     - 1.2449
+     - ns
+     - ff_hot
+     - met
+     - extracted core
+   * - Power-down release to first settled sample
+     - at most 1000
+     - 700.59
+     - ns
+     - ss_cold
+     - met
+     - extracted core
+   * - Active power
+     - at most 3
+     - 1.0554
+     - mW
+     - tt
+     - met
+     - extracted core
+   * - Power-down supply current
+     - at most 5
+     - 4.4734
+     - uA
+     - ff_hot
+     - met
+     - extracted core
+   * - Bias current after a slow supply ramp over that after a power-down release
+     - at least 0.95, at most 1.05
+     - 1
+     - A/A
+     - tt
+     - met
+     - bias schematic
+   * - Model SFDR at 4.609 MHz full scale, typical corner
+     - at least 70
+     - 100.27
+     - dBc
+     - tt
+     - met
+     - model, fitted on the extracted core
+   * - Failed checks of the sequencer bench
+     - at most 0
+     - 0
+     - 
+     - tt
+     - met
+     - RTL in Icarus, with the model
+   * - Checks made by the sequencer bench
+     - at least 1
+     - 2650
+     - 
+     - tt
+     - met
+     - RTL in Icarus, with the model
+   * - Output bits unknown after reset in Icarus
+     - at most 0
+     - 0
+     - 
+     - tt
+     - met
+     - RTL in Icarus
+   * - Routing and DRC violations of the sequencer layout
+     - at most 0
+     - 0
+     - 
+     - slow and fast
+     - met
+     - routed seq (stock flow)
+   * - Setup slack, slow corner, 5% derate
+     - at least 0
+     - 24.011
+     - ns
+     - slow
+     - met
+     - routed seq (stock flow)
+   * - Hold slack, slow corner, 5% derate
+     - at least 0
+     - 0.3785
+     - ns
+     - slow
+     - met
+     - routed seq (stock flow)
+   * - Setup slack, fast corner, 5% derate
+     - at least 0
+     - 24.611
+     - ns
+     - fast
+     - met
+     - routed seq (stock flow)
+   * - Hold slack, fast corner, 5% derate
+     - at least 0
+     - 0.0973
+     - ns
+     - fast
+     - met
+     - routed seq (stock flow)
+   * - OTA differential gain, lowest over the 0.4 to 0.8 V output swing
+     - at least 62
+     - 48.984
+     - dB
+     - ff_hot
+     - missed
+     - OTA schematic
+   * - SFDR at 4.609 MHz full scale, ff at 85 C and 1.08 V
+     - at least 70
+     - 79.924
+     - dBc
+     - ff_hot vdd=1.08
+     - met
+     - extracted core
+   * - SFDR at 4.609 MHz full scale, ss at 85 C and 1.08 V
+     - at least 70
+     - 87.243
+     - dBc
+     - ss_cold temp=85
+     - met
+     - extracted core
+   * - Lowest summing-node voltage after the flip, full scale (S_bp gate at 0 V)
+     - at least 0
+     - 48.938
+     - mV
+     - ss_cold
+     - met
+     - extracted core
+   * - Largest gate-source voltage of a bootstrapped-switch device (the kit's rating)
+     - at most 1.65
+     - 1.5082
+     - V
+     - ff_hot
+     - met
+     - bootsw schematic
+   * - Power-on reset held after the supply reaches 1.08 V, 1 ns and 50 us ramps, shortest
+     - at least 2
+     - 10.625
+     - us
+     - ff_hot
+     - met
+     - por schematic
+   * - Power-on reset held after the supply reaches 1.08 V, 1 ns and 50 us ramps, longest
+     - at most 100
+     - 27.17
+     - us
+     - ss_cold
+     - met
+     - por schematic
+   * - Power-on reset held after the supply reaches 1.08 V, shortest, ff at -40 C and 1.32 V
+     - at least 2
+     - 5.9868
+     - us
+     - ff_hot temp=-40
+     - met
+     - por schematic
+   * - Power-on reset held after the supply reaches 1.08 V, longest, ss at 85 C and 1.08 V
+     - at most 100
+     - 39.306
+     - us
+     - ss_cold temp=85
+     - met
+     - por schematic
+   * - Power-on reset cell supply current once settled
+     - at most 100
+     - 12.803
+     - nA
+     - ff_hot
+     - met
+     - por schematic
+
+The drawn core alone (signoff/sha_core.toml) passes the kit's DRC with zero errors and LVS, and samples the
+4.609 MHz full-scale tone with an SFDR of 110.9 dBc at tt, 79.2 dBc at ss_cold and 102.6 dBc at ff_hot
+(row core_sfdr, at least 70 dBc, extracted core alone).
+
+In the same run the hold feedback factor is 0.650 (0.652 at 85 C) at tt (noise bench, extracted core), and the real-number
+model's SFDR differs from the transistors' by 1.2 dB at tt (goal model_agreement_db, at most 3 dB). Outside
+CI, 30 fixed-seed mismatch samples of the hold bench at tt give an input offset sigma of 1.02 mV and a worst
+output common mode 5.71 mV from vcm (``make mismatch`` at commit b55b116, before the power-on reset, doc/mismatch.rst), and the shortest bench of each block
+was run once at the crossings of the supply, temperature and process ranges (``make crossings``,
+doc/crossings.rst).
+
+Curves
+------
+
+The spectrum, wake-up, loop and noise curves are drawn by tools/plots.py from the CI run above. The model
+curve comes from ``make spectra`` and the layout from ``make layout``.
+
+.. figure:: spectrum_tt.png
+
+   Output spectrum at tt, 128 held samples of the 4.609 MHz full-scale tone (transistors, extracted core).
+
+.. figure:: model_sfdr.png
+
+   SFDR against input frequency and amplitude, 4096-sample records from the real-number model with its noise on.
+   The figures and the run are in the model spectra (doc/spectra.rst).
+
+.. figure:: wake_tt.png
+
+   Wake-up at tt: the differential and common-mode output after the pd release, and ready (transistors, extracted
+   core, routed seq).
+
+.. figure:: loop_tt.png
+
+   Loop gain and phase of the hold feedback loop at tt (transistors, extracted core).
+
+.. figure:: noise_tt.png
+
+   Output noise density of the hold at tt, 27 C, from .noise (an estimate, without the sampled kT/C).
+
+.. figure:: sha_core_layout.png
+
+   Layout of the drawn core, sha_core (444.4 um x 193.2 um).
+
+Open items
+----------
+
+The project's own row on the OTA's differential gain over the 0.4 to 0.8 V output swing asks for 62 dB. The
+plain folded cascode on the kit's low-voltage NMOS gives 50.8 dB at tt, 52.5 dB at ss_cold and 49.0 dB at
+ff_hot (46.7 dB at ff, 85 C, 1.08 V) after four recorded attempts (doc/failures.rst). SFDR meets its rows at
+every corner and crossing with that gain. The row stays unmet on the pending list, so the IP is not signed off.
+
+At ss_cold the operating points of the whole-circuit benches converge only through ngspice's transient fallback.
+The benches read after five to thirteen clock cycles, and the rows are met.
+
+The sequencer counting from a por release has been simulated in Icarus, not at transistor level, and supply
+ramps slower than 50 us are not served by the power-on reset. At ss, -40 C, 1.08 V with the resistors and
+capacitors at bcs the por bench stops in ngspice ('timestep too small' in the delay stack at the release on the
+50 us ramp), so the power-on reset has no figure at that crossing.

@@ -18,9 +18,12 @@ CMFB sets the output common mode to vcm (0.6 V). The supply is 1.08 to 1.32 V an
   pd, por ─► seq (logic) ─► preset, ready                         ▲ pd
 ```
 
+The datasheet, doc/datasheet.rst, gives the ports, timing, wake-up and power-up, the performance table and the
+main curves.
+
 ## Results
 
-The tables are spec/table.md of the clean-clone CI run of commit 542d8c2 (`bash .ci/run`, which runs `signoff run`
+The tables are spec/table.md of the clean-clone CI run of commit 642665d (`bash .ci/run`, which runs `signoff run`
 on signoff/sha.toml at every corner and on the fixed-seed mismatch samples, and on signoff/sha_core.toml). The
 benches of the whole circuit simulate the core (sha_core) from its extracted layout and the other blocks from their
 schematics, which signoff's own tables call "schematic". The last column says which netlist each row ran on. Noise
@@ -33,36 +36,41 @@ sfdr and the core alone from their thirteenth.
 |---|---|---|---|---|---|---|
 | Hold gain, typical corner | at least 0.99, at most 1.01 | 0.99389 | V/V | tt | met | extracted core |
 | Hold gain | at least 0.99, at most 1.01 | 0.99242 | V/V | ff_hot | met | extracted core |
-| SFDR at 4.609 MHz full scale, typical corner | at least 70 | 99.631 | dBc | tt | met | extracted core |
-| SFDR at 4.609 MHz full scale | at least 70 | 79.419 | dBc | ss_cold | met | extracted core |
-| SFDR at 4.609 MHz full scale, mismatch samples | at least 70 | 97.692 | dBc | tt sample 4 | met | extracted core |
-| SFDR stretch target | at least 76 | 79.419 | dBc | ss_cold | met (stretch) | extracted core |
-| Settling error at the end of hold | at most 100 | 18.5 | uV | tt | met | extracted core |
+| SFDR at 4.609 MHz full scale, typical corner | at least 70 | 99.07 | dBc | tt | met | extracted core |
+| SFDR at 4.609 MHz full scale | at least 70 | 79.491 | dBc | ss_cold | met | extracted core |
+| SFDR at 4.609 MHz full scale, mismatch samples | at least 70 | 98.328 | dBc | tt sample 2 | met | extracted core |
+| SFDR stretch target | at least 76 | 79.491 | dBc | ss_cold | met (stretch) | extracted core |
+| Settling error at the end of hold | at most 100 | 18.6 | uV | tt | met | extracted core |
 | Input-referred noise (estimate: 2kT/C plus hold-phase .noise) | at most 120 | 114.53 | uV | tt temp=85 | met | extracted core |
 | Phase margin of the hold feedback loop | at least 55 | 82.247 | deg | ff_hot | met | extracted core |
 | Phase margin of the common-mode feedback loop | at least 45 | 65.584 | deg | ff_hot | met | extracted core |
-| Output common-mode error from 0.6 V | at most 20 | 5.0216 | mV | ss_cold | met | extracted core |
-| Output common-mode error from 0.6 V, mismatch samples | at most 20 | 3.9655 | mV | tt sample 5 | met | extracted core |
-| Input-referred offset, sigma over mismatch samples (reported only) | no limit | 1.103 | mV | tt, sigma of 8 samples | measured (stretch) | extracted core |
+| Output common-mode error from 0.6 V | at most 20 | 4.2714 | mV | ss_cold | met | extracted core |
+| Output common-mode error from 0.6 V, mismatch samples | at most 20 | 3.9918 | mV | tt sample 5 | met | extracted core |
+| Input-referred offset, sigma over mismatch samples (reported only) | no limit | 1.0991 | mV | tt, sigma of 8 samples | measured (stretch) | extracted core |
 | Lead of the advanced phase over the input-switch phase | at least 0 | 1.2449 | ns | ff_hot | met | extracted core |
 | Power-down release to first settled sample | at most 1000 | 700.59 | ns | ss_cold | met | extracted core |
-| Active power | at most 3 | 1.0533 | mW | tt | met | extracted core |
-| Power-down supply current | at most 5 | 2.9553 | uA | ff_hot | met | extracted core |
-| Bias current after a slow supply ramp over that after a power-down release | at least 0.95, at most 1.05 | 1 | A/A | tt | met | schematic (block alone) |
-| Model SFDR at 4.609 MHz full scale, typical corner | at least 70 |  | dBc |  | not measured |  |
-| Failed checks of the sequencer bench | at most 0 |  |  |  | not measured |  |
-| Checks made by the sequencer bench | at least 1 |  |  |  | not measured |  |
-| Output bits unknown after reset in Icarus | at most 0 |  |  |  | not measured |  |
-| Routing and DRC violations of the sequencer layout | at most 0 |  |  |  | not measured |  |
-| Setup slack, slow corner, 5% derate | at least 0 |  | ns |  | not measured |  |
-| Hold slack, slow corner, 5% derate | at least 0 |  | ns |  | not measured |  |
-| Setup slack, fast corner, 5% derate | at least 0 |  | ns |  | not measured |  |
-| Hold slack, fast corner, 5% derate | at least 0 |  | ns |  | not measured |  |
-| OTA differential gain, lowest over the 0.4 to 0.8 V output swing | at least 62 | 48.984 | dB | ff_hot | missed | schematic (block alone) |
-| SFDR at 4.609 MHz full scale, ff at 85 C and 1.08 V | at least 70 | 79.919 | dBc | ff_hot vdd=1.08 | met | extracted core |
-| SFDR at 4.609 MHz full scale, ss at 85 C and 1.08 V | at least 70 | 87.303 | dBc | ss_cold temp=85 | met | extracted core |
-| Lowest summing-node voltage after the flip, full scale (S_bp gate at 0 V) | at least 0 | 42.235 | mV | ss_cold | met | extracted core |
-| Largest gate-source voltage of a bootstrapped-switch device (the kit's rating) | at most 1.65 | 1.5082 | V | ff_hot | met | schematic (block alone) |
+| Active power | at most 3 | 1.0554 | mW | tt | met | extracted core |
+| Power-down supply current | at most 5 | 4.4734 | uA | ff_hot | met | extracted core |
+| Bias current after a slow supply ramp over that after a power-down release | at least 0.95, at most 1.05 | 1 | A/A | tt | met | bias schematic |
+| Model SFDR at 4.609 MHz full scale, typical corner | at least 70 | 100.27 | dBc | tt | met | model, fitted on the extracted core |
+| Failed checks of the sequencer bench | at most 0 | 0 |  | tt | met | RTL in Icarus, with the model |
+| Checks made by the sequencer bench | at least 1 | 2650 |  | tt | met | RTL in Icarus, with the model |
+| Output bits unknown after reset in Icarus | at most 0 | 0 |  | tt | met | RTL in Icarus |
+| Routing and DRC violations of the sequencer layout | at most 0 | 0 |  | slow and fast | met | routed seq (stock flow) |
+| Setup slack, slow corner, 5% derate | at least 0 | 24.011 | ns | slow | met | routed seq (stock flow) |
+| Hold slack, slow corner, 5% derate | at least 0 | 0.3785 | ns | slow | met | routed seq (stock flow) |
+| Setup slack, fast corner, 5% derate | at least 0 | 24.611 | ns | fast | met | routed seq (stock flow) |
+| Hold slack, fast corner, 5% derate | at least 0 | 0.0973 | ns | fast | met | routed seq (stock flow) |
+| OTA differential gain, lowest over the 0.4 to 0.8 V output swing | at least 62 | 48.984 | dB | ff_hot | missed | OTA schematic |
+| SFDR at 4.609 MHz full scale, ff at 85 C and 1.08 V | at least 70 | 79.924 | dBc | ff_hot vdd=1.08 | met | extracted core |
+| SFDR at 4.609 MHz full scale, ss at 85 C and 1.08 V | at least 70 | 87.243 | dBc | ss_cold temp=85 | met | extracted core |
+| Lowest summing-node voltage after the flip, full scale (S_bp gate at 0 V) | at least 0 | 48.938 | mV | ss_cold | met | extracted core |
+| Largest gate-source voltage of a bootstrapped-switch device (the kit's rating) | at most 1.65 | 1.5082 | V | ff_hot | met | bootsw schematic |
+| Power-on reset held after the supply reaches 1.08 V, 1 ns and 50 us ramps, shortest | at least 2 | 10.625 | us | ff_hot | met | por schematic |
+| Power-on reset held after the supply reaches 1.08 V, 1 ns and 50 us ramps, longest | at most 100 | 27.17 | us | ss_cold | met | por schematic |
+| Power-on reset held after the supply reaches 1.08 V, shortest, ff at -40 C and 1.32 V | at least 2 | 5.9868 | us | ff_hot temp=-40 | met | por schematic |
+| Power-on reset held after the supply reaches 1.08 V, longest, ss at 85 C and 1.08 V | at most 100 | 39.306 | us | ss_cold temp=85 | met | por schematic |
+| Power-on reset cell supply current once settled | at most 100 | 12.803 | nA | ff_hot | met | por schematic |
 
 The drawn core alone (signoff/sha_core.toml) passes DRC with zero errors and LVS, and its own row:
 
@@ -180,7 +188,7 @@ cell alone on the schematic at the five corners above, outside the bench.
 | clk | input | 0 to vdd, 10 MHz | high is sampling |
 | vcm | input | 0.6 V | common-mode reference of the CMFB |
 | pd | input | 0 to vdd | power-down, active high, asynchronous |
-| por | output of sha, input of seq | 0 to vdd | power-on reset, high from power-up until 6 to 39 us after vdd reaches 1.08 V; seq clears on it as on pd |
+| por | output of sha, input of seq | 0 to vdd | power-on reset, high from power-up until 2.5 to 39 us after vdd reaches 1.08 V; seq clears on it as on pd |
 | preset | output of seq, input of sha | 0 to vdd | high in power-down and for the first two counted edges; the CMFB is preset while it is high |
 | ready | output of seq | 0 to vdd | samples are valid, from the fourth counted edge after the synchronised release |
 | ph2, ph2b, ph2a | output | 0 to vdd | the next stage's sampling phase, its complement and its advanced phase |
@@ -231,31 +239,37 @@ the fast one, with the SDC's 5% derate, early and late. pd and por are asynchron
 ## Run times
 
 Wall time of each bench run in the same CI run (`bash .ci/run` on 8 cores, eight runs at a time), read from the
-run folders by tools/runtimes.py. The whole CI took 32 min 5 s. The whole-circuit SFDR runs dominate: each
-simulates 14 us of the circuit with the extracted core. The noise bench runs at tt only, at 27 C and 85 C, and the
-hold and sfdr benches add 8 and 4 mismatch samples at tt; sfdr also runs at the two crossing rows.
+run folders by tools/runtimes.py, which reads the decks' runs. The whole CI took 37 min 58 s. The whole-circuit
+SFDR, power and wake runs dominate: each simulates 3.5 to 14 us of the whole circuit with the extracted core. The noise
+bench runs at tt only, at 27 C and 85 C, and the hold and sfdr benches add 8 and 4 mismatch samples at tt; sfdr
+also runs at the two crossing rows and por at its two. Of the command benches, which runtimes.py does not list,
+model took 165 s, flow 137 s, and seq and reset about 1 s each. The three faults took 219 s.
 
 | bench | tt | ss_cold | ff_hot | mismatch and other runs |
 |---|---|---|---|---|
-| bootsw | 4 s | 4 s | 3 s |  |
-| hold | 139 s | 147 s | 135 s | 8 runs, 141 to 171 s |
-| loop | 11 s | 11 s | 12 s |  |
-| noise |  |  |  | 2 runs, 7 to 7 s |
+| bootsw | 3 s | 4 s | 4 s |  |
+| hold | 157 s | 165 s | 163 s | 8 runs, 155 to 168 s |
+| loop | 14 s | 11 s | 11 s |  |
+| noise |  |  |  | 2 runs, 8 to 8 s |
 | ota | 8 s | 8 s | 8 s |  |
-| phases | 105 s | 114 s | 105 s |  |
-| power | 617 s |  | 618 s |  |
-| sfdr | 649 s | 683 s | 638 s | 6 runs, 640 to 682 s |
+| phases | 105 s | 109 s | 103 s |  |
+| por | 5 s | 5 s | 5 s | 2 runs, 5 to 5 s |
+| power | 815 s |  | 817 s |  |
+| sfdr | 723 s | 725 s | 700 s | 6 runs, 674 to 743 s |
 | startup | 1 s | 1 s | 1 s |  |
-| wake | 554 s | 561 s | 528 s |  |
+| wake | 699 s | 705 s | 687 s |  |
 
-longest run by ngspice's analysis time: sfdr ss_cold, 682 s of CPU
+longest run by ngspice's analysis time: sfdr tt_sample_3, 742 s of CPU
 
 ## Documents
 
+- doc/datasheet.rst: the datasheet, with its curves.
 - doc/design_review.rst: the review findings and the run or test that covers each.
 - doc/failures.rst: the design failures met, with their causes and fixes, and the attempts on the rows still open.
 - doc/crossings.rst: the shortest bench of each block at the crossings of the specification's ranges, written by
-  `make crossings` (tools/crossings.py).
+  `make crossings` (tools/crossings.py), before the power-on reset cell was added.
+- doc/crossings_por.rst: the por bench at the same crossings, written by
+  `python3 tools/crossings.py --benches por --out build/crossings_por --doc doc/crossings_por.rst`.
 - doc/mismatch.rst: the hold bench on 30 mismatch samples, written by `make mismatch` (tools/mismatch.py).
 - doc/model.rst: the real-number model, its parameters and how the model bench fits them.
 - doc/spectra.rst and doc/model_sfdr.png: the model's spectra, written by `make spectra` (model/spectra.py).
@@ -263,5 +277,5 @@ longest run by ngspice's analysis time: sfdr ss_cold, 682 s of CPU
 - doc/spectrum_tt.png and doc/wake_tt.png: the SFDR spectrum and the wake-up at tt, drawn by tools/plots.py from
   the sign-off run of the results above (extracted core).
 - doc/loop_tt.png and doc/noise_tt.png: the loop gain of the hold feedback loop and the output noise density of the
-  hold (a .noise estimate, without the sampled kT/C) at tt, 27 C, drawn by tools/plots.py from runs of the loop and
-  noise benches alone at tt on the extracted core (`signoff sim signoff/sha.toml loop --corner tt`).
+  hold (a .noise estimate, without the sampled kT/C) at tt, 27 C, drawn by tools/plots.py from the same sign-off run
+  (extracted core).
