@@ -79,7 +79,9 @@ The drawn core alone (signoff/sha_core.toml) passes DRC with zero errors and LVS
 | SFDR of the charge sampled by the core alone at 4.609 MHz full scale | at least 70 | 79.165 | dBc | ss_cold | met | extracted core alone |
 
 The last lines of that run are SIGNOFF OPEN for signoff/sha.toml and SIGNOFF PASS for signoff/sha_core.toml. Every row that fails, and every part not built yet, is on the pending
-list (signoff/pending), so nothing is signed off yet. The feedback factor of the hold, measured by the noise bench on
+list (signoff/pending), so nothing is signed off yet. `signoff run signoff/sha.toml --release`, run once on commit
+642665d, ends SIGNOFF FAIL: its one failing item is ota_gain_swing, which a release cannot carry while the
+locked limits give that row no out_of_reach record. The feedback factor of the hold, measured by the noise bench on
 the extracted core, is 0.650 at tt, 27 C (0.652 at 85 C).
 
 Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C,
