@@ -4,6 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import tomllib
+
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -12,8 +14,19 @@ sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
 import record  # noqa: E402
 import sfdr  # noqa: E402
+from wake import crossings  # noqa: E402
 
-CELLS = ("ota", "cmfb", "bias", "clkgen", "sha_core", "bootsw")
+
+def bench_cells(config=ROOT / "signoff" / "sha.toml"):
+    # the cells that signoff puts in the netlist for the model bench
+    benches = tomllib.loads(config.read_text()).get("bench", [])
+    cells = [bench.get("cell") for bench in benches if bench.get("name") == "model"]
+    if len(cells) != 1 or not cells[0]:
+        raise SystemExit(f"model: {config} has no model bench with its cells")
+    return tuple(cells[0])
+
+
+CELLS = bench_cells()
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 CURVE_POINTS = 161
 CURVE_REACH = 0.8
@@ -135,13 +148,6 @@ def core_samples(time, held, skip=CORE_SKIP, count=CORE_SAMPLES):
     v = FULL_SCALE * np.sin(omega * sample_at)
     slope = FULL_SCALE * omega * np.cos(omega * sample_at) * 1e-9
     return v, slope, values
-
-
-def crossings(time, value, level, rising):
-    above = value > level
-    edges = np.flatnonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))
-    share = (level - value[edges]) / (value[edges + 1] - value[edges])
-    return time[edges] + share * (time[edges + 1] - time[edges])
 
 
 def fit_step(time, vod, clock, ph2, ph2a, vdd):
