@@ -28,7 +28,8 @@ case C10. Each finding is listed once, with the run or test that now covers it.
      - serious
      - S_bp returns to vsum (0.3 V), and a 240 fF kick capacitor from ph1b lifts each bottom plate when the
        input switch opens.
-     - phases bench (``sum_min_mv``, ``sbp_charge_fc``); summing_node_min row; sfdr at ff_hot
+     - phases bench (``sum_min_mv``, the lowest summing-node voltage after the flip); summing_node_min at the
+       three corners and at ff, 85 C, 1.08 V; sfdr at ff_hot. The charge through S_bp is not printed.
    * - R3
      - The CMFB charge does not survive a power-down, so the first samples flagged ready carry a common-mode
        error.
