@@ -3,8 +3,11 @@ vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 100n 0.2n 0.2n 49.8n 100n)
 vclkb clkb 0 pulse({vdd} 0 100n 0.2n 0.2n 49.8n 100n)
 
-* input steps 0.4 to 0.8 V, each held for two clock periods
-vsrc src 0 pwl(0 0.4 275n 0.4 276n 0.5 475n 0.5 476n 0.6 675n 0.6 676n 0.7 875n 0.7 876n 0.8)
+* input steps 0.4 to 0.8 V, each held for two clock periods, then back to 0.6 V in the off phase at
+* 1080 ns and the full-scale tone of the sfdr bench (0.4 to 0.8 V, 4.609375 MHz) from 1100 ns, whose ten
+* on phases cover both slopes over the whole range
+vsrc step 0 pwl(0 0.4 275n 0.4 276n 0.5 475n 0.5 476n 0.6 675n 0.6 676n 0.7 875n 0.7 876n 0.8 1080n 0.8 1081n 0.6)
+vtone src step sin(0 0.2 4.609375e6 1100n)
 rsrc src feed 100
 vqin feed in 0
 
@@ -13,11 +16,13 @@ vqin feed in 0
 ifeed 0 in pulse(0 1m 215n 1n 1n 24n 200n)
 isink out 0 pulse(0 1m 215n 1n 1n 24n 200n)
 
-xswitch vdd 0 in out clk clkb bootsw
+* every port of the switch on a node of its own name, for the post script
+vvss vss 0 0
+xswitch vdd vss in out clk clkb bootsw
 vqout out load 0
 xload load 0 cap_cmim w=36.46u l=36.46u
 
-.tran 0.05n 1100n
+.tran 0.05n 2100n
 .control
 run
 let across = v(in) - v(out)
@@ -74,78 +79,16 @@ foreach start 200e-9 400e-9 600e-9 800e-9 1000e-9
   unlet drop level qin qout onhi onlo offhi offlo kicks
 end
 
-* largest terminal voltages of every device over the whole run, gate to either side
-let gs_sw = vecmax(abs(v(xswitch.gate) - v(out)))
-let gd_sw = vecmax(abs(v(xswitch.gate) - v(in)))
-let ds_sw = vecmax(abs(v(in) - v(out)))
-echo "device xsw vgs $&gs_sw vgd $&gd_sw vds $&ds_sw"
-let gs_charge = vecmax(abs(v(xswitch.gate) - v(xswitch.top)))
-let gd_charge = vecmax(abs(v(xswitch.gate) - v(vdd)))
-let ds_charge = vecmax(abs(v(vdd) - v(xswitch.top)))
-echo "device xcharge vgs $&gs_charge vgd $&gd_charge vds $&ds_charge"
-let gs_discharge = vecmax(abs(v(xswitch.late) - 0))
-let gd_discharge = vecmax(abs(v(xswitch.late) - v(xswitch.bottom)))
-let ds_discharge = vecmax(abs(v(xswitch.bottom) - 0))
-echo "device xdischarge vgs $&gs_discharge vgd $&gd_discharge vds $&ds_discharge"
-let gs_latep = vecmax(abs(v(clk) - v(vdd)))
-let gd_latep = vecmax(abs(v(clk) - v(xswitch.late)))
-let ds_latep = vecmax(abs(v(xswitch.late) - v(vdd)))
-echo "device xlatep vgs $&gs_latep vgd $&gd_latep vds $&ds_latep"
-let gs_laten = vecmax(abs(v(clk) - 0))
-let gd_laten = vecmax(abs(v(clk) - v(xswitch.late)))
-let ds_laten = vecmax(abs(v(xswitch.late) - 0))
-echo "device xlaten vgs $&gs_laten vgd $&gd_laten vds $&ds_laten"
-let gs_track = vecmax(abs(v(xswitch.gate) - v(xswitch.bottom)))
-let gd_track = vecmax(abs(v(xswitch.gate) - v(in)))
-let ds_track = vecmax(abs(v(in) - v(xswitch.bottom)))
-echo "device xtrack vgs $&gs_track vgd $&gd_track vds $&ds_track"
-let gs_bypass = vecmax(abs(v(clk) - v(xswitch.bottom)))
-let gd_bypass = vecmax(abs(v(clk) - v(in)))
-let ds_bypass = vecmax(abs(v(in) - v(xswitch.bottom)))
-echo "device xbypass vgs $&gs_bypass vgd $&gd_bypass vds $&ds_bypass"
-let gs_top = vecmax(abs(v(xswitch.pgate) - v(xswitch.top)))
-let gd_top = vecmax(abs(v(xswitch.pgate) - v(xswitch.gate)))
-let ds_top = vecmax(abs(v(xswitch.gate) - v(xswitch.top)))
-echo "device xtop vgs $&gs_top vgd $&gd_top vds $&ds_top"
-let gs_pgate_up = vecmax(abs(v(xswitch.gate) - v(xswitch.top)))
-let gd_pgate_up = vecmax(abs(v(xswitch.gate) - v(xswitch.pgate)))
-let ds_pgate_up = vecmax(abs(v(xswitch.pgate) - v(xswitch.top)))
-echo "device xpgate_up vgs $&gs_pgate_up vgd $&gd_pgate_up vds $&ds_pgate_up"
-let gs_pgate_track = vecmax(abs(v(xswitch.top) - v(xswitch.pmid)))
-let gd_pgate_track = vecmax(abs(v(xswitch.top) - v(xswitch.pgate)))
-let ds_pgate_track = vecmax(abs(v(xswitch.pgate) - v(xswitch.pmid)))
-echo "device xpgate_track vgs $&gs_pgate_track vgd $&gd_pgate_track vds $&ds_pgate_track"
-let gs_pgate_down = vecmax(abs(v(clk) - v(xswitch.bottom)))
-let gd_pgate_down = vecmax(abs(v(clk) - v(xswitch.pmid)))
-let ds_pgate_down = vecmax(abs(v(xswitch.pmid) - v(xswitch.bottom)))
-echo "device xpgate_down vgs $&gs_pgate_down vgd $&gd_pgate_down vds $&ds_pgate_down"
-let gs_pgate_downp = vecmax(abs(v(clkb) - v(xswitch.bottom)))
-let gd_pgate_downp = vecmax(abs(v(clkb) - v(xswitch.pmid)))
-let ds_pgate_downp = vecmax(abs(v(xswitch.pmid) - v(xswitch.bottom)))
-echo "device xpgate_downp vgs $&gs_pgate_downp vgd $&gd_pgate_downp vds $&ds_pgate_downp"
-let gs_bleed = vecmax(abs(v(vdd) - v(xswitch.bottom)))
-let gd_bleed = vecmax(abs(v(vdd) - v(xswitch.pmid)))
-let ds_bleed = vecmax(abs(v(xswitch.pmid) - v(xswitch.bottom)))
-echo "device xbleed vgs $&gs_bleed vgd $&gd_bleed vds $&ds_bleed"
-let gs_protect = vecmax(abs(v(vdd) - v(xswitch.mid)))
-let gd_protect = vecmax(abs(v(vdd) - v(xswitch.gate)))
-let ds_protect = vecmax(abs(v(xswitch.gate) - v(xswitch.mid)))
-echo "device xprotect vgs $&gs_protect vgd $&gd_protect vds $&ds_protect"
-let gs_off = vecmax(abs(v(clkb) - 0))
-let gd_off = vecmax(abs(v(clkb) - v(xswitch.mid)))
-let ds_off = vecmax(abs(v(xswitch.mid) - 0))
-echo "device xoff vgs $&gs_off vgd $&gd_off vds $&ds_off"
-compose gates values gs_sw gd_sw gs_charge gd_charge gs_discharge gd_discharge gs_latep gd_latep gs_laten gd_laten gs_track gd_track gs_bypass gd_bypass gs_top gd_top gs_pgate_up gd_pgate_up gs_pgate_track gd_pgate_track gs_pgate_down gd_pgate_down gs_pgate_downp gd_pgate_downp gs_bleed gd_bleed gs_protect gd_protect gs_off gd_off
-compose channels values ds_sw ds_charge ds_discharge ds_latep ds_laten ds_track ds_bypass ds_top ds_pgate_up ds_pgate_track ds_pgate_down ds_pgate_downp ds_bleed ds_protect ds_off
-let vgs_max_v = vecmax(gates)
-let vds_max_v = vecmax(channels)
+* every node voltage, for benches/bootsw.py: the stress of each device listed in spice/bootsw.spice and
+* the lag of pgate behind the input
+set wr_singlescale
+set wr_vecnames
+wrdata bootsw.txt allv
 
 echo "ron_max_ohm = $&ron_max_ohm"
 echo "ron_min_ohm = $&ron_min_ohm"
 echo "q_in_fc = $&q_in_fc"
 echo "q_out_fc = $&q_out_fc"
 echo "kick_mv = $&kick_mv"
-echo "vgs_max_v = $&vgs_max_v"
-echo "vds_max_v = $&vds_max_v"
 .endc
 .end

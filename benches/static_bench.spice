@@ -20,15 +20,18 @@ rsn sn inn 100
 xload 0 outp outn ap an bp bn nextstage_quiet
 
 * dc levels for nodes that only capacitors hold, all noiseless
-* bootstrapped gates that are on sit one supply above their input, as the boot capacitor holds them
+* bootstrapped gates that are on sit one supply above their input, as the boot capacitor holds them; the
+* reset switches' input is rmid, between the outputs
 bginp ginp 0 v = v(mode) * (v(inp) + v(vdd))
 bginn ginn 0 v = v(mode) * (v(inn) + v(vdd))
-bgrst grst 0 v = v(mode) * (v(outp) + v(vdd))
+bgrstp grstp 0 v = v(mode) * ((v(outp) + v(outn)) / 2 + v(vdd))
+bgrstn grstn 0 v = v(mode) * ((v(outp) + v(outn)) / 2 + v(vdd))
 bgfbp gfbp 0 v = (1 - v(mode)) * (v(outp) + v(vdd))
 bgfbn gfbn 0 v = (1 - v(mode)) * (v(outn) + v(vdd))
 rginp ginp xs.xcore.xinp_gate 1k noisy=0
 rginn ginn xs.xcore.xinn_gate 1k noisy=0
-rgrst grst xs.xcore.xrst_gate 1k noisy=0
+rgrstp grstp xs.xcore.xrstp_gate 1k noisy=0
+rgrstn grstn xs.xcore.xrstn_gate 1k noisy=0
 rgfbp gfbp xs.xcore.xfbp_gate 1k noisy=0
 rgfbn gfbn xs.xcore.xfbn_gate 1k noisy=0
 

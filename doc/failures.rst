@@ -237,3 +237,29 @@ tree put eleven sg13g2_buf_4 cells on clk, eight of them ahead of the counter's 
 10 MHz. The tree is now built from sg13g2_buf_1, and the power bench at ff_hot reads 4.47 uA (schematic blocks
 with the extracted core, routed seq). Timing still closes with 24.0 ns of setup and 0.097 ns of hold slack at
 the fast corner.
+
+Return path of pgate off in mid-range at ss_cold
+------------------------------------------------
+The clean-clone CI run of 642665d read 79.5 dBc of SFDR at ss_cold (whole circuit) and 79.2 dBc for the core
+alone, against 99.1 dBc at tt. The transmission gate that returns pgate to the bottom plate while the switch is
+on (xpgate_down, xpgate_downp) stopped conducting in mid-range: its NMOS half has its gate at 1.08 V, and its
+PMOS half sat in the top-plate well at vin + 1.08 V, about 1 V of reverse body bias. Its resistance rose from
+1.8 kohm at 0.4 V to 76 kohm at 0.55 V (1 uA, ss_cold), pgate lagged the input and caught up in bursts drawn
+from the input, an error in a fixed window of the input whatever the amplitude. xpgate_downp now has an n-well of
+its own on pmid, which keeps it above the bottom plate when the kick lifts pmid above vdd at turn-off. The path
+stays under 11.5 kohm over 0.35 to 0.85 V at ss_cold. The bootsw bench now prints pgate_lag_mv, the largest
+lag of pgate behind the input while on, over a full-scale tone: 82.8 mV before and 12.7 mV after at ss_cold
+(3.2 and 2.1 mV at tt, 1.2 and 1.0 mV at ff_hot), with on-resistance and kick unchanged and the largest
+gate-source voltage 1.499 V (ff_hot). SFDR at ss_cold is now 100.2 dBc (whole circuit, extracted core) and
+99.5 dBc for the core alone.
+
+One-sided kick of the output reset
+----------------------------------
+The output reset was one bootstrapped switch from outp to outn, so only outn carried the 73.5 fF lift capacitor,
+and it sat off the array's axis: extracted, outp had 98.9 fF and outn 90.4 fF of wiring, with 5.0 and 0.7 fF to
+ph1. When it opened, outp fell 23 mV and outn 10 mV, a differential step of 12 to 15 mV at the start of every hold
+(hold bench, tt). The reset is now two switches from a mid node rmid, one onto each output, mirrored about the
+array's axis below the bottom lines; outp and outn share one bottom line's height. Extracted, outp has 95.58 fF
+and outn 95.54 fF, each with 5.76 fF to ph1. Before ph2 rises the outputs now differ by less than 0.9 mV, and
+both step by about -25 mV of common mode (-18 mV before), which the hold corrects. Settling at tt reads 12.2 uV
+(18.6 uV before).

@@ -30,7 +30,7 @@ BOOTSW = [
     ("xcharge", "pmos", 4, 0.13, 2, "vdd", "gate", "top", "top"),
     ("xtop", "pmos", 12, 0.13, 4, "gate", "pgate", "top", "top"),
     ("xpgate_up", "pmos", 2, 0.13, 1, "pgate", "gate", "top", "top"),
-    ("xpgate_downp", "pmos", 4, 0.13, 2, "pmid", "clkb", "bottom", "top"),
+    ("xpgate_downp", "pmos", 4, 0.13, 2, "pmid", "clkb", "bottom", "pmid"),
     ("xlatep", "pmos", 1, 0.5, 1, "late", "clk", "vdd", "vdd"),
 ]
 BOOT_CAP = 36.0
@@ -50,6 +50,14 @@ SBP_DRIVER = [
 ]
 
 UNIT = 12.86
+
+# output load Cn, a block of CN_COLUMNS x CN_ROWS units of cap_cmim CN_UNIT um square on each side of the array,
+# centred on it. spice/sha_core.spice lists the same units (xcnp*, xcnn*), which build() checks. The buses, the
+# side switches, the bottom lines, the reset and the summing-node switches move out with the block: 2 x 4 and
+# 2 x 5 units of 25.77 um (1 pF each) were drawn DRC and LVS clean.
+CN_UNIT = 12.86
+CN_COLUMNS = 2
+CN_ROWS = 4
 
 # sampling array, rows top to bottom: p units are sampled from inp
 PATTERN = ["ppnn", "nnpp", "nnpp", "ppnn"]
@@ -404,16 +412,28 @@ def dummy(top, x, y, r, column):
         rect(top, "tm1", x + UNIT - 0.5, middle_y - 0.82, x + UNIT + 2.62, middle_y + 0.82)
 
 
-def block(top, x, y, columns, rows):
+def block(top, x, y, columns, rows, side):
     # units with one shared top plate and one shared bottom plate
-    unit = pcell("cmim", w=f"{UNIT}u", l=f"{UNIT}u")
-    pitch = UNIT + 1.2
+    unit = pcell("cmim", w=f"{side:g}u", l=f"{side:g}u")
+    pitch = side + 1.2
     for column in range(columns):
         for r in range(rows):
             top.add(gdstk.Reference(unit, (x + column * pitch, y + r * pitch)))
     rect(top, "m5", x - 0.6, y - 0.6, x + columns * pitch - 0.6, y + rows * pitch - 0.6)
     rect(top, "tm1", x + 0.13, y + 0.13, x + columns * pitch - 1.33, y + rows * pitch - 1.33)
     return x - 0.6, x + columns * pitch - 0.6, y - 0.6, y + rows * pitch - 0.6
+
+
+def check_load():
+    # the units of Cn in the schematic must be the ones drawn
+    netlist = (ROOT / "spice" / "sha_core.spice").read_text().lower().splitlines()
+    size = f"w={CN_UNIT:g}u l={CN_UNIT:g}u"
+    for prefix, net in (("xcnp", "outp"), ("xcnn", "outn")):
+        lines = [line.split() for line in netlist if line.startswith(prefix)]
+        drawn = [words for words in lines if words[1:4] == [net, "vss", "cap_cmim"] and " ".join(words[4:]) == size]
+        if len(lines) != CN_COLUMNS * CN_ROWS or len(drawn) != len(lines):
+            raise SystemExit(f"sha_core.py: spice/sha_core.spice has {len(lines)} {prefix} lines, and the layout draws "
+                             f"{CN_COLUMNS} x {CN_ROWS} units of cap_cmim {size} from {net} to vss")
 
 
 def build():
@@ -428,14 +448,25 @@ def build():
     boot, boot_ports = bootsw()
     library.add(boot)
 
-    # output load beside the array
-    cn_top = ys[0] + UNIT + 0.6
-    cn_left, cn_right, cn_bottom, _ = block(top, core["left"] - 4.0 - 2 * (UNIT + 1.2) + 0.6,
-                                            cn_top - 4 * (UNIT + 1.2) + 0.6, 2, 4)
-    block(top, mirror(cn_right) + 0.6, cn_bottom + 0.6, 2, 4)
+    # output load beside the array, centred on it
+    check_load()
+    cn_pitch = CN_UNIT + 1.2
+    cn_right = core["left"] - 4.0
+    cn_middle = (core["bottom"] + core["top"]) / 2
+    cn_left, _, cn_bottom, cn_top = block(top, cn_right - CN_COLUMNS * cn_pitch + 0.6,
+                                          cn_middle - CN_ROWS * cn_pitch / 2 + 0.6, CN_COLUMNS, CN_ROWS, CN_UNIT)
+    block(top, mirror(cn_right) + 0.6, cn_bottom + 0.6, CN_COLUMNS, CN_ROWS, CN_UNIT)
+
+    # the ring ties and the output taps sit between bottom-plate lines, inside the block's height
     ring_y = ys[2] + 10.5
+    out_y = (max(core["lines"][1].values()) + min(core["lines"][0].values())) / 2
+    for y in (ring_y, out_y):
+        if not cn_bottom + 1.5 < y < cn_top - 1.5:
+            raise SystemExit(f"sha_core.py: Cn from {cn_bottom:.1f} to {cn_top:.1f} um misses its taps at {y:.1f} um")
     rect(top, "m5", cn_right, ring_y - 1.0, core["left"], ring_y + 1.0)
     rect(top, "m5", mirror(core["left"]), ring_y - 1.0, mirror(cn_right), ring_y + 1.0)
+    low = min(core["bottom"], cn_bottom - 2.2)
+    high = max(core["top"], cn_top + 2.2)
 
     # vertical buses, outer to inner
     bus_nets = ["ph1", "ph1b", "ph2", "ph2b", "vdd", "vss", "in", "out", "bp"]
@@ -457,7 +488,6 @@ def build():
         hwire(top, 4, bus("right", "bp"), core["right"] + 8.0, pair["bpn"], 0.6)
 
     # output load and ring to their buses on metal2
-    out_y = cn_bottom + 0.6 + UNIT / 2 + (UNIT + 1.2)
     for side in sides:
         sign = 1 if side == "left" else -1
         edge = cn_left if side == "left" else mirror(cn_left)
@@ -496,35 +526,44 @@ def build():
                 hwire(top, 3, px, bus(side, net), py, 0.4)
                 taps[side][net].append((py, 3))
 
-    # reset switch below the array, jumpers on metal4 down to the bottom lines
-    reset_y = core["bottom"] - boot_height - 4.0
-    reset_edge = center + 45.0
-    ports = place(top, boot, boot_ports, reset_edge - port_x, reset_y + 3.0)
-    bottom_nets = ["ph1", "ph1b", "ph2", "ph2b", "vdd", "vss", "outp", "outn"]
-    line_y = {net: reset_y - 4.0 - 1.2 * i for i, net in enumerate(bottom_nets)}
-    jumpers = {"vss": "vss", "in": "outp", "out": "outn", "clk": "ph1", "clkb": "ph1b", "vdd": "vdd"}
-    jumper_x = {}
-    for i, (port, net) in enumerate(jumpers.items()):
-        px, py = ports[port]
-        x = px + 1.0 + 1.4 * i
-        jumper_x[net] = x
-        hwire(top, 3, px, x, py, 0.4)
-        via(top, 3, x, py)
-        vwire(top, 4, x, py, line_y[net], 0.6)
-        via(top, 3, x, line_y[net])
+    # bottom lines under the array and the load, joining the buses of the two sides; outp and outn share one
+    # height, each from its own bus to its reset switch
+    bottom_nets = ["ph1", "ph1b", "ph2", "ph2b", "vdd", "vss", "out"]
+    line_y = {net: low - 4.0 - 1.2 * i for i, net in enumerate(bottom_nets)}
+
+    # reset: two switches below the lines, mirrored about the array's axis, from outp and outn to rmid
+    cell_high = boot.bounding_box()[1][1]
+    reset_y = line_y[bottom_nets[-1]] - 4.0 - cell_high
+    reset_gap = 9.0
+    jumpers = {"vss": "vss", "out": "out", "clk": "ph1", "clkb": "ph1b", "vdd": "vdd"}
+    jumper_x = {side: {} for side in sides}
+    for side in sides:
+        sign = 1 if side == "left" else -1
+        if side == "left":
+            ports = place(top, boot, boot_ports, center - reset_gap - port_x, reset_y)
+        else:
+            ports = place(top, boot, boot_ports, mirror(center - reset_gap - port_x), reset_y, mirror=True)
+        for i, (port, net) in enumerate(jumpers.items()):
+            px, py = ports[port]
+            x = px + sign * (1.0 + 1.4 * i)
+            jumper_x[side][net] = x
+            hwire(top, 3, px, x, py, 0.4)
+            via(top, 3, x, py)
+            vwire(top, 4, x, py, line_y[net], 0.6)
+            via(top, 3, x, line_y[net])
+        mid_x, mid_y = ports["in"]
+    hwire(top, 3, mid_x, mirror(mid_x), mid_y, 0.4)
     for net, y in line_y.items():
-        left_net = {"outp": "out"}.get(net, net)
-        right_net = {"outn": "out"}.get(net, net)
-        x0 = bus("left", left_net) if net != "outn" else jumper_x[net]
-        x1 = bus("right", right_net) if net != "outp" else jumper_x[net]
-        hwire(top, 3, x0, x1, y, 0.4)
-        if net != "outn":
-            taps["left"][left_net].append((y, 3))
-        if net != "outp":
-            taps["right"][right_net].append((y, 3))
+        if net == "out":
+            hwire(top, 3, bus("left", net), jumper_x["left"][net], y, 0.4)
+            hwire(top, 3, jumper_x["right"][net], bus("right", net), y, 0.4)
+        else:
+            hwire(top, 3, bus("left", net), bus("right", net), y, 0.4)
+        taps["left"][net].append((y, 3))
+        taps["right"][net].append((y, 3))
 
     # summing-node switches above the bars, same orientation on both sides, and their driver above them
-    sbp_y = core["top"] + 12.0
+    sbp_y = high + 12.0
     tracks = {net: sbp_y + 7.5 + i for i, net in enumerate(["vss", "vsum", "sbpg", "ph1a", "sbpgb", "vdd"])}
     device = [("x", "nmos", 20, 0.13, 4, "x", "sbpg", "vsum", "vss")]
     track_x = {net: [] for net in tracks}

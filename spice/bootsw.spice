@@ -29,10 +29,12 @@ xpgate_up pgate gate top top sg13_lv_pmos w=2u l=0.13u
 
 * pgate to the bottom plate while on
 * The transmission gate passes the whole input range, so pgate settles within the phase. The pmos
-* sits in the top-plate well, because pmid rises above vdd at turn-off.
+* has an n-well of its own on pmid, which the kick lifts above vdd at turn-off. In the top-plate well
+* (vin + vdd) its body bias of about 1 V left neither half conducting in mid-range at ss_cold: 94 kohm
+* at 0.575 V, and pgate lagged the input by up to 83 mV (bootsw bench, pgate_lag_mv).
 xpgate_track pgate top pmid vss sg13_lv_nmos w=4u l=0.13u ng=2
 xpgate_down pmid clk bottom vss sg13_lv_nmos w=4u l=0.13u ng=2
-xpgate_downp pmid clkb bottom top sg13_lv_pmos w=4u l=0.13u ng=2
+xpgate_downp pmid clkb bottom pmid sg13_lv_pmos w=4u l=0.13u ng=2
 
 * pgate kick
 * clkb lifts pgate to the level of the top plate, which turns xtop off before the gate is pulled

@@ -40,9 +40,13 @@ xfbp vdd vss outp bpp ph2 ph2b bootsw
 xfbn vdd vss outn bpn ph2 ph2b bootsw
 
 * output reset
-xrst vdd vss outp outn ph1 ph1b bootsw
+* Two switches from rmid, one onto each output, so outp and outn carry the same load, and the reset
+* opening gives them the same step (common mode, about -25 mV at tt) and no differential one. Each
+* output sees the out side of a switch, with its xlift capacitor; rmid floats in hold.
+xrstp vdd vss rmid outp ph1 ph1b bootsw
+xrstn vdd vss rmid outn ph1 ph1b bootsw
 
-* output load, 8 x 250 fF a side
+* output load, 8 x 250 fF a side, drawn as CN_COLUMNS x CN_ROWS units of CN_UNIT um in layout/sha_core.py
 xcnp1 outp vss cap_cmim w=12.86u l=12.86u
 xcnp2 outp vss cap_cmim w=12.86u l=12.86u
 xcnp3 outp vss cap_cmim w=12.86u l=12.86u
