@@ -17,12 +17,12 @@ export DIE_AREA = 0 0 115.2 115.2
 export CORE_AREA = 17.76 17.64 97.44 97.44
 export PLACE_DENSITY = 0.3
 
-# the kit's fanout limit of 8 binds the clock tree too
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
-
-# the synchroniser's tree runs with the clock in power-down, and buf_4 cells there took 3.4 uA at ff_hot
-export CTS_BUF_LIST = sg13g2_buf_1
+# clock tree behind the clock gate only
+# clk keeps running in power-down, so it drives the two synchroniser flops and the gate unbuffered, and every
+# tree buffer sits on gated_clk. A tree on clk took 1.5 uA or more at ff_hot, even of sg13g2_buf_1 cells.
+# The kit's fanout limit of 8 binds the tree too.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets gated_clk -sink_clustering_size 8 \
+	-distance_between_buffers 100 -buf_list sg13g2_buf_1
 
 # fillers only, no decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
