@@ -5,8 +5,8 @@ module seq_bench;
     localparam real PERIOD = 100.0;
     localparam real SETTLE_V = 100e-6;
 
-    // two synchroniser edges, then the fourth counted edge
-    localparam int READY_EDGE = 6;
+    // two synchroniser edges, then the fifth counted edge
+    localparam int READY_EDGE = 7;
 
     // samples between the first flagged one and its reference
     localparam int LATER = 40;
@@ -101,7 +101,7 @@ module seq_bench;
               $sformatf("%s: held %.4f V for an input of %.4f V", what, later, diff));
     endtask
 
-    // ready on the sixth rising edge after the release, its first sample settled
+    // ready on the seventh rising edge after the release, its first sample settled
     task automatic expect_ready(input int release_edge, input real diff, input string what);
         fork : watch
             wait (edges == release_edge + READY_EDGE);
@@ -184,7 +184,7 @@ module seq_bench;
         interrupted_wake(8, 80.0, 40.0, 0.2, "pulse of 40 ns across an edge with ready high");
         interrupted_wake(1, 20.0, 30.0, -0.2, "pulse after the first synchroniser edge");
         interrupted_wake(3, 60.0, 90.0, 0.3, "pulse of 90 ns during the count");
-        interrupted_wake(5, 95.0, 10.0, -0.3, "pulse of 10 ns across the edge before ready");
+        interrupted_wake(6, 95.0, 10.0, -0.3, "pulse of 10 ns across the edge before ready");
 
         // pd with the clock stopped
         stop_clock(1'b0);

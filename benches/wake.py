@@ -10,6 +10,10 @@ CM_V = 20e-3
 CHECKED = 4
 REFERENCE = 4
 FLAG_AT = 75e-9
+PERIOD = 100.0
+
+# pd released just after and just before a rising clock edge
+RECORDS = {"after": "wake_after.txt", "before": "wake_before.txt"}
 
 
 def load(path):
@@ -44,7 +48,7 @@ def wake_ns(time, diff, cm, vcm, ready, ph2a, pd):
     if not flagged[first:].all():
         raise SystemExit("wake: ready falls again after it rose")
 
-    # final values from the last holds of each sign, well after the checked ones
+    # final values from the last holds of each sign, all after the checked ones
     final = {}
     for sign in (1, -1):
         same = np.flatnonzero(np.sign(held) == sign)
@@ -64,7 +68,20 @@ def wake_ns(time, diff, cm, vcm, ready, ph2a, pd):
 
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    print(f"wake_ns = {wake_ns(*load(os.path.join(folder, 'wake.txt'))):.2f}")
+    times = {}
+    for name, path in RECORDS.items():
+        try:
+            times[name] = wake_ns(*load(os.path.join(folder, path)))
+        except SystemExit as error:
+            raise SystemExit(f"{error} (release {name} the edge)")
+
+    # one release must be taken an edge later than the other, or only one path was run
+    gap = abs(times["after"] - times["before"])
+    if not PERIOD / 2 < gap < 3 * PERIOD / 2:
+        raise SystemExit(f"wake: both releases took the same path through the synchroniser ({gap:.1f} ns apart)")
+
+    print(f"release after the edge {times['after']:.2f} ns, before it {times['before']:.2f} ns")
+    print(f"wake_ns = {max(times.values()):.2f}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-wake: power-down release to the first samples flagged ready
+wake: power-down release to the first samples flagged ready, on both paths through the synchroniser
 .include ../spice/sha.spice
 .include ../build/seq.spice
 .include load.spice
@@ -8,8 +8,9 @@ vdd vdd 0 {vdd}
 vref vcm 0 {vcm}
 vclk clk 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 100n)
 
-* released 0.2 ns after a rising clock edge, the longest way through the synchroniser
-vpd pd 0 pwl(0 {vdd} 300.2n {vdd} 300.4n 0)
+* pd falls just after the rising edge at 100 ns, and in the second run 1 ns before it
+.param pd_fall = 100.2n
+vpd pd 0 pwl(0 {vdd} {pd_fall} {vdd} {pd_fall + 0.2n} 0)
 
 * input alternates -fs and +fs, changing in mid-hold
 vsp sp 0 pulse(0.4 0.8 75n 1n 1n 99n 200n)
@@ -21,13 +22,15 @@ xseq clk pd por preset ready vdd 0 seq
 xsha vdd 0 inp inn outp outn clk vcm pd preset ph2 ph2b ph2a por sha
 xload vdd 0 outp outn ph2 ph2b ph2a ap an bp bn nextstage
 
-* the run starts from the operating point in power-down, the worst parked state of the cmfb:
+* each run starts from the operating point in power-down, the worst parked state of the cmfb:
 * its capacitors are held across vcm and vbref, and vbref is pulled to ground, 0.35 V from its steady value
+* each record ends eight holds after the fourth flagged one, for the final values
 
-.tran 0.1n 3.5u
 .control
 save v(outp) v(outn) v(vcm) v(ready) v(ph2a) v(pd)
-run
+
+* long path: the synchroniser takes the release on the second edge after it
+tran 0.1n 2.05u
 let diff = v(outp) - v(outn)
 let cm = (v(outp) + v(outn)) / 2
 let reference = v(vcm)
@@ -36,6 +39,19 @@ let hold = v(ph2a)
 let release = v(pd)
 linearize diff cm reference flag hold release
 set wr_singlescale
-wrdata wake.txt diff cm reference flag hold release
+wrdata wake_after.txt diff cm reference flag hold release
+
+* short path: the release is taken on the first edge, so the bias has a period less before the preset ends
+alterparam pd_fall=98.8n
+reset
+tran 0.1n 1.95u
+let diff = v(outp) - v(outn)
+let cm = (v(outp) + v(outn)) / 2
+let reference = v(vcm)
+let flag = v(ready)
+let hold = v(ph2a)
+let release = v(pd)
+linearize diff cm reference flag hold release
+wrdata wake_before.txt diff cm reference flag hold release
 .endc
 .end

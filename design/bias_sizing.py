@@ -19,6 +19,9 @@ CORE_LENGTH = 2.0
 PMOS_LENGTH = 0.5
 PMOS_GM_ID = 21.0
 
+# the vbref replica carries twice the reference, to charge the fold-source gates in preset
+REPLICA = 2
+
 # kit resistors, ohm a square and ohm at each head
 RSIL_SHEET = 7.0
 RSIL_HEAD = 4.5
@@ -176,8 +179,8 @@ def main():
     source_current = BRANCH * (1 - 0.23 * source["gm_id"] / source["gm_gds"])
     fold_current = FOLD - BRANCH + source_current
     # the cascode replica only sets the replica fold's vds, to which vbref is insensitive
-    rows.append(("xrefc", "nmos", REFERENCE / (BRANCH / cascode_width), "the ota cascode density"))
-    rows.append(("xreff", "nmos", copy_current / (fold_current / fold_width),
+    rows.append(("xrefc", "nmos", REPLICA * REFERENCE / (BRANCH / cascode_width), "the ota cascode density"))
+    rows.append(("xreff", "nmos", REPLICA * copy_current / (fold_current / fold_width),
                  f"the ota fold density, {fold_current * 1e6:.0f} uA in {fold_width:g}u, so vbref is the fold gate "
                  f"voltage at 0.6 V out"))
 

@@ -237,3 +237,24 @@ tree put eleven sg13g2_buf_4 cells on clk, eight of them ahead of the counter's 
 10 MHz. The tree is now built from sg13g2_buf_1, and the power bench at ff_hot reads 4.47 uA (schematic blocks
 with the extracted core, routed seq). Timing still closes with 24.0 ns of setup and 0.097 ns of hold slack at
 the fast corner.
+
+Wake-up on the short path through the synchroniser
+--------------------------------------------------
+The wake bench released pd only 0.2 ns after a rising clock edge, which the synchroniser takes on the second edge
+after it. Released 0.2 ns before the edge, it is taken on the first, and the CMFB preset ended 300 ns after the
+release instead of 400 ns. At ss_cold the first hold flagged ready then had its output common mode 27.8 mV from
+vcm, and at ss, 85 C, 1.08 V 56.4 mV and then 30.4 mV, after the common mode jumped 176 mV at the preset release
+(wake bench, extracted core, before this change). The later release still passed there with 700.6 ns.
+
+A transient of the bias, OTA, CMFB and clock generator alone, with the preset held, shows the cause. In preset,
+vcmc is tied to vbref, so the vbref replica's 20 uA charges the fold-source gates and the CMFB capacitors from
+ground. At ss, 85 C, 1.08 V vbref was still 66 mV low 300 ns after the release and 9.1 mV low after 400 ns,
+although vbp was within 3.2 mV and 1.1 mV. The CMFB keeps the charge that it holds at the release, and the fold
+gates on vcmc multiply that error about six times at the outputs. The same transient with the preset released at
+300 ns gave a jump of 187 mV.
+
+Fix: the replica carries twice the reference (xrefp, xrefc and xreff twice as wide, so vbref is unchanged), and
+seq releases the preset on the third counted edge and raises ready on the fifth, so the CMFB still runs freely for
+two periods before the first flagged sample. On the short path the preset now ends 400 ns after the release, when
+vbref is within 0.6 mV at ss, 85 C, 1.08 V, 0.3 mV at ss_cold and 0.1 mV or less at tt, ff_hot and ff, 85 C,
+1.08 V (the same transient). The wake bench now runs both releases, and wake_ns is the later one.

@@ -1,6 +1,6 @@
 module seq #(
-    parameter int unsigned RELEASE_COUNT = 2,
-    parameter int unsigned READY_COUNT = 4
+    parameter int unsigned RELEASE_COUNT = 3,
+    parameter int unsigned READY_COUNT = 5
 ) (
     input  logic clk,
     input  logic pd,
@@ -38,7 +38,9 @@ module seq #(
 
     // settle count
     // The cmfb preset ends some cycles before ready, so that the common mode has settled again
-    // from the release's charge when the first flagged sample is taken.
+    // from the release's charge when the first flagged sample is taken. On the short path through the
+    // synchroniser the third counted edge comes 400 ns after the release, the least time in which vbref
+    // settles to 1 mV at ss, 85 C, 1.08 V.
     always_ff @(posedge gated_clk or posedge clear) begin
         if (clear) begin
             count <= 3'd0;

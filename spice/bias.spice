@@ -35,9 +35,11 @@ xbpcp vbpc vbpc bpcm vdd sg13_lv_pmos w=64u l=0.5u ng=8
 xbpcr vdd bpcm vdd rppd w=1u l=28.6u
 
 * fold-source replica for vbref
-xrefp vbref vbp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8
-xrefc vbref vbnc reff vss sg13_lv_nmos w=32u l=1u ng=4
-xreff reff vbref vss vss sg13_lv_nmos w=18u l=1u ng=2
+* twice the reference, because in preset vbref charges the fold-source gates on vcmc; at 20 uA it was still
+* 9 mV low 400 ns after the pd release at ss, 85 C, 1.08 V
+xrefp vbref vbp vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16
+xrefc vbref vbnc reff vss sg13_lv_nmos w=64u l=1u ng=8
+xreff reff vbref vss vss sg13_lv_nmos w=36u l=1u ng=4
 
 * vsum
 xsumsw sumt pd vdd vdd sg13_lv_pmos w=4u l=0.13u

@@ -265,7 +265,7 @@ def test_model_unknown_parameter_fails(model_binary, tmp_path):
 
 def test_model_wake_up(tmp_path):
     # outputs at 0 V in power-down, early holds wrong while the bias settles; pd falls at 3002 ns, two
-    # synchroniser edges and four counted edges later ready rises at 3550 ns
+    # synchroniser edges and five counted edges later ready rises at 3650 ns
     library = Path(os.environ["PDK_ROOT"]) / fit.STDCELL
     binary = tmp_path / "wake.vvp"
     subprocess.run(["iverilog", "-g2012", "-s", "wake_tb", "-o", str(binary), str(ROOT / "model/sha.sv"),
@@ -279,6 +279,6 @@ def test_model_wake_up(tmp_path):
     assert len(held) == 12
     settled = 0.3 / (1 + 1 / (355 * 0.65))
     first_ready = next(index for index, (_, ready, _) in enumerate(held) if ready)
-    assert held[first_ready][0] == pytest.approx(3552, abs=1)
+    assert held[first_ready][0] == pytest.approx(3652, abs=1)
     assert all(abs(value - settled) < 100e-6 for _, ready, value in held if ready)
     assert abs(held[0][2] - settled) > 1e-3

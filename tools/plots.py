@@ -37,7 +37,7 @@ def spectrum(run, out):
 
 
 def wakeup(run, out):
-    time, diff, cm, vcm, ready, ph2a, pd = wake.load(run / "wake" / "tt" / "wake.txt")
+    time, diff, cm, vcm, ready, ph2a, pd = wake.load(run / "wake" / "tt" / "wake_after.txt")
     figure, axes = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
     axes[0].plot(time * 1e9, diff, linewidth=0.7, label="outp - outn")
     axes[0].plot(time * 1e9, cm, linewidth=0.7, label="output cm")
