@@ -7,7 +7,7 @@ power: active after a wake-up, then power-down with the clock running
 vdd vdd 0 {vdd}
 vref vcm 0 {vcm}
 vclk clk 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 100n)
-vpd pd 0 pwl(0 {vdd} 100.2n {vdd} 100.4n 0 2500.2n 0 2500.4n {vdd})
+vpd pd 0 pwl(0 {vdd} 100.2n {vdd} 100.4n 0 1800.2n 0 1800.4n {vdd})
 
 * input alternates -fs and +fs, changing in mid-hold
 vsp sp 0 pulse(0.4 0.8 75n 1n 1n 99n 200n)
@@ -19,14 +19,19 @@ xseq clk pd por preset ready vdd 0 seq
 xsha vdd 0 inp inn outp outn clk vcm pd preset ph2 ph2b ph2a por sha
 xload vdd 0 outp outn ph2 ph2b ph2a ap an bp bn nextstage
 
-.tran 0.1n 5u
+* whole input periods, from three periods after ready; power-down from 1 us after pd rises
+.tran 0.1n 3.6u
 .control
 save i(vdd) v(vdd) v(ready)
 run
-meas tran supply avg v(vdd) from=1.5u to=2.5u
-meas tran readyon find v(ready) at=1.5u
-meas tran active avg i(vdd) from=1.5u to=2.5u
-meas tran parked avg i(vdd) from=4u to=5u
+meas tran supply avg v(vdd) from=1.2u to=1.8u
+meas tran readyon find v(ready) at=1.2u
+meas tran active avg i(vdd) from=1.2u to=1.8u
+meas tran parked avg i(vdd) from=2.8u to=3.6u
+if readyon < supply / 2
+  echo "error: ready is low in the active window"
+  quit 1
+end
 let active_mw = -active * supply * 1e3
 let pd_ua = -parked * 1e6
 echo "active_mw = $&active_mw"
