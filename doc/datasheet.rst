@@ -136,11 +136,10 @@ so ready falls at once whether or not the clock runs, and a clock that stops in 
 When pd falls, the bias starts and the phases run at once. seq passes the release through a two-flip-flop
 synchroniser and then counts rising clock edges. preset falls on the third counted edge, so the CMFB runs
 freely for two periods before the first flagged sample, and ready rises on the fifth counted edge. With the
-synchroniser that is the seventh rising clock edge after the release, 600 to 700 ns after it. The preset is
-held until the bias has settled on the shorter path through the synchroniser, because the CMFB keeps the charge
-that it holds at the release. The sample taken in
-the period that ready starts is the first valid one, and it is held by the end of that period. A pd pulse shorter
-than a clock period restarts the count.
+synchroniser that is the seventh rising clock edge after the release, 600 to 700 ns after it. The preset is held
+until the bias has settled on the shorter path through the synchroniser, because the CMFB keeps the charge that
+it holds at the release. The sample taken in the period that ready starts is the first valid one, and it is held
+by the end of that period. A pd pulse shorter than a clock period restarts the count.
 
 Power-up
 --------
@@ -466,8 +465,8 @@ curve comes from ``make spectra`` and the layout from ``make layout``.
 
 .. figure:: wake_tt.png
 
-   Wake-up at tt: the differential and common-mode output after the pd release, and ready (transistors, extracted
-   core, routed seq).
+   Wake-up at tt: the differential and common-mode output after a pd release just after a rising clock edge, and
+   ready (transistors, extracted core, routed seq).
 
 .. figure:: loop_tt.png
 

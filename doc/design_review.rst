@@ -178,3 +178,20 @@ case C10. Each finding is listed once, with the run or test that now covers it.
      - A power-on reset cell (por) in the top level, with no static current, holds seq cleared until 2.5 to 39 us
        after the supply reaches 1.08 V; seq clears on it as on pd.
      - reset bench (power-up with pd low behind por); por bench rows at the three corners and two crossings
+   * - L2
+     - The wake bench released pd just after a rising clock edge only. Released just before one, the
+       synchroniser takes it an edge earlier and the CMFB preset ended 100 ns earlier, while vbref was still
+       charging the fold-source gates. At ss, 85 C, 1.08 V the first hold flagged ready had its common mode
+       56.4 mV from vcm.
+     - serious
+     - The vbref replica carries twice the reference, and seq releases the preset on the third counted edge and
+       raises ready on the fifth. The wake bench releases pd just after and 1 ns before a rising edge, each from
+       the operating point in power-down, and wake_ns is the later of the two.
+     - wake row at the three corners; own rows wake_slow_hot_low_supply and wake_fast_hot_low_supply
+   * - L4
+     - The power-down current at ff_hot was 4.47 uA against 5 uA, most of it the clock tree of seq ahead of its
+       clock gate, which runs in power-down.
+     - minor
+     - The flow builds the clock tree on the gated clock alone, so clk drives only the two synchroniser
+       flip-flops and the clock gate.
+     - pd_current row at ff_hot

@@ -258,3 +258,21 @@ seq releases the preset on the third counted edge and raises ready on the fifth,
 two periods before the first flagged sample. On the short path the preset now ends 400 ns after the release, when
 vbref is within 0.6 mV at ss, 85 C, 1.08 V, 0.3 mV at ss_cold and 0.1 mV or less at tt, ff_hot and ff, 85 C,
 1.08 V (the same transient). The wake bench now runs both releases, and wake_ns is the later one.
+
+Power-down current of the sequencer's clock tree
+------------------------------------------------
+With the tree built from sg13g2_buf_1 the power bench still read 4.47 uA at ff_hot, against a budget of 3 uA. The
+flow's clock tree synthesis built two trees on clk: one to the clock gate and one to the two synchroniser flops,
+with three delay buffers to balance the two. Nine buffers, ahead of the gate, switched at 10 MHz in power-down.
+The flow now builds a tree on the gated clock alone (``-clk_nets gated_clk``), so clk drives only the two
+synchroniser flops and the clock pin of the gate. The power bench at ff_hot reads 3.07 uA (schematic blocks,
+extracted core, routed seq), and timing closes with 24.0 ns of setup and 0.098 ns of hold slack at the fast
+corner. The power bench now averages whole input periods from 1.2 to 1.8 us and the power-down current from
+2.8 to 3.6 us. In a longer run at ff_hot the current from 4 to 5 us differed from the shorter window by 1 nA.
+
+Operating point of the wake bench with the gated tree
+-----------------------------------------------------
+With the new routed netlist of seq, the wake bench's operating point at ss_cold failed in gmin stepping, source
+stepping and the transient fallback, with every node of seq at NaN. The previous netlist still converged by
+dynamic gmin stepping, and neither a clock buffer in front of seq nor 20 gmin steps helped. A nodeset of the
+cleared flops of seq, of preset and of ready is now given as a first guess, and dynamic gmin stepping converges.
