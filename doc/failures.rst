@@ -261,7 +261,7 @@ vbref is within 0.6 mV at ss, 85 C, 1.08 V, 0.3 mV at ss_cold and 0.1 mV or less
 
 Power-down current of the sequencer's clock tree
 ------------------------------------------------
-With the tree built from sg13g2_buf_1 the power bench still read 4.47 uA at ff_hot, against a budget of 3 uA. The
+With the tree built from sg13g2_buf_1 the power bench still read 4.47 uA at ff_hot, against an aim of 3 uA. The
 flow's clock tree synthesis built two trees on clk: one to the clock gate and one to the two synchroniser flops,
 with three delay buffers to balance the two. Nine buffers, ahead of the gate, switched at 10 MHz in power-down.
 The flow now builds a tree on the gated clock alone (``-clk_nets gated_clk``), so clk drives only the two

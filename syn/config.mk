@@ -19,7 +19,7 @@ export PLACE_DENSITY = 0.3
 
 # clock tree behind the clock gate only
 # clk keeps running in power-down, so it drives the two synchroniser flops and the gate unbuffered, and every
-# tree buffer sits on gated_clk. A tree on clk took 1.5 uA or more at ff_hot, even of sg13g2_buf_1 cells.
+# tree buffer sits on gated_clk. Nine sg13g2_buf_1 of a tree on clk took 1.4 uA at ff_hot.
 # The kit's fanout limit of 8 binds the tree too.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets gated_clk -sink_clustering_size 8 \
 	-distance_between_buffers 100 -buf_list sg13g2_buf_1
