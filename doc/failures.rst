@@ -259,6 +259,12 @@ two periods before the first flagged sample. On the short path the preset now en
 vbref is within 0.6 mV at ss, 85 C, 1.08 V, 0.3 mV at ss_cold and 0.1 mV or less at tt, ff_hot and ff, 85 C,
 1.08 V (the same transient). The wake bench now runs both releases, and wake_ns is the later one.
 
+The wake bench now gives, for the release after and before the edge, 800.33 and 701.73 ns at tt, 800.59 and
+701.99 ns at ss_cold, 800.19 and 701.59 ns at ff_hot, 800.59 and 701.99 ns at ss, 85 C, 1.08 V and 800.33 and
+701.73 ns at ff, 85 C, 1.08 V (schematic blocks, extracted core, routed seq). On both paths at every corner the
+first hold flagged ready and the three after it are within 2.5 uV of their final values and within 6.0 mV of vcm
+in common mode. Each run of the bench simulates 2.05 and 1.95 us, against 3.5 us before.
+
 Power-down current of the sequencer's clock tree
 ------------------------------------------------
 With the tree built from sg13g2_buf_1 the power bench still read 4.47 uA at ff_hot, against an aim of 3 uA. The
@@ -269,6 +275,7 @@ synchroniser flops and the clock pin of the gate. The power bench at ff_hot read
 extracted core, routed seq), and timing closes with 24.0 ns of setup and 0.098 ns of hold slack at the fast
 corner. The power bench now averages whole input periods from 1.2 to 1.8 us and the power-down current from
 2.8 to 3.6 us. In a longer run at ff_hot the current from 4 to 5 us differed from the shorter window by 1 nA.
+The active power at tt is 1.079 mW, 0.023 mW more than before for the vbref replica.
 
 Operating point of the wake bench with the gated tree
 -----------------------------------------------------
