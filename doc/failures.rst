@@ -263,3 +263,49 @@ array's axis below the bottom lines; outp and outn share one bottom line's heigh
 and outn 95.54 fF, each with 5.76 fF to ph1. Before ph2 rises the outputs now differ by less than 0.9 mV, and
 both step by about -25 mV of common mode (-18 mV before), which the hold corrects. Settling at tt reads 12.2 uV
 (18.6 uV before).
+
+Wake-up on the short path through the synchroniser
+--------------------------------------------------
+The wake bench released pd only 0.2 ns after a rising clock edge, which the synchroniser takes on the second edge
+after it. Released 0.2 ns before the edge, it is taken on the first, and the CMFB preset ended 300 ns after the
+release instead of 400 ns. At ss_cold the first hold flagged ready then had its output common mode 27.8 mV from
+vcm, and at ss, 85 C, 1.08 V 56.4 mV and then 30.4 mV, after the common mode jumped 176 mV at the preset release
+(wake bench, extracted core, before this change). The later release still passed there with 700.6 ns.
+
+A transient of the bias, OTA, CMFB and clock generator alone, with the preset held, shows the cause. In preset,
+vcmc is tied to vbref, so the vbref replica's 20 uA charges the fold-source gates and the CMFB capacitors from
+ground. At ss, 85 C, 1.08 V vbref was still 66 mV low 300 ns after the release and 9.1 mV low after 400 ns,
+although vbp was within 3.2 mV and 1.1 mV. The CMFB keeps the charge that it holds at the release, and the fold
+gates on vcmc multiply that error about six times at the outputs. The same transient with the preset released at
+300 ns gave a jump of 187 mV.
+
+Fix: the replica carries twice the reference (xrefp, xrefc and xreff twice as wide, so vbref is unchanged), and
+seq releases the preset on the third counted edge and raises ready on the fifth, so the CMFB still runs freely for
+two periods before the first flagged sample. On the short path the preset now ends 400 ns after the release, when
+vbref is within 0.6 mV at ss, 85 C, 1.08 V, 0.3 mV at ss_cold and 0.1 mV or less at tt, ff_hot and ff, 85 C,
+1.08 V (the same transient). The wake bench now runs both releases, and wake_ns is the later one.
+
+The wake bench now gives, for the release after and before the edge, 800.33 and 701.73 ns at tt, 800.59 and
+701.99 ns at ss_cold, 800.19 and 701.59 ns at ff_hot, 800.59 and 701.99 ns at ss, 85 C, 1.08 V and 800.33 and
+701.73 ns at ff, 85 C, 1.08 V (schematic blocks, extracted core, routed seq). On both paths at every corner the
+first hold flagged ready and the three after it are within 2.5 uV of their final values and within 6.0 mV of vcm
+in common mode. Each run of the bench simulates 2.05 and 1.95 us, against 3.5 us before.
+
+Power-down current of the sequencer's clock tree
+------------------------------------------------
+With the tree built from sg13g2_buf_1 the power bench still read 4.47 uA at ff_hot, against an aim of 3 uA. The
+flow's clock tree synthesis built two trees on clk: one to the clock gate and one to the two synchroniser flops,
+with three delay buffers to balance the two. Nine buffers, ahead of the gate, switched at 10 MHz in power-down.
+The flow now builds a tree on the gated clock alone (``-clk_nets gated_clk``), so clk drives only the two
+synchroniser flops and the clock pin of the gate. The power bench at ff_hot reads 3.07 uA (schematic blocks,
+extracted core, routed seq), and timing closes with 24.0 ns of setup and 0.098 ns of hold slack at the fast
+corner. The power bench now averages whole input periods from 1.2 to 1.8 us and the power-down current from
+2.8 to 3.6 us. In a longer run at ff_hot the current from 4 to 5 us differed from the shorter window by 1 nA.
+The active power at tt is 1.079 mW, 0.023 mW more than before for the vbref replica.
+
+Operating point of the wake bench with the gated tree
+-----------------------------------------------------
+With the new routed netlist of seq, the wake bench's operating point at ss_cold failed in gmin stepping, source
+stepping and the transient fallback, with every node of seq at NaN. The previous netlist still converged by
+dynamic gmin stepping, and neither a clock buffer in front of seq nor 20 gmin steps helped. A nodeset of the
+cleared flops of seq, of preset and of ready is now given as a first guess, and dynamic gmin stepping converges.
