@@ -55,7 +55,7 @@ UNIT = 12.86
 # centred on it. spice/sha_core.spice lists the same units (xcnp*, xcnn*), which build() checks. The buses, the
 # side switches, the bottom lines, the reset and the summing-node switches move out with the block: 2 x 4 and
 # 2 x 5 units of 25.77 um (1 pF each) were drawn DRC and LVS clean.
-CN_UNIT = 12.86
+CN_UNIT = 24.1
 CN_COLUMNS = 2
 CN_ROWS = 4
 
@@ -420,7 +420,9 @@ def block(top, x, y, columns, rows, side):
         for r in range(rows):
             top.add(gdstk.Reference(unit, (x + column * pitch, y + r * pitch)))
     rect(top, "m5", x - 0.6, y - 0.6, x + columns * pitch - 0.6, y + rows * pitch - 0.6)
-    rect(top, "tm1", x + 0.13, y + 0.13, x + columns * pitch - 1.33, y + rows * pitch - 1.33)
+    # the pcell's own TopMetal1 inset depends on the unit's size, so the shared plate starts from it
+    (low, _), (high, _) = next(p for p in unit.polygons if (p.layer, p.datatype) == LAYER["tm1"]).bounding_box()
+    rect(top, "tm1", x + low, y + low, x + (columns - 1) * pitch + high, y + (rows - 1) * pitch + high)
     return x - 0.6, x + columns * pitch - 0.6, y - 0.6, y + rows * pitch - 0.6
 
 

@@ -46,23 +46,25 @@ xfbn vdd vss outn bpn ph2 ph2b bootsw
 xrstp vdd vss rmid outp ph1 ph1b bootsw
 xrstn vdd vss rmid outn ph1 ph1b bootsw
 
-* output load, 8 x 250 fF a side, drawn as CN_COLUMNS x CN_ROWS units of CN_UNIT um in layout/sha_core.py
-xcnp1 outp vss cap_cmim w=12.86u l=12.86u
-xcnp2 outp vss cap_cmim w=12.86u l=12.86u
-xcnp3 outp vss cap_cmim w=12.86u l=12.86u
-xcnp4 outp vss cap_cmim w=12.86u l=12.86u
-xcnp5 outp vss cap_cmim w=12.86u l=12.86u
-xcnp6 outp vss cap_cmim w=12.86u l=12.86u
-xcnp7 outp vss cap_cmim w=12.86u l=12.86u
-xcnp8 outp vss cap_cmim w=12.86u l=12.86u
-xcnn1 outn vss cap_cmim w=12.86u l=12.86u
-xcnn2 outn vss cap_cmim w=12.86u l=12.86u
-xcnn3 outn vss cap_cmim w=12.86u l=12.86u
-xcnn4 outn vss cap_cmim w=12.86u l=12.86u
-xcnn5 outn vss cap_cmim w=12.86u l=12.86u
-xcnn6 outn vss cap_cmim w=12.86u l=12.86u
-xcnn7 outn vss cap_cmim w=12.86u l=12.86u
-xcnn8 outn vss cap_cmim w=12.86u l=12.86u
+* output load, 8 x 875 fF a side (7.0 pF), drawn as CN_COLUMNS x CN_ROWS units of CN_UNIT um in layout/sha_core.py
+* The ota's hold noise falls with the load that it settles into: 7 pF rather than 2 pF takes the ota term
+* from 90 to about 65 uV at tt, 85 C (noise bench), for a larger tail and branches in the ota.
+xcnp1 outp vss cap_cmim w=24.1u l=24.1u
+xcnp2 outp vss cap_cmim w=24.1u l=24.1u
+xcnp3 outp vss cap_cmim w=24.1u l=24.1u
+xcnp4 outp vss cap_cmim w=24.1u l=24.1u
+xcnp5 outp vss cap_cmim w=24.1u l=24.1u
+xcnp6 outp vss cap_cmim w=24.1u l=24.1u
+xcnp7 outp vss cap_cmim w=24.1u l=24.1u
+xcnp8 outp vss cap_cmim w=24.1u l=24.1u
+xcnn1 outn vss cap_cmim w=24.1u l=24.1u
+xcnn2 outn vss cap_cmim w=24.1u l=24.1u
+xcnn3 outn vss cap_cmim w=24.1u l=24.1u
+xcnn4 outn vss cap_cmim w=24.1u l=24.1u
+xcnn5 outn vss cap_cmim w=24.1u l=24.1u
+xcnn6 outn vss cap_cmim w=24.1u l=24.1u
+xcnn7 outn vss cap_cmim w=24.1u l=24.1u
+xcnn8 outn vss cap_cmim w=24.1u l=24.1u
 
 * dummy ring around the sampling array
 xdummy1 vss vss cap_cmim w=12.86u l=12.86u
