@@ -11,8 +11,8 @@ from gmid import lookup
 VDD_MIN = 1.08
 OUTPUT_CM = 0.6
 SWING = 0.2
-TAIL = 400e-6
-BRANCH = 150e-6
+TAIL = 700e-6
+BRANCH = 200e-6
 REFERENCE = 20e-6
 REFERENCE_WIDTH = 64.0
 
@@ -37,8 +37,8 @@ def devices():
     return [
         ("xtail", "pmos", 0.5, TAIL, 0.45, 0.0, ("ratio", TAIL / REFERENCE),
          "copies of the 20 uA reference at the same l and density"),
-        ("xinp", "pmos", 0.35, TAIL / 2, 0.45, 0.0, ("gm_id", 19.0),
-         "gm for noise and settling, short for a small input capacitance"),
+        ("xinp", "pmos", 0.25, TAIL / 2, 0.45, 0.0, ("gm_id", 17.5),
+         "gm to settle 7 pF a side; l=0.25u for a small summing-node cp, long enough for its flicker"),
         ("xfolda", "nmos", 1.0, fold, FOLD_NODE, 0.0, ("gm_id", 16.5),
          "vdsat under 0.17 V at ff 85 C, small gate area on the cmfb node"),
         ("xcasna", "nmos", 1.0, BRANCH, OUTPUT_CM - FOLD_NODE, FOLD_NODE, ("gm_id", 20.5),
