@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work began, by reviewers who had no part in it and worked concrete cases
 through it. A second review of the plan added cases S1 to S3. Runs of the first transistor circuit at the
 crossings of the specification's ranges, outside CI, added cases C1 to C9, and the crossing runs of the drawn core
-case C10. Each finding is listed once, with the run or test that now covers it.
+case C10. A review of the landed circuit added cases L1 to L7. Each finding is listed once, with the run or test that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -179,6 +179,16 @@ case C10. Each finding is listed once, with the run or test that now covers it.
      - A power-on reset cell (por) in the top level, with no static current, holds seq cleared until 2.5 to 39 us
        after the supply reaches 1.08 V; seq clears on it as on pd.
      - reset bench (power-up with pd low behind por); por bench rows at the three corners and two crossings
+   * - L1
+     - The noise bench added 2kT/Cs for the sampling, but S_bp freezes the charge of the whole summing node, Cs
+       plus Cp. With Cp near 0.9 pF (the input pair's gate with its overlap, the wiring and S_bp) the total at
+       tt, 85 C was about 124 uV against 120, where the bench printed 114.5 uV.
+     - serious
+     - The sampling term is 2kT(Cs + Cp)/Cs², with Cp measured by AC at the summing node at the bench's own
+       operating point. Cn is 7.0 pF a side and the OTA runs a 700 uA tail and 200 uA branches.
+       The target of 100 uV at tt, 85 C is not reached (106.2 uV), and noise has own rows at ss and ff at 85 C.
+     - noise rows at tt (27 C, 85 C), noise_slow_hot and noise_fast_hot; the bench's device-group shares;
+       tests of the sampling term
    * - L2
      - The wake bench released pd just after a rising clock edge only. Released just before one, the
        synchroniser takes it an edge earlier and the CMFB preset ended 100 ns earlier, while vbref was still
@@ -189,6 +199,13 @@ case C10. Each finding is listed once, with the run or test that now covers it.
        raises ready on the fifth. The wake bench releases pd just after and 1 ns before a rising edge, each from
        the operating point in power-down, and wake_ns is the later of the two.
      - wake row at the three corners; own rows wake_slow_hot_low_supply and wake_fast_hot_low_supply
+   * - L3
+     - The reset switch loaded outn alone with its lift capacitor and sat off the array's axis (outp 98.9 fF,
+       outn 90.4 fF extracted), so every hold started with a one-sided kick of about 19 mV.
+     - minor
+     - Two bootstrapped switches from a mid node (rmid), one onto each output, mirrored about the array's
+       axis: extracted, outp has 95.6 fF and outn 95.5 fF, and the reset's opening gives both the same step.
+     - extracted capacitances of signoff/sha_core.toml; hold bench
    * - L4
      - The power-down current at ff_hot was 4.47 uA against 5 uA, most of it the clock tree of seq ahead of its
        clock gate, which runs in power-down.
@@ -196,3 +213,26 @@ case C10. Each finding is listed once, with the run or test that now covers it.
      - The flow builds the clock tree on the gated clock alone, so clk drives only the two synchroniser
        flip-flops and the clock gate.
      - pd_current row at ff_hot
+   * - L5
+     - This table said that the phases bench logs the charge through S_bp, which it does not print;
+       summing_node_min was not run at ff, 85 C, 1.08 V; the bootstrapped-switch stress list was typed by hand
+       and still named a removed device.
+     - minor
+     - The table says what the bench prints (R2); summing_node_min_fast_hot_low_supply runs the crossing; the
+       stress list is read from the devices of the bootsw subcircuit.
+     - phases bench; bootsw bench and the tests of its post script
+   * - L6
+     - ota_gain_swing missed 62 dB after four recorded attempts, and a release could not carry it without a
+       record.
+     - minor
+     - The row names three records of its attempts (doc/ota_gain) and stays printed as unmet with its best
+       figure.
+     - signoff run --release
+   * - L7
+     - At ss_cold the pgate return path of the bootstrapped switch stopped conducting in mid-range (its PMOS
+       half in the top-plate well, about 1 V of reverse body bias), so pgate lagged the input and caught up
+       from it in a fixed window: 79.5 dBc at full scale and 78.9 dBc at -1 dBFS.
+     - serious
+     - xpgate_downp has an n-well of its own on pmid, so the path conducts over the whole input range; the
+       bootsw bench prints pgate_lag_mv, the largest lag of pgate behind the input while on.
+     - sfdr and core_sfdr at ss_cold; the bootsw bench's pgate lag over the input range

@@ -309,3 +309,30 @@ With the new routed netlist of seq, the wake bench's operating point at ss_cold 
 stepping and the transient fallback, with every node of seq at NaN. The previous netlist still converged by
 dynamic gmin stepping, and neither a clock buffer in front of seq nor 20 gmin steps helped. A nodeset of the
 cleared flops of seq, of preset and of ready is now given as a first guess, and dynamic gmin stepping converges.
+
+Noise with the summing node counted
+-----------------------------------
+The noise bench added 2kT/Cs for the sampling, while S_bp freezes the charge of the whole summing node. Measured by
+AC at the sampling instant, Cp is 0.85 to 0.92 pF a side (the input pair's gate with its overlap, S_bp, the wiring
+and the coupling of xp to xn), so the sampling term at tt, 85 C is 84 uV rather than 70 uV, and with the OTA term
+of 90.3 uV (noise bench, extracted core, before the change) the landed circuit gave about 123 uV against 120 uV,
+where the bench printed 114.5 uV. The bench now measures Cp at its own operating point and prints each device
+group's share, in which the input pair, the fold sources and the PMOS sources each carry about a third of the OTA
+power.
+
+The larger load lowers the OTA term but must be settled by a hold of 47 ns. Attempts, with the noise at tt, 85 C
+and the settling error at ss_cold or ss, 85 C, 1.08 V (hold bench, Cn from 1 pF units, extracted core wiring):
+
+1. Cn 10 pF with the landed currents and a 256u input pair: 101.1 uV, settling 8.1 mV at ss, 85 C.
+2. Cn 14 pF, tail 600 uA, fold sources 360u: 98.9 uV, settling 4.9 mV at ss_cold. The branches slew for most of
+   the hold.
+3. Cn 8 pF, tail 600 uA, branches 200 uA: settling 291 uV at ss, 85 C.
+4. Cn 8 pF, tail 700 uA, branches 200 uA: 104.8 uV.
+5. Cn 7 pF, tail 700 uA, branches 200 uA, input pair 320u/0.25u: 106.2 uV, settling 58.8 uV at ss, 85 C. Kept.
+6. Cn 7 pF, tail 800 uA: settling 28.2 uV; with Cn 6 pF, 107.7 uV.
+
+The kept design meets the noise row (106.2 uV at tt, 85 C, 114.3 uV at ff, 85 C, noise bench on the extracted core
+with Cn as eight 875 fF units), but not the target of 100 uV at tt, 85 C. The sampling term alone is 84 uV there,
+and Cp is mostly the input pair's gate, whose width the pair's gm and offset need. A smaller Cp would take a
+narrower pair with more flicker noise, and a larger Cn more branch current than the 1.6 mW that the power budget
+allows at tt.
