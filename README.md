@@ -137,14 +137,14 @@ that failed is on the pending list.
 |---|---|---|
 | sha | spice/sha.spice | top level: clkgen, sha_analog and por |
 | sha_analog | spice/sha_analog.spice | bias, core, OTA and CMFB with the wire loads of the top-level routes; the static benches use it too |
-| sha_core | spice/sha_core.spice, layout/sha_core.py | input, summing-node, feedback and reset switches, the summing-node switch driver, 2 x 8 units of 250 fF Cs in a common-centroid array with a dummy ring, Cn of 2.0 pF a side; drawn and extracted |
-| bootsw | spice/bootsw.spice | bootstrapped NMOS switch, 1.95 pF boot capacitor, pgate kicked off before the gate falls, bottom plate discharged late |
-| ota | spice/ota.spice | folded cascode, PMOS input, tail 400 uA, branches 150 uA |
+| sha_core | spice/sha_core.spice, layout/sha_core.py | input, summing-node, feedback and reset switches, the summing-node switch driver, 2 x 8 units of 250 fF Cs in a common-centroid array with a dummy ring, Cn of 7.0 pF a side (8 units of 875 fF); drawn and extracted |
+| bootsw | spice/bootsw.spice | bootstrapped NMOS switch, 1.95 pF boot capacitor, pgate kicked off before the gate falls, bottom plate discharged late, pgate's return path with its PMOS in an n-well of its own |
+| ota | spice/ota.spice | folded cascode, PMOS input, tail 700 uA, branches 200 uA |
 | cmfb | spice/cmfb.spice | switched-capacitor CMFB, Cc = 600 fF, Cr = 1.2 pF, preset while preset is high |
 | bias | spice/bias.spice | constant-gm reference on rsil, start-up and power-down, tracking cascode biases, vbref replica, vsum divider |
 | clkgen | spice/clkgen.spice | non-overlapping phases with ph1a and ph2a leading by about 1.2 ns, pd gate |
 | por | spice/por.spice | power-on reset: eight long PMOS in series charge 2 pF, a Schmitt trigger with a latch back onto the capacitor, no static current |
-| seq | rtl/seq.sv | pd synchroniser, count behind sg13g2_lgcp_1, preset released on the second counted edge, ready on the fourth |
+| seq | rtl/seq.sv | pd synchroniser, count behind sg13g2_lgcp_1 with the clock tree behind the gate, preset released on the third counted edge, ready on the fifth |
 | sha_model | model/sha.sv | real-number model of sha in Icarus, with seq and a power-on reset, fitted by the model bench (doc/model.rst) |
 
 ## Power-on reset
@@ -191,8 +191,8 @@ cell alone on the schematic at the five corners above, outside the bench.
 | vcm | input | 0.6 V | common-mode reference of the CMFB |
 | pd | input | 0 to vdd | power-down, active high, asynchronous |
 | por | output of sha, input of seq | 0 to vdd | power-on reset, high from power-up until 2.5 to 39 us after vdd reaches 1.08 V; seq clears on it as on pd |
-| preset | output of seq, input of sha | 0 to vdd | high in power-down and for the first two counted edges; the CMFB is preset while it is high |
-| ready | output of seq | 0 to vdd | samples are valid, from the fourth counted edge after the synchronised release |
+| preset | output of seq, input of sha | 0 to vdd | high in power-down and for the first three counted edges; the CMFB is preset while it is high |
+| ready | output of seq | 0 to vdd | samples are valid, from the fifth counted edge after the synchronised release |
 | ph2, ph2b, ph2a | output | 0 to vdd | the next stage's sampling phase, its complement and its advanced phase |
 
 ## Benches
@@ -205,15 +205,15 @@ on ph2a, as in the MDAC that follows). Benches that do not exercise the wake-up 
 |---|---|---|
 | hold | benches/hold.sp | gain, settle_uv (against a hold stretched to 1 us), drift_uv (that hold from 250 ns to 1 us), cm_mv, offset_mv |
 | sfdr | benches/sfdr.sp, benches/sfdr.py | sfdr_dbc from 128 held samples of a 4.609375 MHz tone, after 12 discarded; held_gain, the held tone over the source's |
-| noise | benches/noise.sp | beta (hold feedback factor at 100 MHz), noise_uv, ota_uv: static hold, read across the next-stage capacitors; the output density into noise.txt |
+| noise | benches/noise.sp, benches/noise.py | noise_uv, the sampled term 2kT(Cs + Cp)/Cs² (sampled_uv) with Cs and Cp fitted to the AC current into the summing nodes at the sampling instant (cs_pf, cp_pf), and the hold's OTA term (ota_uv) read across the next-stage capacitors, with each device group's share (pair_uv, fold_uv, ncas_uv, pmos_uv, switches_uv, cmfb_uv, bias_uv, other_uv); beta (hold feedback factor at 100 MHz); the output density into noise.txt |
 | loop | benches/loop.sp, benches/loop.py | pm_deg, cm_pm_deg by double injection, differential at the OTA inputs, common mode at the CMFB output |
 | phases | benches/phases.sp | advance_ns (the summing-node switch driver's output against the input switch's gate), sum_min_mv |
-| wake | benches/wake.sp, benches/wake.py | wake_ns, with the routed netlist of seq |
-| power | benches/power.sp | active_mw, pd_ua, with the routed netlist of seq |
+| wake | benches/wake.sp, benches/wake.py | wake_ns, the later of two releases of pd, 0.2 ns after and 1 ns before a rising clock edge, each from the operating point in power-down, with the routed netlist of seq |
+| power | benches/power.sp | active_mw over 1.2 to 1.8 us with ready high, pd_ua over 2.8 to 3.6 us after pd rises at 1.8 us, with the routed netlist of seq |
 | startup | benches/startup.sp | start_ratio of the bias alone |
 | por | benches/por.sp | hold_min_us, hold_max_us (por held after vdd passes 1.08 V, over a 1 ns and a 50 us ramp), idle_na (its current over the last 5 us of the 100 us run, after both releases) |
 | ota | benches/ota.sp | a0_db, gain_swing_db, gamma_nf, and each device's current, gm/ID and vds - vdsat as diagnostic lines |
-| bootsw | benches/bootsw.sp | ron_max_ohm, ron_min_ohm over the 0.4 to 0.8 V input, q_in_fc, q_out_fc, kick_mv, vgs_max_v, vds_max_v |
+| bootsw | benches/bootsw.sp, benches/bootsw.py | ron_max_ohm, ron_min_ohm over the 0.4 to 0.8 V input, q_in_fc, q_out_fc, kick_mv; from the post script, which reads the devices of spice/bootsw.spice, vgs_max_v and vds_max_v over every device, and pgate_lag_mv, the largest lag of pgate behind the input while on, over a full-scale tone |
 | seq | benches/seq.sv, benches/icarus.py | failures, checks: rtl/seq.sv inside the real-number model (model/sha.sv, noise off) in Icarus |
 | reset | benches/reset.sv, benches/icarus.py | unknown_bits of preset and ready in Icarus: pd high from time zero with the clock running and stopped, and power-up with pd low behind por |
 | flow | syn/flow.py, syn/config.mk, syn/seq.sdc, syn/sta.tcl | violations (detailed routing, antennas and the kit's DRC), setup_slow_ns, hold_slow_ns, setup_fast_ns, hold_fast_ns |
@@ -225,8 +225,8 @@ the operating point has the output common mode within 20 mV of 0.6 V, every OTA 
 plates within 1 mV of the outputs. The wake post script gives no figure unless the first hold flagged ready and the
 three after it are within 100 uV of their final values and 20 mV of the common mode.
 
-The sequencer bench releases pd at ten phases of the clock period and checks that ready rises on exactly the sixth
-rising edge after each release (two synchroniser edges and four counted ones), and that the first sample it flags
+The sequencer bench releases pd at ten phases of the clock period and checks that ready rises on exactly the seventh
+rising edge after each release (two synchroniser edges and five counted ones), and that the first sample it flags
 is within 100 uV of the same input held 40 samples later. It also checks that pd lowers ready at once with the
 clock stopped high or low, that a pd pulse shorter than a period restarts the count, that a clock stopped in
 power-down does no harm, and that ready is known at every clock edge from power-up with pd low, which the model's
