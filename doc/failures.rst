@@ -310,29 +310,60 @@ stepping and the transient fallback, with every node of seq at NaN. The previous
 dynamic gmin stepping, and neither a clock buffer in front of seq nor 20 gmin steps helped. A nodeset of the
 cleared flops of seq, of preset and of ready is now given as a first guess, and dynamic gmin stepping converges.
 
-Noise with the summing node counted
------------------------------------
-The noise bench added 2kT/Cs for the sampling, while S_bp freezes the charge of the whole summing node. Measured by
-AC at the sampling instant, Cp is 0.85 to 0.92 pF a side (the input pair's gate with its overlap, S_bp, the wiring
-and the coupling of xp to xn), so the sampling term at tt, 85 C is 84 uV rather than 70 uV, and with the OTA term
-of 90.3 uV (noise bench, extracted core, before the change) the landed circuit gave about 123 uV against 120 uV,
-where the bench printed 114.5 uV. The bench now measures Cp at its own operating point and prints each device
-group's share, in which the input pair, the fold sources and the PMOS sources each carry about a third of the OTA
-power.
+Noise with the whole summing node counted (review case L1)
+-----------------------------------------------------------
+The noise bench added 2kT/Cs for the sampling, but S_bp freezes the charge of the whole summing node, Cs and Cp,
+so the sampled term is 2kT(Cs + Cp)/Cs^2 (two sides, input-referred). The bench now measures both capacitances at
+its own operating point with ph1 high and S_bp open, the state at the sampling instant: benches/noise.py fits
+i = jw (Cp vx + Cs (vx - vb)) to the ac currents into the summing nodes in one pass that drives the nodes and one
+that drives the inputs, so the gate overlap and Miller capacitance of the input pair, the S_bp junction, the wiring
+and the coupling of xp to xn count, of whichever netlist runs. It also adds up ngspice's integrated noise of every
+generator by device group, so the log gives the OTA term's budget. On the landed design it reads Cs 2.009 pF and Cp
+1.003 pF a side, a sampled term of 85.9 uV and a total of 124.7 uV at tt, 85 C against 120 uV (114.5 uV before).
+New rows hold the noise at ss and at ff, 85 C; at ff the capacitors are at bcs (Cs 1.81 pF), 8% more noise.
 
-The larger load lowers the OTA term but must be settled by a hold of 47 ns. Attempts, with the noise at tt, 85 C
-and the settling error at ss_cold or ss, 85 C, 1.08 V (hold bench, Cn from 1 pF units, extracted core wiring):
+The static benches (noise, loop) biased the bootstrapped gates only by their extracted names (xinp_gate), so on the
+schematic core the switches' gates floated: the loop bench gave no figure and the noise bench read 117.0 instead of
+115.6 uV at tt, 85 C (old bench). They now bias the schematic's names (xinp.gate) too.
 
-1. Cn 10 pF with the landed currents and a 256u input pair: 101.1 uV, settling 8.1 mV at ss, 85 C.
-2. Cn 14 pF, tail 600 uA, fold sources 360u: 98.9 uV, settling 4.9 mV at ss_cold. The branches slew for most of
-   the hold.
-3. Cn 8 pF, tail 600 uA, branches 200 uA: settling 291 uV at ss, 85 C.
-4. Cn 8 pF, tail 700 uA, branches 200 uA: 104.8 uV.
-5. Cn 7 pF, tail 700 uA, branches 200 uA, input pair 320u/0.25u: 106.2 uV, settling 58.8 uV at ss, 85 C. Kept.
-6. Cn 7 pF, tail 800 uA: settling 28.2 uV; with Cn 6 pF, 107.7 uV.
+Attempts, all on the extracted core of the landed layout with its output load replaced by the schematic's Cn (a
+design netlist that was not committed), with the corrected bench. Noise is noise_uv at tt 27 C / tt 85 C
+/ ss 85 C / ff 85 C in uV; settling is settle_uv of the hold bench at ss, 85 C, 1.08 V (47.6 uV on the landed
+design), the worst crossing; OTA current is tail plus both branches (700 uA landed, 0.84 mW):
 
-The kept design meets the noise row (106.2 uV at tt, 85 C, 114.3 uV at ff, 85 C, noise bench on the extracted core
-with Cn as eight 875 fF units), but not the target of 100 uV at tt, 85 C. The sampling term alone is 84 uV there,
-and Cp is mostly the input pair's gate, whose width the pair's gm and offset need. A smaller Cp would take a
-narrower pair with more flicker noise, and a larger Cn more branch current than the 1.6 mW that the power budget
-allows at tt.
+1. Landed design (tail 400u, branches 150u, pair 320u/0.35u, Cn 2 pF): 114.3 / 124.7 / 117.0 / 134.4. The OTA term
+   is 90.4 uV at tt, 85 C: input pair 52.3, fold sources 47.5, PMOS sources and cascodes 53.3, NMOS cascodes 11.5,
+   switches 13.9 uV. Of the OTA term 26 uV is flicker (20 uV the input pair's) and a third of the rest the
+   induced gate noise of the large devices.
+2. The plan's estimate, Cn 8 pF at the landed currents with the pair at 256u/0.25u (Cp 0.67 pF): 94.7 / 103.5 /
+   97.5 / 110.8, but settling 3543 uV (315 uV at tt, 85 C). The outputs slew for about 20 ns on the 150u branch
+   into the fourfold load, and the linear time constant grows from 2.7 to 6.2 ns.
+3. Cn 10 pF, the same OTA: 92.6 / 101.1 / 95.3 / 108.3, settling 8123 uV (994 uV at tt, 85 C).
+4. Cn 14 pF, tail 600u, pair 320u/0.25u: 90.5 / 98.9 / 92.8 / 106.3, the only attempt under 100 uV at tt, 85 C,
+   with settling 11343 uV (680 uV at tt, 4947 uV at ss_cold, 91 uV at ff_hot).
+5. Cn 3 pF, tail 600u, pair 320u/0.25u (900 uA): 104.1 / 113.7 / 106.9 / 122.2, over 120 uV at ff, 85 C.
+6. Cn 5 pF, tail 800u, branches 200u, pair 320u/0.25u (1200 uA): 100.5 / 109.7 / 102.9 / 118.0, settling 3.3 uV.
+7. As 6 with Cn 7 pF: 97.2 / 106.0 / 99.4 / 114.1, settling 28.2 uV.
+8. As 7 with tail 600u (1000 uA): 97.7 / 106.6 / 100.1 / 114.6, settling 136.9 uV (291.2 uV with Cn 8 pF).
+9. As 7 with tail 700u (1100 uA) and Cn 6 pF: 98.9 / 107.9 / 101.3 / 116.1, settling 21.5 uV.
+10. Kept: as 7 with tail 700u, Cn 7 x 1 pF a side: 97.4 / 106.3 / 99.7 / 114.3, settling 58.8 uV (2.3 uV at tt,
+    5.6 uV at ss_cold, 2.4 uV at ff_hot). The sampled term is 83.7 uV (Cp 0.85 pF), the OTA term 65.4 uV: pair
+    41.7, fold sources 33.6, PMOS sources and cascodes 35.5, NMOS cascodes 7.5, switches 8.5 uV. Hold gain 0.9926
+    to 0.9955, output CM within 4.6 mV, phase margin 83.1 to 84.7 degrees, CM phase margin 63.4 to 72.3 degrees,
+    SFDR 81.3 dBc at ff, 85 C, 1.08 V (79.9 before) and 85.3 dBc at ss, 85 C, 1.08 V (87.3 before), advance 1.24
+    ns and summing-node minimum 73 mV or more, OTA swing gain 48.6 to 52.2 dB (0.4 dB less).
+
+The target of 100 uV at tt, 85 C is still open (106.3 uV). The sampled term alone is 75 uV with no Cp and 84 uV
+with this pair, so the OTA term would have to fall from 65.4 to about 55 uV, 0.7 times its power. That term falls
+with the load, but at the worst crossing the load can only grow with the branch current, on which the rising
+output slews, and with the pair's gm, on which the hold settles (attempts 2, 3, 4 and 8). Its thermal part then
+falls as one over the added current, a pair wide enough for the gm adds to Cp, which raises the sampled term and
+lowers the feedback factor, and the flicker part (26 uV) stays. Attempt 7 against the kept design shows how little
+current alone buys: 100 uA more gave 0.2 uV less. The PMOS sources can not go to a lower gm/ID for less noise,
+since source and cascode share 0.28 V above the 0.8 V output at 1.08 V. 100 uV within about 1.6 mW needs an OTA with
+fewer noisy current sources per signal path, or a smaller sampled term than 2.0 pF of Cs allows.
+
+The kept OTA went into the drawn core with Cn as eight 875 fF units a side (7.0 pF), so that the load keeps the
+2 x 4 block of the layout. On that extracted core the noise bench gives 97.4 uV at tt, 27 C, 106.2 uV at tt, 85 C
+and 114.3 uV at ff, 85 C (Cp 0.85 pF at tt), and the hold bench 5.3 uV of settling at ss_cold and 61.9 uV at ss,
+85 C, 1.08 V.
