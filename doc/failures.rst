@@ -367,3 +367,11 @@ The kept OTA went into the drawn core with Cn as eight 875 fF units a side (7.0 
 2 x 4 block of the layout. On that extracted core the noise bench gives 97.4 uV at tt, 27 C, 106.2 uV at tt, 85 C
 and 114.3 uV at ff, 85 C (Cp 0.85 pF at tt), and the hold bench 5.3 uV of settling at ss_cold and 61.9 uV at ss,
 85 C, 1.08 V.
+
+Layout build stopped by a second build
+--------------------------------------
+A build of the core in a second clone, started while another build of the same machine was drawing, stopped in the
+kit's pcell library with 'No such file or directory: /tmp/via_stack_code_pre.py'. The library writes a preprocessed
+module under a fixed name in the temporary folder and deletes it after the import, so two builds at once delete
+each other's file. Each pcell process of layout/sha_core.py now gets a temporary folder inside its own build folder.
+The drawing is unchanged (the same 27359 polygons and area).

@@ -108,7 +108,12 @@ def pcell(kind, **params):
     out = BUILD / "pcells" / f"{key}.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
     python = os.environ.get("PYTHON_EXE", "python3")
-    subprocess.run([python, __file__, "--pcell", kind, json.dumps(params), str(out)], check=True)
+    # the kit's pcell library writes and deletes fixed file names in the temporary folder, so two builds at once
+    # would delete each other's; each build gets a folder of its own
+    scratch = BUILD / "pcells" / "tmp"
+    scratch.mkdir(exist_ok=True)
+    subprocess.run([python, __file__, "--pcell", kind, json.dumps(params), str(out)], check=True,
+                   env={**os.environ, "TMPDIR": str(scratch)})
     source = gdstk.read_gds(str(out))
     cell = next(c for c in source.cells if c.name == kind)
     cell.name = key
