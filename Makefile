@@ -31,10 +31,17 @@ tables:
 test:
 	python3 -m pytest -q tests
 
+# the configurations run side by side, each into its own log, which is printed whole once both have ended
 signoff: seq layout
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
-	@echo "pending rows (signoff/pending):"
-	@cat signoff/pending
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); rm -f build/$$name.signoff.code; \
+	    (signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.code) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); echo "signoff run $$config"; cat build/$$name.signoff.log; \
+	    [ "$$(cat build/$$name.signoff.code 2>/dev/null)" = 0 ] || { echo "signoff run $$config failed"; status=1; }; \
+	done; \
+	echo "pending rows (signoff/pending):"; cat signoff/pending; exit $$status
 
 check: test signoff
 
