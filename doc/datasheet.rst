@@ -35,9 +35,9 @@ Block diagram
      - contents
    * - sha_core
      - bootstrapped input, feedback and reset switches, S_bp and its driver, 2 x 8 units of 250 fF in a
-       common-centroid array with a dummy ring, Cn of 2.0 pF a side (drawn)
+       common-centroid array with a dummy ring, Cn of 7.0 pF a side (drawn)
    * - ota
-     - folded cascode with PMOS input, 400 uA tail, 150 uA branches
+     - folded cascode with PMOS input, 700 uA tail, 200 uA branches
    * - cmfb
      - switched-capacitor CMFB, Cc = 600 fF, Cr = 1.2 pF, preset while preset is high
    * - bias
@@ -164,8 +164,9 @@ runs ``signoff run`` on signoff/sha.toml at every corner and on fixed-seed misma
 worst figure over the corners (tt at 1.2 V and 27 C, ss_cold at 1.08 V and -40 C with the resistors and
 capacitors at wcs, ff_hot at 1.32 V and 85 C at bcs), and where names the corner that gave it. The benches of the
 whole circuit simulate the drawn core from its extracted layout (capacitance only) and the other analog blocks
-from their schematics, with estimated wire loads on the top-level routes. Noise is an estimate from .noise, 2kT/C
-of the sampling capacitor plus the OTA's hold-phase noise, because ngspice has no periodic noise analysis.
+from their schematics, with estimated wire loads on the top-level routes. Noise is an estimate, because ngspice has
+no periodic noise analysis: 2kT(Cs + Cp)/Cs² for the charge that S_bp freezes on the whole summing node, with Cs
+and Cp measured by AC at the sampling instant, plus the OTA's hold-phase noise from .noise.
 
 .. list-table::
    :header-rows: 1
@@ -474,19 +475,23 @@ curve comes from ``make spectra`` and the layout from ``make layout``.
 
 .. figure:: noise_tt.png
 
-   Output noise density of the hold at tt, 27 C, from .noise (an estimate, without the sampled kT/C).
+   Output noise density of the hold at tt, 27 C, from .noise (an estimate, without the sampled 2kT(Cs + Cp)/Cs²).
 
 .. figure:: sha_core_layout.png
 
-   Layout of the drawn core, sha_core (444.4 um x 193.2 um).
+   Layout of the drawn core, sha_core (495.8 um x 191.7 um).
 
 Open items
 ----------
 
 The project's own row on the OTA's differential gain over the 0.4 to 0.8 V output swing asks for 62 dB. The
-plain folded cascode on the kit's low-voltage NMOS gives 50.8 dB at tt, 52.5 dB at ss_cold and 49.0 dB at
-ff_hot (46.7 dB at ff, 85 C, 1.08 V) after four recorded attempts (doc/failures.rst). SFDR meets its rows at
-every corner and crossing with that gain. The row stays unmet on the pending list, so the IP is not signed off.
+plain folded cascode on the kit's low-voltage NMOS gives 50.4 dB at tt, 52.2 dB at ss_cold and 48.6 dB at
+ff_hot (ota bench, schematic) after four recorded attempts on the earlier OTA (doc/failures.rst, three of them
+recorded in doc/ota_gain). SFDR meets its rows with that gain. The row stays unmet on the pending list, so the IP
+is not signed off.
+
+The noise meets its rows, 106.2 uV at tt, 85 C and 114.3 uV at ff, 85 C (noise bench, extracted core), but not the
+design target of 100 uV at tt, 85 C. The charge that S_bp freezes on the summing node alone gives 84 uV there.
 
 At ss_cold the operating points of the whole-circuit benches converge only through ngspice's transient fallback.
 The benches read after five to thirteen clock cycles, and the rows are met.

@@ -268,8 +268,13 @@ longest run by ngspice's analysis time: sfdr tt_sample_3, 742 s of CPU
 - doc/datasheet.rst: the datasheet, with its curves.
 - doc/design_review.rst: the review findings and the run or test that covers each.
 - doc/failures.rst: the design failures met, with their causes and fixes, and the attempts on the rows still open.
-- doc/crossings.rst: the shortest bench of each block at the crossings of the specification's ranges, written by
-  `make crossings` (tools/crossings.py), before the power-on reset cell was added.
+- doc/crossings_blocks.rst: the block benches (ota, startup, bootsw, loop, noise) at the crossings of the
+  specification's ranges on the present circuit, written by
+  `python3 tools/crossings.py --benches ota startup bootsw loop noise --out build/crossings_blocks --doc doc/crossings_blocks.rst`.
+- doc/crossings.rst: the shortest bench of each block at the same crossings, written by `make crossings`
+  (tools/crossings.py) at commit b55b116, before the power-on reset cell, the noise redesign and the new switches;
+  its hold and phases tables are of that circuit.
+- doc/ota_gain: the records of three attempts on the OTA's gain over the swing, named by the row ota_gain_swing.
 - doc/crossings_por.rst: the por bench at the same crossings, written by
   `python3 tools/crossings.py --benches por --out build/crossings_por --doc doc/crossings_por.rst`.
 - doc/mismatch.rst: the hold bench on 30 mismatch samples, written by `make mismatch` (tools/mismatch.py).
