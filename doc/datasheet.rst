@@ -159,8 +159,9 @@ every corner but ss_cold. Hold pd high through such dips.
 Performance
 -----------
 
-The table is the specification's table from the clean-clone CI run of commit 642665d (``bash .ci/run``, which
-runs ``signoff run`` on signoff/sha.toml at every corner and on fixed-seed mismatch samples). Worst is the
+The table holds the figures of the clean-clone run of commit b7e35d0 (``bash .ci/run``, which runs ``signoff
+run`` on signoff/sha.toml at every corner and on fixed-seed mismatch samples), read from its run folders before
+the run had ended; rows marked not finished had no figure then. Worst is the
 worst figure over the corners (tt at 1.2 V and 27 C, ss_cold at 1.08 V and -40 C with the resistors and
 capacitors at wcs, ff_hot at 1.32 V and 85 C at bcs), and where names the corner that gave it. The benches of the
 whole circuit simulate the drawn core from its extracted layout (capacitance only) and the other analog blocks
@@ -180,119 +181,119 @@ and Cp measured by AC at the sampling instant, plus the OTA's hold-phase noise f
      - source
    * - Hold gain, typical corner
      - at least 0.99, at most 1.01
-     - 0.99389
+     - 0.99403
      - V/V
      - tt
      - met
      - extracted core
    * - Hold gain
      - at least 0.99, at most 1.01
-     - 0.99242
+     - 0.99260
      - V/V
      - ff_hot
      - met
      - extracted core
    * - SFDR at 4.609 MHz full scale, typical corner
      - at least 70
-     - 99.07
+     - 99.428
      - dBc
      - tt
      - met
      - extracted core
    * - SFDR at 4.609 MHz full scale
      - at least 70
-     - 79.491
+     - 91.584
      - dBc
-     - ss_cold
+     - ff_hot (ss_cold 100.409)
      - met
      - extracted core
    * - SFDR at 4.609 MHz full scale, mismatch samples
      - at least 70
-     - 98.328
+     - 98.510
      - dBc
-     - tt sample 2
+     - tt sample 4
      - met
      - extracted core
    * - SFDR stretch target
      - at least 76
-     - 79.491
+     - 91.584
      - dBc
-     - ss_cold
+     - ff_hot
      - met (stretch)
      - extracted core
    * - Settling error at the end of hold
      - at most 100
-     - 18.6
+     - 5.3
      - uV
-     - tt
+     - ss_cold
      - met
      - extracted core
    * - Input-referred noise (estimate: 2kT/C plus hold-phase .noise)
      - at most 120
-     - 114.53
+     - 106.231
      - uV
-     - tt temp=85
+     - tt temp=85 (97.364 at 27 C)
      - met
      - extracted core
    * - Phase margin of the hold feedback loop
      - at least 55
-     - 82.247
+     - 83.161
      - deg
      - ff_hot
      - met
      - extracted core
    * - Phase margin of the common-mode feedback loop
      - at least 45
-     - 65.584
+     - 63.727
      - deg
-     - ff_hot
+     - tt
      - met
      - extracted core
    * - Output common-mode error from 0.6 V
      - at most 20
-     - 4.2714
+     - 4.3708
      - mV
      - ss_cold
      - met
      - extracted core
    * - Output common-mode error from 0.6 V, mismatch samples
      - at most 20
-     - 3.9918
+     - 2.5333
      - mV
      - tt sample 5
      - met
      - extracted core
    * - Input-referred offset, sigma over mismatch samples (reported only)
      - no limit
-     - 1.0991
+     - 0.85
      - mV
-     - tt, sigma of 8 samples
+     - tt, 8 samples
      - measured (stretch)
      - extracted core
    * - Lead of the advanced phase over the input-switch phase
      - at least 0
-     - 1.2449
+     - 1.2688
      - ns
      - ff_hot
      - met
      - extracted core
    * - Power-down release to first settled sample
      - at most 1000
-     - 700.59
+     - 800.59
      - ns
-     - ss_cold
+     - ss_cold (tt 800.33, ff_hot 800.19)
      - met
      - extracted core
    * - Active power
      - at most 3
-     - 1.0554
+     - 1.5423
      - mW
      - tt
      - met
      - extracted core
    * - Power-down supply current
      - at most 5
-     - 4.4734
+     - 3.4161
      - uA
      - ff_hot
      - met
@@ -301,103 +302,138 @@ and Cp measured by AC at the sampling instant, plus the OTA's hold-phase noise f
      - at least 0.95, at most 1.05
      - 1
      - A/A
-     - tt
+     - tt, ss_cold, ff_hot
      - met
      - bias schematic
    * - Model SFDR at 4.609 MHz full scale, typical corner
      - at least 70
-     - 100.27
+     - 98.412
      - dBc
      - tt
-     - met
+     - met (1.02 dB from sfdr_tt)
      - model, fitted on the extracted core
    * - Failed checks of the sequencer bench
      - at most 0
      - 0
-     - 
+     -
      - tt
      - met
      - RTL in Icarus, with the model
    * - Checks made by the sequencer bench
      - at least 1
-     - 2650
-     - 
+     - 2692
+     -
      - tt
      - met
      - RTL in Icarus, with the model
    * - Output bits unknown after reset in Icarus
      - at most 0
      - 0
-     - 
+     -
      - tt
      - met
      - RTL in Icarus
    * - Routing and DRC violations of the sequencer layout
      - at most 0
      - 0
-     - 
+     -
      - slow and fast
      - met
      - routed seq (stock flow)
    * - Setup slack, slow corner, 5% derate
      - at least 0
-     - 24.011
+     - 23.987
      - ns
      - slow
      - met
      - routed seq (stock flow)
    * - Hold slack, slow corner, 5% derate
      - at least 0
-     - 0.3785
+     - 0.3826
      - ns
      - slow
      - met
      - routed seq (stock flow)
    * - Setup slack, fast corner, 5% derate
      - at least 0
-     - 24.611
+     - 24.602
      - ns
      - fast
      - met
      - routed seq (stock flow)
    * - Hold slack, fast corner, 5% derate
      - at least 0
-     - 0.0973
+     - 0.0979
      - ns
      - fast
      - met
      - routed seq (stock flow)
    * - OTA differential gain, lowest over the 0.4 to 0.8 V output swing
      - at least 62
-     - 48.984
+     - 48.568
      - dB
      - ff_hot
-     - missed
+     - missed (out of reach, three records)
      - OTA schematic
    * - SFDR at 4.609 MHz full scale, ff at 85 C and 1.08 V
      - at least 70
-     - 79.924
+     - 81.283
      - dBc
      - ff_hot vdd=1.08
      - met
      - extracted core
    * - SFDR at 4.609 MHz full scale, ss at 85 C and 1.08 V
      - at least 70
-     - 87.243
+     - 83.537
      - dBc
      - ss_cold temp=85
      - met
      - extracted core
+   * - Input-referred noise (2kT(Cs + Cp)/Cs^2 plus hold-phase .noise), ss at 85 C
+     - at most 120
+     - 99.634
+     - uV
+     - ss_cold temp=85
+     - met
+     - extracted core
+   * - Input-referred noise (2kT(Cs + Cp)/Cs^2 plus hold-phase .noise), ff at 85 C
+     - at most 120
+     - 114.274
+     - uV
+     - ff_hot temp=85
+     - met
+     - extracted core
+   * - Power-down release to first settled sample, ss at 85 C and 1.08 V
+     - at most 1000
+     - not finished
+     - ns
+     - ss_cold temp=85
+     -
+     - extracted core
+   * - Power-down release to first settled sample, ff at 85 C and 1.08 V
+     - at most 1000
+     - not finished
+     - ns
+     - ff_hot vdd=1.08
+     -
+     - extracted core
    * - Lowest summing-node voltage after the flip, full scale (S_bp gate at 0 V)
      - at least 0
-     - 48.938
+     - 76.628
      - mV
      - ss_cold
      - met
      - extracted core
+   * - Lowest summing-node voltage after the flip, full scale, ff at 85 C and 1.08 V
+     - at least 0
+     - 81.740
+     - mV
+     - ff_hot vdd=1.08
+     - met
+     - extracted core
    * - Largest gate-source voltage of a bootstrapped-switch device (the kit's rating)
      - at most 1.65
-     - 1.5082
+     - 1.4992
      - V
      - ff_hot
      - met
@@ -411,7 +447,7 @@ and Cp measured by AC at the sampling instant, plus the OTA's hold-phase noise f
      - por schematic
    * - Power-on reset held after the supply reaches 1.08 V, 1 ns and 50 us ramps, longest
      - at most 100
-     - 27.17
+     - 27.170
      - us
      - ss_cold
      - met
@@ -438,16 +474,17 @@ and Cp measured by AC at the sampling instant, plus the OTA's hold-phase noise f
      - met
      - por schematic
 
-The drawn core alone (signoff/sha_core.toml) passes the kit's DRC with zero errors and LVS, and samples the
-4.609 MHz full-scale tone with an SFDR of 110.9 dBc at tt, 79.2 dBc at ss_cold and 102.6 dBc at ff_hot
-(row core_sfdr, at least 70 dBc, extracted core alone).
+The drawn core alone (signoff/sha_core.toml, run whole on commit 88f7dd1, whose core is drawn as now) passes the
+kit's DRC with zero errors and LVS, and samples the 4.609 MHz full-scale tone with an SFDR of 96.2 dBc at ss_cold
+and 112.8 dBc at best (row core_sfdr, at least 70 dBc, extracted core alone). Extracted, outp and outn carry
+111.16 fF and 111.12 fF of wiring.
 
-In the same run the hold feedback factor is 0.650 (0.652 at 85 C) at tt (noise bench, extracted core), and the real-number
-model's SFDR differs from the transistors' by 1.2 dB at tt (goal model_agreement_db, at most 3 dB). Outside
-CI, 30 fixed-seed mismatch samples of the hold bench at tt give an input offset sigma of 1.02 mV and a worst
-output common mode 5.71 mV from vcm (``make mismatch`` at commit b55b116, before the power-on reset, doc/mismatch.rst), and the shortest bench of each block
-was run once at the crossings of the supply, temperature and process ranges (``make crossings``,
-doc/crossings.rst).
+In the clean-clone run the hold feedback factor is 0.680 at tt (noise bench, extracted core), with Cp of 0.86 pF
+a side at the sampling instant, and the real-number model's SFDR differs from the transistors' by 1.0 dB at tt
+(model 98.41 dBc, goal model_agreement_db at most 3 dB). The block benches were run once at the crossings of the
+supply, temperature and process ranges on this circuit (doc/crossings_blocks.rst). The hold and phases benches at
+the crossings (doc/crossings.rst) and the 30-sample mismatch run (doc/mismatch.rst, offset sigma 1.02 mV) are of
+commit b55b116, before the noise redesign and the new switches, and were not rerun.
 
 Curves
 ------

@@ -23,74 +23,89 @@ main curves.
 
 ## Results
 
-The tables are spec/table.md of the clean-clone CI run of commit 642665d (`bash .ci/run`, which runs `signoff run`
-on signoff/sha.toml at every corner and on the fixed-seed mismatch samples, and on signoff/sha_core.toml). The
-benches of the whole circuit simulate the core (sha_core) from its extracted layout and the other blocks from their
-schematics, which signoff's own tables call "schematic". The last column says which netlist each row ran on. Noise
-is an estimate from .noise (2kT/C of the sampling capacitor plus the hold-phase OTA noise). At ss_cold the
-operating points of the hold, sfdr and phases benches, and of the core alone, converge only through ngspice's
-transient fallback, which signoff notes. The hold bench reads from its tenth clock cycle, phases from its fifth and
-sfdr and the core alone from their thirteenth.
+The figures below come from the clean-clone run of commit b7e35d0 (`bash .ci/run` with an empty HOME), read from
+its run folders (build/signoff/sha/spec/BENCH/CORNER), because that run had not ended when this was written: it
+takes about 100 minutes on this machine, which simulates the benches about twice as slowly as the machine of the
+earlier CI runs (the hold bench 332 to 350 s against 157 to 165 s, sfdr about 1400 s against 700 s). Its last
+line, and signoff's own table, are therefore not given here; rows marked "not finished" had no figure when it was
+read. Commits after b7e35d0 change documents, the layout script's temporary folder (the same drawing) and the
+Makefile alone. The benches of the whole circuit simulate the core (sha_core) from its extracted layout and the
+other blocks from their schematics. Noise is an estimate: 2kT(Cs + Cp)/Cs² for the charge that S_bp freezes on the
+summing node, with Cs and Cp fitted to the AC current into that node at the sampling instant, plus the hold-phase
+OTA noise from .noise. At ss_cold the operating points of the hold, sfdr and phases benches, and of the core alone,
+converge only through ngspice's transient fallback, which signoff notes.
 
 | row | limit | worst | unit | where | status | netlist |
 |---|---|---|---|---|---|---|
-| Hold gain, typical corner | at least 0.99, at most 1.01 | 0.99389 | V/V | tt | met | extracted core |
-| Hold gain | at least 0.99, at most 1.01 | 0.99242 | V/V | ff_hot | met | extracted core |
-| SFDR at 4.609 MHz full scale, typical corner | at least 70 | 99.07 | dBc | tt | met | extracted core |
-| SFDR at 4.609 MHz full scale | at least 70 | 79.491 | dBc | ss_cold | met | extracted core |
-| SFDR at 4.609 MHz full scale, mismatch samples | at least 70 | 98.328 | dBc | tt sample 2 | met | extracted core |
-| SFDR stretch target | at least 76 | 79.491 | dBc | ss_cold | met (stretch) | extracted core |
-| Settling error at the end of hold | at most 100 | 18.6 | uV | tt | met | extracted core |
-| Input-referred noise (estimate: 2kT/C plus hold-phase .noise) | at most 120 | 114.53 | uV | tt temp=85 | met | extracted core |
-| Phase margin of the hold feedback loop | at least 55 | 82.247 | deg | ff_hot | met | extracted core |
-| Phase margin of the common-mode feedback loop | at least 45 | 65.584 | deg | ff_hot | met | extracted core |
-| Output common-mode error from 0.6 V | at most 20 | 4.2714 | mV | ss_cold | met | extracted core |
-| Output common-mode error from 0.6 V, mismatch samples | at most 20 | 3.9918 | mV | tt sample 5 | met | extracted core |
-| Input-referred offset, sigma over mismatch samples (reported only) | no limit | 1.0991 | mV | tt, sigma of 8 samples | measured (stretch) | extracted core |
-| Lead of the advanced phase over the input-switch phase | at least 0 | 1.2449 | ns | ff_hot | met | extracted core |
-| Power-down release to first settled sample | at most 1000 | 700.59 | ns | ss_cold | met | extracted core |
-| Active power | at most 3 | 1.0554 | mW | tt | met | extracted core |
-| Power-down supply current | at most 5 | 4.4734 | uA | ff_hot | met | extracted core |
-| Bias current after a slow supply ramp over that after a power-down release | at least 0.95, at most 1.05 | 1 | A/A | tt | met | bias schematic |
-| Model SFDR at 4.609 MHz full scale, typical corner | at least 70 | 100.27 | dBc | tt | met | model, fitted on the extracted core |
+| Hold gain, typical corner | at least 0.99, at most 1.01 | 0.99403 | V/V | tt | met | extracted core |
+| Hold gain | at least 0.99, at most 1.01 | 0.99260 | V/V | ff_hot | met | extracted core |
+| SFDR at 4.609 MHz full scale, typical corner | at least 70 | 99.428 | dBc | tt | met | extracted core |
+| SFDR at 4.609 MHz full scale | at least 70 | 91.584 | dBc | ff_hot (ss_cold 100.409) | met | extracted core |
+| SFDR at 4.609 MHz full scale, mismatch samples | at least 70 | 98.510 | dBc | tt sample 4 | met | extracted core |
+| SFDR stretch target | at least 76 | 91.584 | dBc | ff_hot | met (stretch) | extracted core |
+| Settling error at the end of hold | at most 100 | 5.3 | uV | ss_cold | met | extracted core |
+| Input-referred noise (estimate: 2kT/C plus hold-phase .noise) | at most 120 | 106.231 | uV | tt temp=85 (97.364 at 27 C) | met | extracted core |
+| Phase margin of the hold feedback loop | at least 55 | 83.161 | deg | ff_hot | met | extracted core |
+| Phase margin of the common-mode feedback loop | at least 45 | 63.727 | deg | tt | met | extracted core |
+| Output common-mode error from 0.6 V | at most 20 | 4.3708 | mV | ss_cold | met | extracted core |
+| Output common-mode error from 0.6 V, mismatch samples | at most 20 | 2.5333 | mV | tt sample 5 | met | extracted core |
+| Input-referred offset, sigma over mismatch samples (reported only) | no limit | 0.85 | mV | tt, 8 samples | measured (stretch) | extracted core |
+| Lead of the advanced phase over the input-switch phase | at least 0 | 1.2688 | ns | ff_hot | met | extracted core |
+| Power-down release to first settled sample | at most 1000 | 800.59 | ns | ss_cold (tt 800.33, ff_hot 800.19) | met | extracted core |
+| Active power | at most 3 | 1.5423 | mW | tt | met | extracted core |
+| Power-down supply current | at most 5 | 3.4161 | uA | ff_hot | met | extracted core |
+| Bias current after a slow supply ramp over that after a power-down release | at least 0.95, at most 1.05 | 1 | A/A | tt, ss_cold, ff_hot | met | bias schematic |
+| Model SFDR at 4.609 MHz full scale, typical corner | at least 70 | 98.412 | dBc | tt | met (1.02 dB from sfdr_tt) | model, fitted on the extracted core |
 | Failed checks of the sequencer bench | at most 0 | 0 |  | tt | met | RTL in Icarus, with the model |
-| Checks made by the sequencer bench | at least 1 | 2650 |  | tt | met | RTL in Icarus, with the model |
+| Checks made by the sequencer bench | at least 1 | 2692 |  | tt | met | RTL in Icarus, with the model |
 | Output bits unknown after reset in Icarus | at most 0 | 0 |  | tt | met | RTL in Icarus |
 | Routing and DRC violations of the sequencer layout | at most 0 | 0 |  | slow and fast | met | routed seq (stock flow) |
-| Setup slack, slow corner, 5% derate | at least 0 | 24.011 | ns | slow | met | routed seq (stock flow) |
-| Hold slack, slow corner, 5% derate | at least 0 | 0.3785 | ns | slow | met | routed seq (stock flow) |
-| Setup slack, fast corner, 5% derate | at least 0 | 24.611 | ns | fast | met | routed seq (stock flow) |
-| Hold slack, fast corner, 5% derate | at least 0 | 0.0973 | ns | fast | met | routed seq (stock flow) |
-| OTA differential gain, lowest over the 0.4 to 0.8 V output swing | at least 62 | 48.984 | dB | ff_hot | missed | OTA schematic |
-| SFDR at 4.609 MHz full scale, ff at 85 C and 1.08 V | at least 70 | 79.924 | dBc | ff_hot vdd=1.08 | met | extracted core |
-| SFDR at 4.609 MHz full scale, ss at 85 C and 1.08 V | at least 70 | 87.243 | dBc | ss_cold temp=85 | met | extracted core |
-| Lowest summing-node voltage after the flip, full scale (S_bp gate at 0 V) | at least 0 | 48.938 | mV | ss_cold | met | extracted core |
-| Largest gate-source voltage of a bootstrapped-switch device (the kit's rating) | at most 1.65 | 1.5082 | V | ff_hot | met | bootsw schematic |
+| Setup slack, slow corner, 5% derate | at least 0 | 23.987 | ns | slow | met | routed seq (stock flow) |
+| Hold slack, slow corner, 5% derate | at least 0 | 0.3826 | ns | slow | met | routed seq (stock flow) |
+| Setup slack, fast corner, 5% derate | at least 0 | 24.602 | ns | fast | met | routed seq (stock flow) |
+| Hold slack, fast corner, 5% derate | at least 0 | 0.0979 | ns | fast | met | routed seq (stock flow) |
+| OTA differential gain, lowest over the 0.4 to 0.8 V output swing | at least 62 | 48.568 | dB | ff_hot | missed (out of reach, three records) | OTA schematic |
+| SFDR at 4.609 MHz full scale, ff at 85 C and 1.08 V | at least 70 | 81.283 | dBc | ff_hot vdd=1.08 | met | extracted core |
+| SFDR at 4.609 MHz full scale, ss at 85 C and 1.08 V | at least 70 | 83.537 | dBc | ss_cold temp=85 | met | extracted core |
+| Input-referred noise (2kT(Cs + Cp)/Cs^2 plus hold-phase .noise), ss at 85 C | at most 120 | 99.634 | uV | ss_cold temp=85 | met | extracted core |
+| Input-referred noise (2kT(Cs + Cp)/Cs^2 plus hold-phase .noise), ff at 85 C | at most 120 | 114.274 | uV | ff_hot temp=85 | met | extracted core |
+| Power-down release to first settled sample, ss at 85 C and 1.08 V | at most 1000 | not finished | ns | ss_cold temp=85 |  | extracted core |
+| Power-down release to first settled sample, ff at 85 C and 1.08 V | at most 1000 | not finished | ns | ff_hot vdd=1.08 |  | extracted core |
+| Lowest summing-node voltage after the flip, full scale (S_bp gate at 0 V) | at least 0 | 76.628 | mV | ss_cold | met | extracted core |
+| Lowest summing-node voltage after the flip, full scale, ff at 85 C and 1.08 V | at least 0 | 81.740 | mV | ff_hot vdd=1.08 | met | extracted core |
+| Largest gate-source voltage of a bootstrapped-switch device (the kit's rating) | at most 1.65 | 1.4992 | V | ff_hot | met | bootsw schematic |
 | Power-on reset held after the supply reaches 1.08 V, 1 ns and 50 us ramps, shortest | at least 2 | 10.625 | us | ff_hot | met | por schematic |
-| Power-on reset held after the supply reaches 1.08 V, 1 ns and 50 us ramps, longest | at most 100 | 27.17 | us | ss_cold | met | por schematic |
+| Power-on reset held after the supply reaches 1.08 V, 1 ns and 50 us ramps, longest | at most 100 | 27.170 | us | ss_cold | met | por schematic |
 | Power-on reset held after the supply reaches 1.08 V, shortest, ff at -40 C and 1.32 V | at least 2 | 5.9868 | us | ff_hot temp=-40 | met | por schematic |
 | Power-on reset held after the supply reaches 1.08 V, longest, ss at 85 C and 1.08 V | at most 100 | 39.306 | us | ss_cold temp=85 | met | por schematic |
 | Power-on reset cell supply current once settled | at most 100 | 12.803 | nA | ff_hot | met | por schematic |
 
-The drawn core alone (signoff/sha_core.toml) passes DRC with zero errors and LVS, and its own row:
+The drawn core alone (signoff/sha_core.toml, run whole on commit 88f7dd1, whose core is drawn exactly as now)
+ends SIGNOFF PASS: DRC with zero errors, LVS match, extraction, the layout fault caught by LVS, and its own row:
 
 | row | limit | worst | unit | where | status | netlist |
 |---|---|---|---|---|---|---|
-| SFDR of the charge sampled by the core alone at 4.609 MHz full scale | at least 70 | 79.165 | dBc | ss_cold | met | extracted core alone |
+| SFDR of the charge sampled by the core alone at 4.609 MHz full scale | at least 70 | 96.211 | dBc | ss_cold | met (112.84 at best) | extracted core alone |
 
-The last lines of that run are SIGNOFF OPEN for signoff/sha.toml and SIGNOFF PASS for signoff/sha_core.toml. Every row that fails, and every part not built yet, is on the pending
-list (signoff/pending), so nothing is signed off yet. `signoff run signoff/sha.toml --release`, run once on commit
-642665d, ends SIGNOFF FAIL: its one failing item is ota_gain_swing, which a release cannot carry while the
-locked limits give that row no out_of_reach record. The feedback factor of the hold, measured by the noise bench on
-the extracted core, is 0.650 at tt, 27 C (0.652 at 85 C).
+Extracted, outp and outn carry 111.16 fF and 111.12 fF of wiring (5.8 fF each to ph1), and xp and xn 76.37 fF and
+76.73 fF. The hold feedback factor is 0.680 at tt (noise bench), Cp 0.86 pF a side at 27 C and 0.85 pF at 85 C.
+The offset sigma over the 8 mismatch samples of the hold bench is 0.85 mV (sample standard deviation of their
+offset_mv). The noise target of 100 uV at tt, 85 C is not reached (106.2 uV, doc/failures.rst).
+
+`signoff run signoff/sha.toml --release` has no verdict on this circuit. It was started once, at the lowest priority
+beside the clean-clone run, and its layout build stopped in the kit's pcell library, because two builds ran at once
+(doc/failures.rst, fixed since); a whole run takes about 100 minutes on this machine, so it was not repeated. The
+release run of commit 642665d ended SIGNOFF FAIL on ota_gain_swing alone, which now names its three records.
 
 Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C,
 bcs). The rows of the project's own are the OTA gain over the output swing (ota_gain_swing), the lowest
-summing-node voltage after the flip (summing_node_min), SFDR at the two hot, low-supply crossings
-(sfdr_fast_hot_low_supply, sfdr_slow_hot_low_supply), the bootstrapped switch's largest gate-source voltage
-(bootsw_vgs) and the power-on reset's hold time and idle current (por_hold_min, por_hold_max, their two crossings,
-por_idle). The other crossings and a 30-sample mismatch run are recorded in doc/crossings.rst and
-doc/mismatch.rst, outside CI.
+summing-node voltage after the flip (summing_node_min, and at ff, 85 C, 1.08 V), SFDR at the two hot, low-supply
+crossings (sfdr_fast_hot_low_supply, sfdr_slow_hot_low_supply), noise at ss and ff at 85 C (noise_slow_hot,
+noise_fast_hot), the wake-up at the two hot, low-supply crossings (wake_slow_hot_low_supply,
+wake_fast_hot_low_supply), the bootstrapped switch's largest gate-source voltage (bootsw_vgs) and the power-on
+reset's hold time and idle current (por_hold_min, por_hold_max, their two crossings, por_idle). The block benches
+at the crossings are in doc/crossings_blocks.rst, and the earlier crossings and a 30-sample mismatch run in
+doc/crossings.rst and doc/mismatch.rst, outside CI.
 
 ![core layout](doc/sha_core_layout.png)
 
@@ -240,28 +255,30 @@ the fast one, with the SDC's 5% derate, early and late. pd and por are asynchron
 
 ## Run times
 
-Wall time of each bench run in the same CI run (`bash .ci/run` on 8 cores, eight runs at a time), read from the
-run folders by tools/runtimes.py, which reads the decks' runs. The whole CI took 37 min 58 s. The whole-circuit
-SFDR, power and wake runs dominate: each simulates 3.5 to 14 us of the whole circuit with the extracted core. The noise
-bench runs at tt only, at 27 C and 85 C, and the hold and sfdr benches add 8 and 4 mismatch samples at tt; sfdr
-also runs at the two crossing rows and por at its two. Of the command benches, which runtimes.py does not list,
-model took 165 s, flow 137 s, and seq and reset about 1 s each. The three faults took 219 s.
+Wall time of each bench run of the clean-clone run of commit b7e35d0 (`bash .ci/run` on 8 cores, eight runs at a
+time), read from the run folders by tools/runtimes.py, which reads the decks' runs. They were read while the run
+went on, so the two wake crossings, which had not ended, show their time so far. On this machine every
+whole-circuit bench takes about twice as long as in the earlier recorded CI run (hold 157 to 168 s, sfdr 674 to
+743 s, wake 687 to 705 s there), and the whole CI is estimated at 90 to 100 minutes, against the 45-minute aim. The
+wake bench runs two transients, and the wake and summing-node rows add crossings. The sfdr, wake and power benches
+are allowed 60 minutes each. sha.toml and sha_core.toml run side by side (the Makefile), which that run did not
+yet do.
 
 | bench | tt | ss_cold | ff_hot | mismatch and other runs |
 |---|---|---|---|---|
-| bootsw | 3 s | 4 s | 4 s |  |
-| hold | 157 s | 165 s | 163 s | 8 runs, 155 to 168 s |
-| loop | 14 s | 11 s | 11 s |  |
-| noise |  |  |  | 2 runs, 8 to 8 s |
-| ota | 8 s | 8 s | 8 s |  |
-| phases | 105 s | 109 s | 103 s |  |
-| por | 5 s | 5 s | 5 s | 2 runs, 5 to 5 s |
-| power | 815 s |  | 817 s |  |
-| sfdr | 723 s | 725 s | 700 s | 6 runs, 674 to 743 s |
-| startup | 1 s | 1 s | 1 s |  |
-| wake | 699 s | 705 s | 687 s |  |
+| bootsw | 10 s | 12 s | 12 s |  |
+| hold | 331 s | 349 s | 347 s | 8 runs, 336 to 382 s |
+| loop | 23 s | 22 s | 23 s |  |
+| noise |  |  |  | 4 runs, 23 to 34 s |
+| ota | 7 s | 13 s | 10 s |  |
+| phases | 234 s | 268 s | 269 s | 1 runs, 199 to 199 s |
+| por | 7 s | 7 s | 8 s | 2 runs, 6 to 7 s |
+| power | 1442 s |  | 1372 s |  |
+| sfdr | 1417 s | 1509 s | 1417 s | 6 runs, 1428 to 1557 s |
+| startup | 3 s | 2 s | 2 s |  |
+| wake | 1631 s | 1629 s | 1621 s | 2 runs, 605 to 1492 s |
 
-longest run by ngspice's analysis time: sfdr tt_sample_3, 742 s of CPU
+longest run by ngspice's analysis time: sfdr ff_hot_vdd_1.08, 1555 s of CPU
 
 ## Documents
 
