@@ -405,10 +405,10 @@ and Cp measured by AC at the sampling instant, plus the OTA's hold-phase noise f
      - extracted core
    * - Power-down release to first settled sample, ss at 85 C and 1.08 V
      - at most 1000
-     - not finished
+     - no figure
      - ns
      - ss_cold temp=85
-     -
+     - missed (33.1 mV of common mode at the first flagged hold, short path; pending)
      - extracted core
    * - Power-down release to first settled sample, ff at 85 C and 1.08 V
      - at most 1000

@@ -375,3 +375,14 @@ kit's pcell library with 'No such file or directory: /tmp/via_stack_code_pre.py'
 module under a fixed name in the temporary folder and deletes it after the import, so two builds at once delete
 each other's file. Each pcell process of layout/sha_core.py now gets a temporary folder inside its own build folder.
 The drawing is unchanged (the same 27359 polygons and area).
+
+Wake-up at ss, 85 C, 1.08 V with the redesigned OTA
+---------------------------------------------------
+The wake-up fix (vbref replica at twice the reference, preset released on the third counted edge) met both release
+paths at ss, 85 C, 1.08 V with the earlier OTA (800.6 ns). With the OTA redesigned for noise, whose fold sources
+are 440u instead of 280u, the clean-clone run of b7e35d0 gives no figure there: released 1 ns before a rising edge,
+the first hold flagged ready (800.9 ns) has its common mode 33.1 mV from vcm against 20 mV. The fold-source gates
+on vcmc, which the replica charges during the preset, are about 1.6 times larger, so vbref is further from its
+final value when the preset is released on the short path. tt, ss_cold and ff_hot still pass on both paths (800.2
+to 800.6 ns). Not mended yet: the replica current or the preset's release must follow the larger gates. The row
+stands on the pending list.

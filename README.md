@@ -69,7 +69,7 @@ converge only through ngspice's transient fallback, which signoff notes.
 | SFDR at 4.609 MHz full scale, ss at 85 C and 1.08 V | at least 70 | 83.537 | dBc | ss_cold temp=85 | met | extracted core |
 | Input-referred noise (2kT(Cs + Cp)/Cs^2 plus hold-phase .noise), ss at 85 C | at most 120 | 99.634 | uV | ss_cold temp=85 | met | extracted core |
 | Input-referred noise (2kT(Cs + Cp)/Cs^2 plus hold-phase .noise), ff at 85 C | at most 120 | 114.274 | uV | ff_hot temp=85 | met | extracted core |
-| Power-down release to first settled sample, ss at 85 C and 1.08 V | at most 1000 | not finished | ns | ss_cold temp=85 |  | extracted core |
+| Power-down release to first settled sample, ss at 85 C and 1.08 V | at most 1000 | no figure | ns | ss_cold temp=85 | missed (33.1 mV of common mode at the first flagged hold, short path; pending) | extracted core |
 | Power-down release to first settled sample, ff at 85 C and 1.08 V | at most 1000 | not finished | ns | ff_hot vdd=1.08 |  | extracted core |
 | Lowest summing-node voltage after the flip, full scale (S_bp gate at 0 V) | at least 0 | 76.628 | mV | ss_cold | met | extracted core |
 | Lowest summing-node voltage after the flip, full scale, ff at 85 C and 1.08 V | at least 0 | 81.740 | mV | ff_hot vdd=1.08 | met | extracted core |
