@@ -530,6 +530,10 @@ is not signed off.
 The noise meets its rows, 106.2 uV at tt, 85 C and 114.3 uV at ff, 85 C (noise bench, extracted core), but not the
 design target of 100 uV at tt, 85 C. The charge that S_bp freezes on the summing node alone gives 84 uV there.
 
+At ss, 85 C, 1.08 V the first sample flagged ready after a pd release just before a rising clock edge has its
+common mode 33.1 mV from vcm (limit 20 mV) with the OTA redesigned for noise; the three corners pass on both
+release paths.
+
 At ss_cold the operating points of the whole-circuit benches converge only through ngspice's transient fallback.
 The benches read after five to thirteen clock cycles, and the rows are met.
 

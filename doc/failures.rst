@@ -382,7 +382,7 @@ The wake-up fix (vbref replica at twice the reference, preset released on the th
 paths at ss, 85 C, 1.08 V with the earlier OTA (800.6 ns). With the OTA redesigned for noise, whose fold sources
 are 440u instead of 280u, the clean-clone run of b7e35d0 gives no figure there: released 1 ns before a rising edge,
 the first hold flagged ready (800.9 ns) has its common mode 33.1 mV from vcm against 20 mV. The fold-source gates
-on vcmc, which the replica charges during the preset, are about 1.6 times larger, so vbref is further from its
-final value when the preset is released on the short path. tt, ss_cold and ff_hot still pass on both paths (800.2
+on vcmc, which the replica charges during the preset, are about 1.6 times larger, which is the likely cause
+(vbref further from its final value when the preset is released on the short path); it was not probed. tt, ss_cold and ff_hot still pass on both paths (800.2
 to 800.6 ns). Not mended yet: the replica current or the preset's release must follow the larger gates. The row
 stands on the pending list.
