@@ -28,8 +28,8 @@ its run folders (build/signoff/sha/spec/BENCH/CORNER), because that run had not 
 takes about 100 minutes on this machine, which simulates the benches about twice as slowly as the machine of the
 earlier CI runs (the hold bench 332 to 350 s against 157 to 165 s, sfdr about 1400 s against 700 s). Its last
 line, and signoff's own table, are therefore not given here; rows marked "not finished" had no figure when it was
-read. Commits after b7e35d0 change documents, the layout script's temporary folder (the same drawing) and the
-Makefile alone. The benches of the whole circuit simulate the core (sha_core) from its extracted layout and the
+read. Commits after b7e35d0 change documents, the pending list, the layout script's temporary folder (the same drawing),
+the time-outs of the sfdr, wake and power benches and the Makefile alone. The benches of the whole circuit simulate the core (sha_core) from its extracted layout and the
 other blocks from their schematics. Noise is an estimate: 2kT(Cs + Cp)/Cs² for the charge that S_bp freezes on the
 summing node, with Cs and Cp fitted to the AC current into that node at the sampling instant, plus the hold-phase
 OTA noise from .noise. At ss_cold the operating points of the hold, sfdr and phases benches, and of the core alone,
