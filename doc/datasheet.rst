@@ -160,8 +160,8 @@ Performance
 -----------
 
 The table holds the figures of the clean-clone run of commit b7e35d0 (``bash .ci/run``, which runs ``signoff
-run`` on signoff/sha.toml at every corner and on fixed-seed mismatch samples), read from its run folders before
-the run had ended; rows marked not finished had no figure then. Worst is the
+run`` on signoff/sha.toml at every corner and on fixed-seed mismatch samples), read from its run folders once
+every bench had ended, before the run's faults and its last line. Worst is the
 worst figure over the corners (tt at 1.2 V and 27 C, ss_cold at 1.08 V and -40 C with the resistors and
 capacitors at wcs, ff_hot at 1.32 V and 85 C at bcs), and where names the corner that gave it. The benches of the
 whole circuit simulate the drawn core from its extracted layout (capacitance only) and the other analog blocks
@@ -412,10 +412,10 @@ and Cp measured by AC at the sampling instant, plus the OTA's hold-phase noise f
      - extracted core
    * - Power-down release to first settled sample, ff at 85 C and 1.08 V
      - at most 1000
-     - not finished
+     - 800.33
      - ns
      - ff_hot vdd=1.08
-     -
+     - met
      - extracted core
    * - Lowest summing-node voltage after the flip, full scale (S_bp gate at 0 V)
      - at least 0

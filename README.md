@@ -27,8 +27,7 @@ The figures below come from the clean-clone run of commit b7e35d0 (`bash .ci/run
 its run folders (build/signoff/sha/spec/BENCH/CORNER), because that run had not ended when this was written: it
 takes about 100 minutes on this machine, which simulates the benches about twice as slowly as the machine of the
 earlier CI runs (the hold bench 332 to 350 s against 157 to 165 s, sfdr about 1400 s against 700 s). Its last
-line, and signoff's own table, are therefore not given here; rows marked "not finished" had no figure when it was
-read. Commits after b7e35d0 change documents, the pending list, the layout script's temporary folder (the same drawing),
+line, and signoff's own table, are therefore not given here; every row below had its runs ended when it was read. Commits after b7e35d0 change documents, the pending list, the layout script's temporary folder (the same drawing),
 the time-outs of the sfdr, wake and power benches and the Makefile alone. The benches of the whole circuit simulate the core (sha_core) from its extracted layout and the
 other blocks from their schematics. Noise is an estimate: 2kT(Cs + Cp)/Cs² for the charge that S_bp freezes on the
 summing node, with Cs and Cp fitted to the AC current into that node at the sampling instant, plus the hold-phase
@@ -70,7 +69,7 @@ converge only through ngspice's transient fallback, which signoff notes.
 | Input-referred noise (2kT(Cs + Cp)/Cs^2 plus hold-phase .noise), ss at 85 C | at most 120 | 99.634 | uV | ss_cold temp=85 | met | extracted core |
 | Input-referred noise (2kT(Cs + Cp)/Cs^2 plus hold-phase .noise), ff at 85 C | at most 120 | 114.274 | uV | ff_hot temp=85 | met | extracted core |
 | Power-down release to first settled sample, ss at 85 C and 1.08 V | at most 1000 | no figure | ns | ss_cold temp=85 | missed (33.1 mV of common mode at the first flagged hold, short path; pending) | extracted core |
-| Power-down release to first settled sample, ff at 85 C and 1.08 V | at most 1000 | not finished | ns | ff_hot vdd=1.08 |  | extracted core |
+| Power-down release to first settled sample, ff at 85 C and 1.08 V | at most 1000 | 800.33 | ns | ff_hot vdd=1.08 | met | extracted core |
 | Lowest summing-node voltage after the flip, full scale (S_bp gate at 0 V) | at least 0 | 76.628 | mV | ss_cold | met | extracted core |
 | Lowest summing-node voltage after the flip, full scale, ff at 85 C and 1.08 V | at least 0 | 81.740 | mV | ff_hot vdd=1.08 | met | extracted core |
 | Largest gate-source voltage of a bootstrapped-switch device (the kit's rating) | at most 1.65 | 1.4992 | V | ff_hot | met | bootsw schematic |
@@ -256,8 +255,8 @@ the fast one, with the SDC's 5% derate, early and late. pd and por are asynchron
 ## Run times
 
 Wall time of each bench run of the clean-clone run of commit b7e35d0 (`bash .ci/run` on 8 cores, eight runs at a
-time), read from the run folders by tools/runtimes.py, which reads the decks' runs. They were read while the run
-went on, so the two wake crossings, which had not ended, show their time so far. On this machine every
+time), read from the run folders by tools/runtimes.py, which reads the decks' runs, once every bench of
+sha.toml had ended and before its faults and signoff/sha_core.toml had run. On this machine every
 whole-circuit bench takes about twice as long as in the earlier recorded CI run (hold 157 to 168 s, sfdr 674 to
 743 s, wake 687 to 705 s there), and the whole CI is estimated at 90 to 100 minutes, against the 45-minute aim. The
 wake bench runs two transients, and the wake and summing-node rows add crossings. The sfdr, wake and power benches
@@ -276,7 +275,7 @@ yet do.
 | power | 1442 s |  | 1372 s |  |
 | sfdr | 1417 s | 1509 s | 1417 s | 6 runs, 1428 to 1557 s |
 | startup | 3 s | 2 s | 2 s |  |
-| wake | 1631 s | 1629 s | 1621 s | 2 runs, 605 to 1492 s |
+| wake | 1631 s | 1629 s | 1621 s | 2 runs, 1068 to 1492 s |
 
 longest run by ngspice's analysis time: sfdr ff_hot_vdd_1.08, 1555 s of CPU
 
