@@ -21,7 +21,8 @@ rsn sn inn 100
 xsha vdd 0 inp inn outp outn clk vcm pd preset ph2 ph2b ph2a por sha
 xload vdd 0 outp outn ph2 ph2b ph2a ap an bp bn nextstage
 
-.tran 0.1n 2.36u
+* steps of up to 1 ns between the clock edges; the local error control sets them near the edges
+.tran 0.1n 2.36u 0 1n
 .control
 save v(outp) v(outn) v(ph2a) v(half) v(vcm)
 run

@@ -21,7 +21,8 @@ xsha vdd 0 inp inn outp outn clk vcm pd preset ph2 ph2b ph2a por sha
 xload vdd 0 outp outn ph2 ph2b ph2a ap an bp bn nextstage
 
 * whole input and clock periods, from three periods after ready; power-down from about 1 us after pd rises
-.tran 0.1n 4.5u
+* steps of up to 1 ns between the clock edges; the local error control sets them near the edges
+.tran 0.1n 4.5u 0 1n
 .control
 save i(vdd) v(vdd) v(ready)
 run

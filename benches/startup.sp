@@ -24,5 +24,11 @@ if irelease < 10u
 end
 let start_ratio = iramp / irelease
 echo start_ratio = $&start_ratio
+
+* the injection's gate below its source once the core runs: above zero, the start-up is off
+meas tran supon find v(xbias.sup) at=31.9u
+meas tran vbnon find v(xbias.vbn) at=31.9u
+let injection_off_mv = (vbnon - supon) * 1000
+echo injection_off_mv = $&injection_off_mv
 .endc
 .end

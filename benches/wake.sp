@@ -33,8 +33,10 @@ xload vdd 0 outp outn ph2 ph2b ph2a ap an bp bn nextstage
 .control
 save v(outp) v(outn) v(vcm) v(ready) v(ph2a) v(pd)
 
+* steps of up to 1 ns between the clock edges; the local error control sets them near the edges
+
 * long path: the synchroniser takes the release on the second edge after it
-tran 0.1n 2.05u
+tran 0.1n 2.05u 0 1n
 let diff = v(outp) - v(outn)
 let cm = (v(outp) + v(outn)) / 2
 let reference = v(vcm)
@@ -48,7 +50,7 @@ wrdata wake_after.txt diff cm reference flag hold release
 * short path: the release is taken on the first edge, so the bias has a period less before the preset ends
 alterparam pd_fall=98.8n
 reset
-tran 0.1n 1.95u
+tran 0.1n 1.95u 0 1n
 let diff = v(outp) - v(outn)
 let cm = (v(outp) + v(outn)) / 2
 let reference = v(vcm)

@@ -197,9 +197,12 @@ case C10. A review of the landed circuit added cases L1 to L7. Each finding is l
      - serious
      - The vbref replica carries twice the reference, and seq releases the preset on the third counted edge and
        raises ready on the fifth. The wake bench releases pd just after and 1 ns before a rising edge, each from
-       the operating point in power-down, and wake_ns is the later of the two.
-     - wake row at the three corners; own rows wake_slow_hot_low_supply (missed with the redesigned OTA,
-       pending) and wake_fast_hot_low_supply
+       the operating point in power-down, and wake_ns is the later of the two. With the redesigned OTA the
+       ss, 85 C, 1.08 V crossing missed again: the bias core itself had not settled when the preset ended,
+       because its start-up fell off at vbn = 0.21 V. The start-up now holds its injection on until vbn is
+       near its final value (doc/failures.rst), and the bias settles 275 ns after the release there.
+     - wake row at the three corners; own rows wake_slow_hot_low_supply and wake_fast_hot_low_supply; the
+       startup bench's injection_off_mv
    * - L3
      - The reset switch loaded outn alone with its lift capacitor and sat off the array's axis (outp 98.9 fF,
        outn 90.4 fF extracted), so every hold started with a one-sided kick of about 19 mV.

@@ -379,10 +379,29 @@ The drawing is unchanged (the same 27359 polygons and area).
 Wake-up at ss, 85 C, 1.08 V with the redesigned OTA
 ---------------------------------------------------
 The wake-up fix (vbref replica at twice the reference, preset released on the third counted edge) met both release
-paths at ss, 85 C, 1.08 V with the earlier OTA (800.6 ns). With the OTA redesigned for noise, whose fold sources
-are 440u instead of 280u, the clean-clone run of b7e35d0 gives no figure there: released 1 ns before a rising edge,
-the first hold flagged ready (800.9 ns) has its common mode 33.1 mV from vcm against 20 mV. The fold-source gates
-on vcmc, which the replica charges during the preset, are about 1.6 times larger, which is the likely cause
-(vbref further from its final value when the preset is released on the short path); it was not probed. tt, ss_cold and ff_hot still pass on both paths (800.2
-to 800.6 ns). Not mended yet: the replica current or the preset's release must follow the larger gates. The row
-stands on the pending list.
+paths at ss, 85 C, 1.08 V with the earlier OTA (800.6 ns). With the OTA redesigned for noise, the clean-clone run of
+b7e35d0 gave no figure there: released 1 ns before a rising edge, the first hold flagged ready (800.9 ns) had its
+common mode 33.1 mV from vcm against 20 mV. tt, ss_cold and ff_hot still passed on both paths (800.2 to 800.6 ns).
+
+A probe of the bias nodes in that run's deck (short path only, ss, 85 C, 1.08 V) showed that the replica was not
+the cause. The bias core itself had not settled when the preset was released, 410 ns after pd: vbp reached its
+final 0.70 V only at 520 ns, the PMOS cascode bias vbpc was 0.67 V against 0.53 V and vbref 0.235 V against 0.283 V.
+The common mode jumped 240 mV at the release, and the CMFB's refresh halves such an error each period, so four
+periods later it was still 33 mV. The core sat for 250 ns with vbn at 0.21 V: the start-up's 0.15u/10u pull-up
+let xsun, at that vbn, pull sup down to where the injection carried about 2 uA into the 10 pF that the PMOS
+sources put on vbp. With the larger PMOS sources of the redesigned OTA, that start took longer than the preset.
+
+Fix: a stronger pull-up (0.5u/1.5u) and xsun as a 0.4 copy of the core's diode (8u/2u, the same length), so that
+the injection stays on until vbn is near its final value, and a 4u injection device. In the same probe the bias
+settles 275 ns after the release and the common mode moves 6 mV at the preset release. Four other sizings were
+run first: a 4u and a 16u injection with the old pull-up (no faster; sup fell to 0.51 and 0.42 V), a 0.5u/1u
+pull-up with a 4u/0.5u xsun (fast, but at ss_cold sup stayed 370 mV above vbn and the startup bench's copy of the
+reference rose from 15.3 to 16.0 uA) and a
+0.5u/2u pull-up with a 6u/2u xsun (fast, 43 mV of margin at ss, -40 C, 1.32 V). The startup bench prints the
+margin as injection_off_mv (298, 354 and 260 mV at tt, ss_cold and ff_hot).
+
+The wake bench then gives (`signoff sim signoff/sha.toml wake power startup`, extracted core, before the clean-clone
+run) 800.33, 800.59 and 800.19 ns at tt, ss_cold and ff_hot, and 800.59 ns at ss, 85 C, 1.08 V and 800.33 ns at
+ff, 85 C, 1.08 V, the short path 701.6 to 702.0 ns. The common mode at the first hold flagged ready is within
+6.4 mV of vcm on both paths at every corner and crossing (0.8 mV at ss, 85 C, 1.08 V). The pull-up adds 12 uW of
+active power at tt (1.555 mW) and 0.06 uA of leakage in power-down at ff_hot (3.48 uA).

@@ -17,10 +17,15 @@ xcoren2d vbp vbn rtop vss sg13_lv_nmos w=20u l=2u ng=4
 xrcore rtop vss vss rsil w=1u l=364u
 
 * start-up
-xsup sup pd vdd vdd sg13_lv_pmos w=0.15u l=10u
-xsun sup vbn vss vss sg13_lv_nmos w=2u l=0.5u
+* xsun copies the core's nmos diode at 0.4 of its width, so the injection stays on until vbn is near its
+* final value (0.32 of 0.36 V at ss, 85 C, 1.08 V), and the running core holds sup at least 250 mV under
+* vbn at every corner and crossing. With a 0.15u/10u pull-up the injection fell off at vbn = 0.21 V and at
+* ss, 85 C, 1.08 V vbref settled about 420 ns after the pd release; now 275 ns. The pull-up draws a few uA
+* while active and none in power-down.
+xsup sup pd vdd vdd sg13_lv_pmos w=0.5u l=1.5u
+xsun sup vbn vss vss sg13_lv_nmos w=8u l=2u
 xsuoff sup pd vss vss sg13_lv_nmos w=0.5u l=0.13u
-xsuinj vbp sup vbn vss sg13_lv_nmos w=1u l=0.5u
+xsuinj vbp sup vbn vss sg13_lv_nmos w=4u l=0.5u
 
 * nmos cascode bias
 * the narrow diode tracks the fold vdsat over corners; its width shares the headroom under a 0.4 V
