@@ -159,9 +159,9 @@ every corner but ss_cold. Hold pd high through such dips.
 Performance
 -----------
 
-The table holds the figures of the clean-clone run of commit b7e35d0 (``bash .ci/run``, which runs ``signoff
-run`` on signoff/sha.toml at every corner and on fixed-seed mismatch samples), read from its run folders once
-every bench had ended, before the run's faults and its last line. Worst is the
+The table holds the figures of the clean-clone run of commit b5fd957 (``bash .ci/run``, which runs ``signoff
+run`` on signoff/sha.toml at every corner and on fixed-seed mismatch samples; it ended SIGNOFF OPEN, with
+ota_gain_swing the one open item). Worst is the
 worst figure over the corners (tt at 1.2 V and 27 C, ss_cold at 1.08 V and -40 C with the resistors and
 capacitors at wcs, ff_hot at 1.32 V and 85 C at bcs), and where names the corner that gave it. The benches of the
 whole circuit simulate the drawn core from its extracted layout (capacitance only) and the other analog blocks
@@ -181,7 +181,7 @@ and Cp measured by AC at the sampling instant, plus the OTA's hold-phase noise f
      - source
    * - Hold gain, typical corner
      - at least 0.99, at most 1.01
-     - 0.99403
+     - 0.99404
      - V/V
      - tt
      - met
@@ -195,35 +195,35 @@ and Cp measured by AC at the sampling instant, plus the OTA's hold-phase noise f
      - extracted core
    * - SFDR at 4.609 MHz full scale, typical corner
      - at least 70
-     - 99.428
+     - 99.866
      - dBc
      - tt
      - met
      - extracted core
    * - SFDR at 4.609 MHz full scale
      - at least 70
-     - 91.584
+     - 91.641
      - dBc
-     - ff_hot (ss_cold 100.409)
+     - ff_hot (ss_cold 101.40)
      - met
      - extracted core
    * - SFDR at 4.609 MHz full scale, mismatch samples
      - at least 70
-     - 98.510
+     - 98.948
      - dBc
-     - tt sample 4
+     - tt sample 3
      - met
      - extracted core
    * - SFDR stretch target
      - at least 76
-     - 91.584
+     - 91.641
      - dBc
      - ff_hot
      - met (stretch)
      - extracted core
    * - Settling error at the end of hold
      - at most 100
-     - 5.3
+     - 6.7
      - uV
      - ss_cold
      - met
@@ -251,14 +251,14 @@ and Cp measured by AC at the sampling instant, plus the OTA's hold-phase noise f
      - extracted core
    * - Output common-mode error from 0.6 V
      - at most 20
-     - 4.3708
+     - 4.1635
      - mV
      - ss_cold
      - met
      - extracted core
    * - Output common-mode error from 0.6 V, mismatch samples
      - at most 20
-     - 2.5333
+     - 2.4771
      - mV
      - tt sample 5
      - met
@@ -286,14 +286,14 @@ and Cp measured by AC at the sampling instant, plus the OTA's hold-phase noise f
      - extracted core
    * - Active power
      - at most 3
-     - 1.5423
+     - 1.5546
      - mW
      - tt
      - met
      - extracted core
    * - Power-down supply current
      - at most 5
-     - 3.4161
+     - 3.4759
      - uA
      - ff_hot
      - met
@@ -307,10 +307,10 @@ and Cp measured by AC at the sampling instant, plus the OTA's hold-phase noise f
      - bias schematic
    * - Model SFDR at 4.609 MHz full scale, typical corner
      - at least 70
-     - 98.412
+     - 98.411
      - dBc
      - tt
-     - met (1.02 dB from sfdr_tt)
+     - met (1.46 dB from sfdr_tt)
      - model, fitted on the extracted core
    * - Failed checks of the sequencer bench
      - at most 0
@@ -377,14 +377,14 @@ and Cp measured by AC at the sampling instant, plus the OTA's hold-phase noise f
      - OTA schematic
    * - SFDR at 4.609 MHz full scale, ff at 85 C and 1.08 V
      - at least 70
-     - 81.283
+     - 81.370
      - dBc
      - ff_hot vdd=1.08
      - met
      - extracted core
    * - SFDR at 4.609 MHz full scale, ss at 85 C and 1.08 V
      - at least 70
-     - 83.537
+     - 83.549
      - dBc
      - ss_cold temp=85
      - met
@@ -405,10 +405,10 @@ and Cp measured by AC at the sampling instant, plus the OTA's hold-phase noise f
      - extracted core
    * - Power-down release to first settled sample, ss at 85 C and 1.08 V
      - at most 1000
-     - no figure
+     - 800.59
      - ns
      - ss_cold temp=85
-     - missed (33.1 mV of common mode at the first flagged hold, short path; pending)
+     - met
      - extracted core
    * - Power-down release to first settled sample, ff at 85 C and 1.08 V
      - at most 1000
@@ -419,14 +419,14 @@ and Cp measured by AC at the sampling instant, plus the OTA's hold-phase noise f
      - extracted core
    * - Lowest summing-node voltage after the flip, full scale (S_bp gate at 0 V)
      - at least 0
-     - 76.628
+     - 79.751
      - mV
      - ss_cold
      - met
      - extracted core
    * - Lowest summing-node voltage after the flip, full scale, ff at 85 C and 1.08 V
      - at least 0
-     - 81.740
+     - 81.736
      - mV
      - ff_hot vdd=1.08
      - met
@@ -474,14 +474,14 @@ and Cp measured by AC at the sampling instant, plus the OTA's hold-phase noise f
      - met
      - por schematic
 
-The drawn core alone (signoff/sha_core.toml, run whole on commit 88f7dd1, whose core is drawn as now) passes the
+The drawn core alone (signoff/sha_core.toml, in the same run, SIGNOFF PASS) passes the
 kit's DRC with zero errors and LVS, and samples the 4.609 MHz full-scale tone with an SFDR of 96.2 dBc at ss_cold
 and 112.8 dBc at best (row core_sfdr, at least 70 dBc, extracted core alone). Extracted, outp and outn carry
-111.16 fF and 111.12 fF of wiring.
+111.16 fF and 111.12 fF of wiring (extraction of commit 88f7dd1; the core is drawn the same since).
 
 In the clean-clone run the hold feedback factor is 0.680 at tt (noise bench, extracted core), with Cp of 0.86 pF
-a side at the sampling instant, and the real-number model's SFDR differs from the transistors' by 1.0 dB at tt
-(model 98.41 dBc, goal model_agreement_db at most 3 dB). The block benches were run once at the crossings of the
+a side at the sampling instant, and the real-number model's SFDR differs from the transistors' by 1.5 dB at tt
+(model 98.41 dBc against 99.87 dBc, goal model_agreement_db at most 3 dB). The block benches were run once at the crossings of the
 supply, temperature and process ranges on this circuit (doc/crossings_blocks.rst). The hold and phases benches at
 the crossings (doc/crossings.rst) and the 30-sample mismatch run (doc/mismatch.rst, offset sigma 1.02 mV) are of
 commit b55b116, before the noise redesign and the new switches, and were not rerun.
@@ -530,9 +530,7 @@ is not signed off.
 The noise meets its rows, 106.2 uV at tt, 85 C and 114.3 uV at ff, 85 C (noise bench, extracted core), but not the
 design target of 100 uV at tt, 85 C. The charge that S_bp freezes on the summing node alone gives 84 uV there.
 
-At ss, 85 C, 1.08 V the first sample flagged ready after a pd release just before a rising clock edge has its
-common mode 33.1 mV from vcm (limit 20 mV) with the OTA redesigned for noise; the three corners pass on both
-release paths.
+The power-down current at ff_hot is 3.48 uA, under its limit of 5 uA but not the design aim of 3 uA.
 
 At ss_cold the operating points of the whole-circuit benches converge only through ngspice's transient fallback.
 The benches read after five to thirteen clock cycles, and the rows are met.

@@ -23,38 +23,36 @@ main curves.
 
 ## Results
 
-The figures below come from the clean-clone run of commit b7e35d0 (`bash .ci/run` with an empty HOME), read from
-its run folders (build/signoff/sha/spec/BENCH/CORNER), because that run had not ended when this was written: it
-takes about 100 minutes on this machine, which simulates the benches about twice as slowly as the machine of the
-earlier CI runs (the hold bench 332 to 350 s against 157 to 165 s, sfdr about 1400 s against 700 s). Its last
-line, and signoff's own table, are therefore not given here; every row below had its runs ended when it was read. Commits after b7e35d0 change documents, the pending list, the layout script's temporary folder (the same drawing),
-the time-outs of the sfdr, wake and power benches and the Makefile alone. The benches of the whole circuit simulate the core (sha_core) from its extracted layout and the
-other blocks from their schematics. Noise is an estimate: 2kT(Cs + Cp)/Cs² for the charge that S_bp freezes on the
-summing node, with Cs and Cp fitted to the AC current into that node at the sampling instant, plus the hold-phase
-OTA noise from .noise. At ss_cold the operating points of the hold, sfdr and phases benches, and of the core alone,
-converge only through ngspice's transient fallback, which signoff notes.
+The figures below come from the clean-clone run of commit b5fd957 (`bash .ci/run` with an empty HOME and the lock
+beside it), which passed in 4592 s (76.5 minutes) on this machine: SIGNOFF OPEN for signoff/sha.toml, with 39 of
+its 40 spec items met and the one open item ota_gain_swing (out of reach, below), and SIGNOFF PASS for
+signoff/sha_core.toml. The benches of the whole circuit simulate the core (sha_core) from its extracted layout and
+the other blocks from their schematics. Noise is an estimate: 2kT(Cs + Cp)/Cs² for the charge that S_bp freezes on
+the summing node, with Cs and Cp fitted to the AC current into that node at the sampling instant, plus the
+hold-phase OTA noise from .noise. At ss_cold the operating points of the hold, sfdr and phases benches, and of the
+core alone, converge only through ngspice's transient fallback, which signoff notes.
 
 | row | limit | worst | unit | where | status | netlist |
 |---|---|---|---|---|---|---|
-| Hold gain, typical corner | at least 0.99, at most 1.01 | 0.99403 | V/V | tt | met | extracted core |
+| Hold gain, typical corner | at least 0.99, at most 1.01 | 0.99404 | V/V | tt | met | extracted core |
 | Hold gain | at least 0.99, at most 1.01 | 0.99260 | V/V | ff_hot | met | extracted core |
-| SFDR at 4.609 MHz full scale, typical corner | at least 70 | 99.428 | dBc | tt | met | extracted core |
-| SFDR at 4.609 MHz full scale | at least 70 | 91.584 | dBc | ff_hot (ss_cold 100.409) | met | extracted core |
-| SFDR at 4.609 MHz full scale, mismatch samples | at least 70 | 98.510 | dBc | tt sample 4 | met | extracted core |
-| SFDR stretch target | at least 76 | 91.584 | dBc | ff_hot | met (stretch) | extracted core |
-| Settling error at the end of hold | at most 100 | 5.3 | uV | ss_cold | met | extracted core |
+| SFDR at 4.609 MHz full scale, typical corner | at least 70 | 99.866 | dBc | tt | met | extracted core |
+| SFDR at 4.609 MHz full scale | at least 70 | 91.641 | dBc | ff_hot (ss_cold 101.40) | met | extracted core |
+| SFDR at 4.609 MHz full scale, mismatch samples | at least 70 | 98.948 | dBc | tt sample 3 | met | extracted core |
+| SFDR stretch target | at least 76 | 91.641 | dBc | ff_hot | met (stretch) | extracted core |
+| Settling error at the end of hold | at most 100 | 6.7 | uV | ss_cold | met | extracted core |
 | Input-referred noise (estimate: 2kT/C plus hold-phase .noise) | at most 120 | 106.231 | uV | tt temp=85 (97.364 at 27 C) | met | extracted core |
 | Phase margin of the hold feedback loop | at least 55 | 83.161 | deg | ff_hot | met | extracted core |
 | Phase margin of the common-mode feedback loop | at least 45 | 63.727 | deg | tt | met | extracted core |
-| Output common-mode error from 0.6 V | at most 20 | 4.3708 | mV | ss_cold | met | extracted core |
-| Output common-mode error from 0.6 V, mismatch samples | at most 20 | 2.5333 | mV | tt sample 5 | met | extracted core |
+| Output common-mode error from 0.6 V | at most 20 | 4.1635 | mV | ss_cold | met | extracted core |
+| Output common-mode error from 0.6 V, mismatch samples | at most 20 | 2.4771 | mV | tt sample 5 | met | extracted core |
 | Input-referred offset, sigma over mismatch samples (reported only) | no limit | 0.85 | mV | tt, 8 samples | measured (stretch) | extracted core |
 | Lead of the advanced phase over the input-switch phase | at least 0 | 1.2688 | ns | ff_hot | met | extracted core |
 | Power-down release to first settled sample | at most 1000 | 800.59 | ns | ss_cold (tt 800.33, ff_hot 800.19) | met | extracted core |
-| Active power | at most 3 | 1.5423 | mW | tt | met | extracted core |
-| Power-down supply current | at most 5 | 3.4161 | uA | ff_hot | met | extracted core |
+| Active power | at most 3 | 1.5546 | mW | tt | met | extracted core |
+| Power-down supply current | at most 5 | 3.4759 | uA | ff_hot | met | extracted core |
 | Bias current after a slow supply ramp over that after a power-down release | at least 0.95, at most 1.05 | 1 | A/A | tt, ss_cold, ff_hot | met | bias schematic |
-| Model SFDR at 4.609 MHz full scale, typical corner | at least 70 | 98.412 | dBc | tt | met (1.02 dB from sfdr_tt) | model, fitted on the extracted core |
+| Model SFDR at 4.609 MHz full scale, typical corner | at least 70 | 98.411 | dBc | tt | met (1.46 dB from sfdr_tt) | model, fitted on the extracted core |
 | Failed checks of the sequencer bench | at most 0 | 0 |  | tt | met | RTL in Icarus, with the model |
 | Checks made by the sequencer bench | at least 1 | 2692 |  | tt | met | RTL in Icarus, with the model |
 | Output bits unknown after reset in Icarus | at most 0 | 0 |  | tt | met | RTL in Icarus |
@@ -64,14 +62,14 @@ converge only through ngspice's transient fallback, which signoff notes.
 | Setup slack, fast corner, 5% derate | at least 0 | 24.602 | ns | fast | met | routed seq (stock flow) |
 | Hold slack, fast corner, 5% derate | at least 0 | 0.0979 | ns | fast | met | routed seq (stock flow) |
 | OTA differential gain, lowest over the 0.4 to 0.8 V output swing | at least 62 | 48.568 | dB | ff_hot | missed (out of reach, three records) | OTA schematic |
-| SFDR at 4.609 MHz full scale, ff at 85 C and 1.08 V | at least 70 | 81.283 | dBc | ff_hot vdd=1.08 | met | extracted core |
-| SFDR at 4.609 MHz full scale, ss at 85 C and 1.08 V | at least 70 | 83.537 | dBc | ss_cold temp=85 | met | extracted core |
+| SFDR at 4.609 MHz full scale, ff at 85 C and 1.08 V | at least 70 | 81.370 | dBc | ff_hot vdd=1.08 | met | extracted core |
+| SFDR at 4.609 MHz full scale, ss at 85 C and 1.08 V | at least 70 | 83.549 | dBc | ss_cold temp=85 | met | extracted core |
 | Input-referred noise (2kT(Cs + Cp)/Cs^2 plus hold-phase .noise), ss at 85 C | at most 120 | 99.634 | uV | ss_cold temp=85 | met | extracted core |
 | Input-referred noise (2kT(Cs + Cp)/Cs^2 plus hold-phase .noise), ff at 85 C | at most 120 | 114.274 | uV | ff_hot temp=85 | met | extracted core |
-| Power-down release to first settled sample, ss at 85 C and 1.08 V | at most 1000 | no figure | ns | ss_cold temp=85 | missed (33.1 mV of common mode at the first flagged hold, short path; pending) | extracted core |
+| Power-down release to first settled sample, ss at 85 C and 1.08 V | at most 1000 | 800.59 | ns | ss_cold temp=85 | met | extracted core |
 | Power-down release to first settled sample, ff at 85 C and 1.08 V | at most 1000 | 800.33 | ns | ff_hot vdd=1.08 | met | extracted core |
-| Lowest summing-node voltage after the flip, full scale (S_bp gate at 0 V) | at least 0 | 76.628 | mV | ss_cold | met | extracted core |
-| Lowest summing-node voltage after the flip, full scale, ff at 85 C and 1.08 V | at least 0 | 81.740 | mV | ff_hot vdd=1.08 | met | extracted core |
+| Lowest summing-node voltage after the flip, full scale (S_bp gate at 0 V) | at least 0 | 79.751 | mV | ss_cold | met | extracted core |
+| Lowest summing-node voltage after the flip, full scale, ff at 85 C and 1.08 V | at least 0 | 81.736 | mV | ff_hot vdd=1.08 | met | extracted core |
 | Largest gate-source voltage of a bootstrapped-switch device (the kit's rating) | at most 1.65 | 1.4992 | V | ff_hot | met | bootsw schematic |
 | Power-on reset held after the supply reaches 1.08 V, 1 ns and 50 us ramps, shortest | at least 2 | 10.625 | us | ff_hot | met | por schematic |
 | Power-on reset held after the supply reaches 1.08 V, 1 ns and 50 us ramps, longest | at most 100 | 27.170 | us | ss_cold | met | por schematic |
@@ -79,22 +77,23 @@ converge only through ngspice's transient fallback, which signoff notes.
 | Power-on reset held after the supply reaches 1.08 V, longest, ss at 85 C and 1.08 V | at most 100 | 39.306 | us | ss_cold temp=85 | met | por schematic |
 | Power-on reset cell supply current once settled | at most 100 | 12.803 | nA | ff_hot | met | por schematic |
 
-The drawn core alone (signoff/sha_core.toml, run whole on commit 88f7dd1, whose core is drawn exactly as now)
-ends SIGNOFF PASS: DRC with zero errors, LVS match, extraction, the layout fault caught by LVS, and its own row:
+The drawn core alone (signoff/sha_core.toml, in the same clean-clone run) ends SIGNOFF PASS: DRC with zero errors, LVS match, extraction, the layout fault caught by LVS, and its own row:
 
 | row | limit | worst | unit | where | status | netlist |
 |---|---|---|---|---|---|---|
 | SFDR of the charge sampled by the core alone at 4.609 MHz full scale | at least 70 | 96.211 | dBc | ss_cold | met (112.84 at best) | extracted core alone |
 
 Extracted, outp and outn carry 111.16 fF and 111.12 fF of wiring (5.8 fF each to ph1), and xp and xn 76.37 fF and
-76.73 fF. The hold feedback factor is 0.680 at tt (noise bench), Cp 0.86 pF a side at 27 C and 0.85 pF at 85 C.
-The offset sigma over the 8 mismatch samples of the hold bench is 0.85 mV (sample standard deviation of their
-offset_mv). The noise target of 100 uV at tt, 85 C is not reached (106.2 uV, doc/failures.rst).
+76.73 fF (read from the extraction of commit 88f7dd1; the core has been drawn the same since). The hold feedback
+factor is 0.680 at tt (noise bench), Cp 0.86 pF a side at 27 C and 0.85 pF at 85 C. The offset sigma over the 8
+mismatch samples of the hold bench is 0.85 mV (sample standard deviation of their offset_mv). The noise target of
+100 uV at tt, 85 C is not reached (106.2 uV, doc/failures.rst). The aim of 3 uA for the power-down current at
+ff_hot is not reached either (3.48 uA, limit 5 uA). The bias start-up's margin, injection_off_mv of the startup
+bench, is 298, 354 and 260 mV at tt, ss_cold and ff_hot.
 
-`signoff run signoff/sha.toml --release` has no verdict on this circuit. It was started once, at the lowest priority
-beside the clean-clone run, and its layout build stopped in the kit's pcell library, because two builds ran at once
-(doc/failures.rst, fixed since); a whole run takes about 100 minutes on this machine, so it was not repeated. The
-release run of commit 642665d ended SIGNOFF FAIL on ota_gain_swing alone, which now names its three records.
+`signoff run signoff/sha.toml --release` was started once on commit b5fd957, in a second clean clone beside the
+clean-clone run and at the lowest priority; it had not ended when this was written, so there is no release verdict
+yet. A release lets an unmet row stand only where it names its out_of_reach records, as ota_gain_swing does.
 
 Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C,
 bcs). The rows of the project's own are the OTA gain over the output swing (ota_gain_swing), the lowest
@@ -254,30 +253,35 @@ the fast one, with the SDC's 5% derate, early and late. pd and por are asynchron
 
 ## Run times
 
-Wall time of each bench run of the clean-clone run of commit b7e35d0 (`bash .ci/run` on 8 cores, eight runs at a
-time), read from the run folders by tools/runtimes.py, which reads the decks' runs, once every bench of
-sha.toml had ended and before its faults and signoff/sha_core.toml had run. On this machine every
-whole-circuit bench takes about twice as long as in the earlier recorded CI run (hold 157 to 168 s, sfdr 674 to
-743 s, wake 687 to 705 s there), and the whole CI is estimated at 90 to 100 minutes, against the 45-minute aim. The
-wake bench runs two transients, and the wake and summing-node rows add crossings. The sfdr, wake and power benches
-are allowed 60 minutes each. sha.toml and sha_core.toml run side by side (the Makefile), which that run did not
-yet do.
+Wall time of each bench run of the clean-clone run of commit b5fd957 (`bash .ci/run` on 8 cores), read from its run
+folders by tools/runtimes.py. signoff/sha.toml and signoff/sha_core.toml ran side by side, eight runs at a time
+each, and a release run of the same commit and a crossings run went on beside them at the lowest priority. The
+whole .ci/run took 4592 s (76.5 minutes): the tests 57 s, the flow and the layout about 2 minutes, the spec of
+sha.toml 4008 s and its faults 414 s. That is inside the 120-minute limit but not the 45-minute aim. This machine
+simulates the whole circuit about twice as slowly as the machine of the CI run that took 37 minutes (the hold
+bench 157 to 168 s there), and the sfdr bench's nine runs of 14 us (corners, mismatch samples and the two
+crossings) are now the longest part: about 1950 s each with the two configurations side by side. The hold, wake
+and power benches take steps of up to 1 ns between the clock edges instead of their print step (0.1 ns), which
+halved the wake and power runs (wake 1630 to 910 s, power 1440 to 750 s) and changed the figures by less than
+their last printed digit or two (hold at tt: settling 1.8 to 1.6 uV, cm 1.789 to 1.726 mV; power at ff_hot: pd
+current 3.416 to 3.421 uA on the same circuit). The sfdr bench gained nothing from larger steps (1395 s with 2 ns,
+1346 s with 5 ns, against 1415 s), since its steps near the clock edges set its time.
 
 | bench | tt | ss_cold | ff_hot | mismatch and other runs |
 |---|---|---|---|---|
-| bootsw | 10 s | 12 s | 12 s |  |
-| hold | 331 s | 349 s | 347 s | 8 runs, 336 to 382 s |
-| loop | 23 s | 22 s | 23 s |  |
-| noise |  |  |  | 4 runs, 23 to 34 s |
-| ota | 7 s | 13 s | 10 s |  |
-| phases | 234 s | 268 s | 269 s | 1 runs, 199 to 199 s |
-| por | 7 s | 7 s | 8 s | 2 runs, 6 to 7 s |
-| power | 1442 s |  | 1372 s |  |
-| sfdr | 1417 s | 1509 s | 1417 s | 6 runs, 1428 to 1557 s |
-| startup | 3 s | 2 s | 2 s |  |
-| wake | 1631 s | 1629 s | 1621 s | 2 runs, 1068 to 1492 s |
+| bootsw | 12 s | 13 s | 11 s |  |
+| hold | 239 s | 227 s | 240 s | 8 runs, 185 to 261 s |
+| loop | 57 s | 49 s | 49 s |  |
+| noise |  |  |  | 4 runs, 26 to 49 s |
+| ota | 9 s | 14 s | 12 s |  |
+| phases | 239 s | 250 s | 257 s | 1 runs, 222 to 222 s |
+| por | 7 s | 8 s | 8 s | 2 runs, 7 to 8 s |
+| power | 749 s |  | 707 s |  |
+| sfdr | 1967 s | 1953 s | 1947 s | 6 runs, 1571 to 2064 s |
+| startup | 2 s | 2 s | 2 s |  |
+| wake | 993 s | 909 s | 913 s | 2 runs, 872 to 945 s |
 
-longest run by ngspice's analysis time: sfdr ff_hot_vdd_1.08, 1555 s of CPU
+longest run by ngspice's analysis time: sfdr tt_sample_1, 2060 s of CPU
 
 ## Documents
 
