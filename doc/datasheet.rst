@@ -482,9 +482,10 @@ and 112.8 dBc at best (row core_sfdr, at least 70 dBc, extracted core alone). Ex
 In the clean-clone run the hold feedback factor is 0.680 at tt (noise bench, extracted core), with Cp of 0.86 pF
 a side at the sampling instant, and the real-number model's SFDR differs from the transistors' by 1.5 dB at tt
 (model 98.41 dBc against 99.87 dBc, goal model_agreement_db at most 3 dB). The block benches were run once at the crossings of the
-supply, temperature and process ranges on this circuit (doc/crossings_blocks.rst). The hold and phases benches at
-the crossings (doc/crossings.rst) and the 30-sample mismatch run (doc/mismatch.rst, offset sigma 1.02 mV) are of
-commit b55b116, before the noise redesign and the new switches, and were not rerun.
+supply, temperature and process ranges on this circuit (doc/crossings_blocks.rst), and so were the hold and
+phases benches (doc/crossings.rst): every row is met there but the OTA's gain and the power-on reset at ss_bcs,
+with the settling at most 55.4 uV (ss, 85 C, 1.08 V). The 30-sample mismatch run (doc/mismatch.rst, offset sigma
+1.02 mV) is of commit b55b116, before the noise redesign and the new switches, and was not rerun.
 
 Curves
 ------

@@ -102,8 +102,10 @@ crossings (sfdr_fast_hot_low_supply, sfdr_slow_hot_low_supply), noise at ss and 
 noise_fast_hot), the wake-up at the two hot, low-supply crossings (wake_slow_hot_low_supply,
 wake_fast_hot_low_supply), the bootstrapped switch's largest gate-source voltage (bootsw_vgs) and the power-on
 reset's hold time and idle current (por_hold_min, por_hold_max, their two crossings, por_idle). The block benches
-at the crossings are in doc/crossings_blocks.rst, and the earlier crossings and a 30-sample mismatch run in
-doc/crossings.rst and doc/mismatch.rst, outside CI.
+at the crossings are in doc/crossings_blocks.rst and the shortest bench of each block, hold and phases among them,
+in doc/crossings.rst (both on the present circuit), and a 30-sample mismatch run of an earlier circuit in
+doc/mismatch.rst, outside CI. At the crossings every row is met but the OTA gain (46.7 dB at worst, ff, 85 C,
+1.08 V) and the por bench at ss_bcs (pending); the settling is 55.4 uV at worst (ss, 85 C, 1.08 V).
 
 ![core layout](doc/sha_core_layout.png)
 
@@ -291,9 +293,8 @@ longest run by ngspice's analysis time: sfdr tt_sample_1, 2060 s of CPU
 - doc/crossings_blocks.rst: the block benches (ota, startup, bootsw, loop, noise) at the crossings of the
   specification's ranges on the present circuit, written by
   `python3 tools/crossings.py --benches ota startup bootsw loop noise --out build/crossings_blocks --doc doc/crossings_blocks.rst`.
-- doc/crossings.rst: the shortest bench of each block at the same crossings, written by `make crossings`
-  (tools/crossings.py) at commit b55b116, before the power-on reset cell, the noise redesign and the new switches;
-  its hold and phases tables are of that circuit.
+- doc/crossings.rst: the shortest bench of each block (ota, startup, bootsw, por, loop, phases, hold) at the same
+  crossings on the present circuit, written by `make crossings` (tools/crossings.py).
 - doc/ota_gain: the records of three attempts on the OTA's gain over the swing, named by the row ota_gain_swing.
 - doc/crossings_por.rst: the por bench at the same crossings, written by
   `python3 tools/crossings.py --benches por --out build/crossings_por --doc doc/crossings_por.rst`.
