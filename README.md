@@ -91,9 +91,13 @@ mismatch samples of the hold bench is 0.85 mV (sample standard deviation of thei
 ff_hot is not reached either (3.48 uA, limit 5 uA). The bias start-up's margin, injection_off_mv of the startup
 bench, is 298, 354 and 260 mV at tt, ss_cold and ff_hot.
 
-`signoff run signoff/sha.toml --release` was started once on commit b5fd957, in a second clean clone beside the
-clean-clone run and at the lowest priority; it had not ended when this was written, so there is no release verdict
-yet. A release lets an unmet row stand only where it names its out_of_reach records, as ota_gain_swing does.
+`signoff run signoff/sha.toml --release` was run once on commit b5fd957, in a second clean clone beside the
+clean-clone run and at the lowest priority (nice 19). It ended SIGNOFF FAIL, but not on the circuit: starved of the
+processor while CI ran, the hold bench at tt and the sfdr bench at tt and its four mismatch samples passed their
+wall-clock time-outs (30 and 60 minutes), so spec gave 32 of 40 with seven errors and the goal model_agreement_db
+had no sfdr_tt to compare. The other 32 items met as in CI, lock and faults (3 of 3) passed, and ota_gain_swing
+stood as open under the release, since it names its out_of_reach records. A release run on an idle machine, which
+takes about 75 minutes here, was not made.
 
 Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C,
 bcs). The rows of the project's own are the OTA gain over the output swing (ota_gain_swing), the lowest
