@@ -26,7 +26,7 @@ main curves.
 The figures below come from the clean-clone run of commit b5fd957 (`bash .ci/run` with an empty HOME and the lock
 beside it), which passed in 4592 s (76.5 minutes) on this machine: SIGNOFF OPEN for signoff/sha.toml, with 39 of
 its 40 spec items met and the one open item ota_gain_swing (out of reach, below), and SIGNOFF PASS for
-signoff/sha_core.toml. The benches of the whole circuit simulate the core (sha_core) from its extracted layout and
+signoff/sha_core.toml. The commits after b5fd957 change documents alone. The benches of the whole circuit simulate the core (sha_core) from its extracted layout and
 the other blocks from their schematics. Noise is an estimate: 2kT(Cs + Cp)/Cs² for the charge that S_bp freezes on
 the summing node, with Cs and Cp fitted to the AC current into that node at the sampling instant, plus the
 hold-phase OTA noise from .noise. At ss_cold the operating points of the hold, sfdr and phases benches, and of the
