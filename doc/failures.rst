@@ -398,10 +398,12 @@ run first: a 4u and a 16u injection with the old pull-up (no faster; sup fell to
 pull-up with a 4u/0.5u xsun (fast, but at ss_cold sup stayed 370 mV above vbn and the startup bench's copy of the
 reference rose from 15.3 to 16.0 uA) and a
 0.5u/2u pull-up with a 6u/2u xsun (fast, 43 mV of margin at ss, -40 C, 1.32 V). The startup bench prints the
-margin as injection_off_mv (298, 354 and 260 mV at tt, ss_cold and ff_hot).
+margin as injection_off_mv (298, 354 and 260 mV at tt, ss_cold and ff_hot, 170 mV at ff_wcs, the least of the
+crossings in doc/crossings_blocks.rst's run).
 
 The wake bench then gives (`signoff sim signoff/sha.toml wake power startup`, extracted core, before the clean-clone
 run) 800.33, 800.59 and 800.19 ns at tt, ss_cold and ff_hot, and 800.59 ns at ss, 85 C, 1.08 V and 800.33 ns at
 ff, 85 C, 1.08 V, the short path 701.6 to 702.0 ns. The common mode at the first hold flagged ready is within
-6.4 mV of vcm on both paths at every corner and crossing (0.8 mV at ss, 85 C, 1.08 V). The pull-up adds 12 uW of
+6.4 mV of vcm on both paths at the three corners and the two crossings of the wake rows (0.8 mV at ss, 85 C,
+1.08 V); the wake bench was not run at the other crossings. The pull-up adds 12 uW of
 active power at tt (1.555 mW) and 0.06 uA of leakage in power-down at ff_hot (3.48 uA).

@@ -18,8 +18,8 @@ xrcore rtop vss vss rsil w=1u l=364u
 
 * start-up
 * xsun copies the core's nmos diode at 0.4 of its width, so the injection stays on until vbn is near its
-* final value (0.32 of 0.36 V at ss, 85 C, 1.08 V), and the running core holds sup at least 250 mV under
-* vbn at every corner and crossing. With a 0.15u/10u pull-up the injection fell off at vbn = 0.21 V and at
+* final value (0.32 of 0.36 V at ss, 85 C, 1.08 V), and the running core holds sup at least 170 mV under
+* vbn at the corners and crossings (ff_wcs the least). With a 0.15u/10u pull-up the injection fell off at vbn = 0.21 V and at
 * ss, 85 C, 1.08 V vbref settled about 420 ns after the pd release; now 275 ns. The pull-up draws a few uA
 * while active and none in power-down.
 xsup sup pd vdd vdd sg13_lv_pmos w=0.5u l=1.5u
