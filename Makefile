@@ -19,10 +19,17 @@ $(ROUTED): rtl/seq.sv syn/config.mk syn/seq.sdc syn/flow.py
 build/seq.spice: $(ROUTED) syn/seq_cdl.tcl
 	openroad -no_init -no_splash -exit syn/seq_cdl.tcl > build/seq_cdl.log
 
-layout: build/gds/sha_core.gds
+DRAWN := sha_core ota cmfb
 
-build/gds/sha_core.gds: layout/sha_core.py
-	python3 layout/sha_core.py
+layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/merged/%.spice)
+
+build/gds/%.gds: layout/%.py layout/draw.py spice/%.spice
+	python3 layout/$*.py
+
+# magic's netlist of a drawn block with each device's parallel fingers joined, for the whole-circuit benches
+build/merged/%.spice: build/gds/%.gds layout/merge.py
+	signoff extract signoff/$*.toml $*
+	python3 layout/merge.py build/extracted/$*.spice $@
 
 tables:
 	python3 design/gmid.py

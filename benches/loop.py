@@ -3,6 +3,7 @@ import sys
 
 import numpy as np
 
+import otaop
 import record
 
 
@@ -32,6 +33,9 @@ def phase_margin(frequency, gain):
 
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    errors = otaop.unsaturated(folder, "loop")
+    if errors:
+        raise SystemExit("loop: " + "; ".join(errors))
     margins = {}
     for name in ("dm_hold", "cm_hold", "cm_sampling"):
         margins[name], crossover = phase_margin(*loop_gain(os.path.join(folder, f"{name}.txt")))

@@ -22,23 +22,9 @@ ldxn dxn xn 1e9
 .control
 op
 let common = (v(outp) + v(outn)) / 2 - v(vcm)
+* the post script checks that every ota device is saturated, by the gate net that names its part
+show all : vds vdss > ota_op.txt
 let unsaturated = 0
-foreach device xtail xinp xinn xcaspa xcaspb xsrca xsrcb
-  let vds = @n.xs.xota.{$device}.nsg13_lv_pmos[vds]
-  let vdss = @n.xs.xota.{$device}.nsg13_lv_pmos[vdss]
-  if vds < vdss
-    echo "error: $device is not saturated, vds $&vds vdsat $&vdss"
-    let unsaturated = unsaturated + 1
-  end
-end
-foreach device xfolda xfoldb xcasna xcasnb
-  let vds = @n.xs.xota.{$device}.nsg13_lv_nmos[vds]
-  let vdss = @n.xs.xota.{$device}.nsg13_lv_nmos[vdss]
-  if vds < vdss
-    echo "error: $device is not saturated, vds $&vds vdsat $&vdss"
-    let unsaturated = unsaturated + 1
-  end
-end
 echo "op output common mode error $&common V"
 
 * the feedback switches conduct in hold only if the gate levels reached their nets

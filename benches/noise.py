@@ -4,6 +4,7 @@ import sys
 
 import numpy as np
 
+import otaop
 import record
 
 BOLTZMANN = 1.380649e-23
@@ -11,17 +12,19 @@ BOLTZMANN = 1.380649e-23
 # fit of the summing node to two capacitances: the worst relative residual allowed
 FIT_TOLERANCE = 0.02
 
-# device groups of the ota term, first match wins; the path is the instance's, as in xs.xota.xinp
+# device groups of the ota term; an ota device goes by its part (otaop), which holds for the schematic
+# and the extraction alike, and any other by the first pattern that its instance path matches
 GROUPS = [
-    ("pair", "input pair", r"xs\.xota\.xin[pn]\."),
-    ("fold", "fold sources", r"xs\.xota\.xfold"),
-    ("ncas", "nmos cascodes", r"xs\.xota\.xcasn"),
-    ("pmos", "pmos sources and cascodes", r"xs\.xota\.x(src|casp)"),
+    ("pair", "input pair", None),
+    ("fold", "fold sources", None),
+    ("ncas", "nmos cascodes", None),
+    ("pmos", "pmos sources and cascodes", None),
     ("switches", "switches of the core, their drivers and capacitors", r"xs\.xcore\."),
     ("cmfb", "cmfb", r"xs\.xcmfb\."),
-    ("bias", "bias cell and ota tail", r"xs\.xbias\.|xs\.xota\.xtail\."),
-    ("other", "anything else (bench elements, other ota devices)", r""),
+    ("bias", "bias cell and ota tail", r"xs\.xbias\."),
+    ("other", "anything else (bench elements, ota dummies)", r""),
 ]
+OTA_GROUP = {"pair": "pair", "fold": "fold", "ncas": "ncas", "pmos": "pmos", "tail": "bias", "dummy": "other"}
 
 
 def capacitances(current_path, input_path):
@@ -84,12 +87,18 @@ def generators(entries):
         yield name[len("onoise_total_"):], value
 
 
-def groups(entries, total):
+def groups(entries, total, parts):
     power = {key: 0.0 for key, _, _ in GROUPS}
     for name, value in generators(entries):
         # drop the device letter (n., r.) to leave the instance path
         path = name.split(".", 1)[1] if "." in name else name
-        key = next(key for key, _, pattern in GROUPS if re.match(pattern, path))
+        if path.startswith("xs.xota."):
+            instance = path.split(".")[2]
+            if instance not in parts:
+                raise SystemExit(f"noise: {instance} is not a transistor of the ota netlist")
+            key = OTA_GROUP[parts[instance]]
+        else:
+            key = next(key for key, _, pattern in GROUPS if pattern is not None and re.match(pattern, path))
         power[key] += value ** 2
     added = np.sqrt(sum(power.values()))
     if abs(added - total) > 0.01 * total:
@@ -99,9 +108,12 @@ def groups(entries, total):
 
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    errors = otaop.unsaturated(folder, "noise")
+    if errors:
+        raise SystemExit("noise: " + "; ".join(errors))
     cs, cp = capacitances(os.path.join(folder, "sampling_current.txt"), os.path.join(folder, "sampling_input.txt"))
     kelvin, ota, entries = totals(os.path.join(folder, "totals.txt"))
-    power = groups(entries, ota)
+    power = groups(entries, ota, otaop.parts(folder, "noise"))
 
     # S_bp freezes kT (Cs + Cp) of charge noise a side, which the hold returns across Cs; two sides
     sampled = 2 * BOLTZMANN * kelvin * (cs + cp) / cs ** 2

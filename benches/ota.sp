@@ -28,33 +28,14 @@ rtemp tkelvin 0 1e9 noisy=0
 .control
 op
 let cm = (v(outp) + v(outn))/2
-let gm1 = @n.xota.xinp.nsg13_lv_pmos[gm]
 let tk = v(tkelvin)
-let bad = 0
 if abs(cm - 0.6) > 0.02
   echo error: output common mode $&cm V
-  let bad = 1
-end
-* saturation at the centre of the swing, vds - vdss
-let margin = vector(11)
-let index = 0
-foreach device xtail xinp xinn xcaspa xcaspb xsrca xsrcb
-  let margin[index] = abs(@n.xota.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xota.{$device}.nsg13_lv_pmos[vdss])
-  let index = index + 1
-end
-foreach device xfolda xfoldb xcasna xcasnb
-  let margin[index] = @n.xota.{$device}.nsg13_lv_nmos[vds] - @n.xota.{$device}.nsg13_lv_nmos[vdss]
-  let index = index + 1
-end
-if vecmin(margin) < 0
-  echo error: ota device out of saturation
-  print margin
-  let bad = 1
-end
-
-if bad > 0
   quit 1
 end
+
+* the post script checks saturation at the centre, and lists each device at the centre and the ends
+show all : ids gm vds vdss > ota_centre.txt
 
 * gain against differential output
 dc vid -3m 3m 1u
@@ -71,29 +52,19 @@ let gain_swing_db = db(gainmin)
 echo a0_db = $&a0_db
 echo gain_swing_db = $&gain_swing_db
 
-* white noise well above the flicker corner
+* white noise well above the flicker corner, for the pair's gamma
 noise v(outp,outn) vid lin 1 20meg 20meg
-let gamma_nf = inoise_spectrum^2 * op1.gm1 / (8 * 1.380649e-23 * op1.tk)
-echo gamma_nf = $&gamma_nf
+let white = inoise_spectrum
+echo "inoise $&white kelvin $&op1.tk" > ota_white.txt
 
-* drain current, gm/id and vds - vdss of every device at the centre and the ends of the swing
-foreach point 0 $vidlo $vidhi
+foreach point $vidlo $vidhi
   alter vid dc = $point
   op
   let vout = v(outp) - v(outn)
-  foreach device xtail xinp xinn xcaspa xcaspb xsrca xsrcb
-    let id = abs(@n.xota.{$device}.nsg13_lv_pmos[ids])
-    let gmid = @n.xota.{$device}.nsg13_lv_pmos[gm] / id
-    let headroom = abs(@n.xota.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xota.{$device}.nsg13_lv_pmos[vdss])
-    let microamps = id * 1e6
-    echo vod $&vout device $device id $&microamps uA gmid $&gmid headroom $&headroom V
-  end
-  foreach device xfolda xfoldb xcasna xcasnb
-    let id = @n.xota.{$device}.nsg13_lv_nmos[ids]
-    let gmid = @n.xota.{$device}.nsg13_lv_nmos[gm] / id
-    let headroom = @n.xota.{$device}.nsg13_lv_nmos[vds] - @n.xota.{$device}.nsg13_lv_nmos[vdss]
-    let microamps = id * 1e6
-    echo vod $&vout device $device id $&microamps uA gmid $&gmid headroom $&headroom V
+  if vout < 0
+    show all : ids gm vds vdss > ota_low.txt
+  else
+    show all : ids gm vds vdss > ota_high.txt
   end
 end
 .endc

@@ -1,20 +1,12 @@
 import itertools
-import json
-import os
-import subprocess
-import sys
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-BUILD = ROOT / "build" / "gds"
+import gdstk
 
-LAYER = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0),
-    "nwell": (31, 0), "m2": (10, 0), "via1": (19, 0), "m3": (30, 0), "via2": (29, 0),
-    "m4": (50, 0), "via3": (49, 0), "m5": (67, 0), "via4": (66, 0), "topvia1": (125, 0),
-    "tm1": (126, 0), "mim": (36, 0),
-}
-METAL = {1: "m1", 2: "m2", 3: "m3", 4: "m4", 5: "m5", 6: "tm1"}
+from draw import (BUILD, LAYER, ROOT, box, hwire, label, pcell, picture, rect, stack, start, topvia, via,
+                  vwire)
+
+library = start("sha_core")
+
 
 # bootstrapped switch: name, kind, w (um), l (um), ng, drain, gate, source, bulk
 BOOTSW = [
@@ -62,114 +54,6 @@ CN_ROWS = 4
 # sampling array, rows top to bottom: p units are sampled from inp
 PATTERN = ["ppnn", "nnpp", "nnpp", "ppnn"]
 
-
-def pcell_main(kind, params, out):
-    # runs under $PYTHON_EXE, which has the klayout module
-    pdk = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
-    sys.path[:0] = [pdk, os.path.join(pdk, "pycell4klayout-api", "source", "python")]
-    import klayout.db as db
-    import sg13g2_pycell_lib  # noqa: F401
-
-    layout = db.Layout()
-    cell = layout.create_cell(kind, "SG13_dev", params)
-    cell.write(out)
-
-
-def picture_main(gds, png):
-    import klayout.lay as lay
-
-    view = lay.LayoutView()
-    view.load_layout(gds)
-    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout",
-                                       "tech", "sg13g2.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 1000, 470)
-
-
-if len(sys.argv) > 1 and sys.argv[1] == "--pcell":
-    pcell_main(sys.argv[2], json.loads(sys.argv[3]), sys.argv[4])
-    sys.exit(0)
-if len(sys.argv) > 1 and sys.argv[1] == "--picture":
-    picture_main(sys.argv[2], sys.argv[3])
-    sys.exit(0)
-
-import gdstk  # noqa: E402
-
-library = gdstk.Library("sha_core", unit=1e-6, precision=1e-9)
-pcells = {}
-
-
-def pcell(kind, **params):
-    key = kind + "_" + "_".join(f"{k}{v}" for k, v in sorted(params.items()))
-    key = key.replace(".", "p")
-    if key in pcells:
-        return pcells[key]
-    out = BUILD / "pcells" / f"{key}.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    python = os.environ.get("PYTHON_EXE", "python3")
-    # the kit's pcell library writes and deletes fixed file names in the temporary folder, so two builds at once
-    # would delete each other's; each build gets a folder of its own
-    scratch = BUILD / "pcells" / "tmp"
-    scratch.mkdir(exist_ok=True)
-    subprocess.run([python, __file__, "--pcell", kind, json.dumps(params), str(out)], check=True,
-                   env={**os.environ, "TMPDIR": str(scratch)})
-    source = gdstk.read_gds(str(out))
-    cell = next(c for c in source.cells if c.name == kind)
-    cell.name = key
-    cell.remove(*cell.labels)
-    library.add(cell)
-    pcells[key] = cell
-    return cell
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    x0, x1 = sorted((snap(x0), snap(x1)))
-    y0, y1 = sorted((snap(y0), snap(y1)))
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), *LAYER[layer]))
-
-
-def box(cell, layer, x, y, half_x, half_y=None):
-    rect(cell, layer, x - half_x, y - (half_y or half_x), x + half_x, y + (half_y or half_x))
-
-
-def hwire(cell, level, x0, x1, y, width):
-    rect(cell, METAL[level], min(x0, x1) - width / 2, y - width / 2, max(x0, x1) + width / 2, y + width / 2)
-
-
-def vwire(cell, level, x, y0, y1, width):
-    rect(cell, METAL[level], x - width / 2, min(y0, y1) - width / 2, x + width / 2, max(y0, y1) + width / 2)
-
-
-def via(cell, lower, x, y):
-    box(cell, f"via{lower}", x, y, 0.095)
-    box(cell, METAL[lower], x, y, 0.2)
-    box(cell, METAL[lower + 1], x, y, 0.2)
-
-
-def stack(cell, low, high, x, y):
-    for level in range(low, high):
-        via(cell, level, x, y)
-
-
-def topvia(cell, x, y):
-    box(cell, "topvia1", x, y, 0.21)
-    box(cell, "m5", x, y, 0.5)
-    box(cell, "tm1", x, y, 0.82)
-
-
-def label(cell, level, text, x, y):
-    number = LAYER[METAL[level]][0]
-    cell.add(gdstk.Label(text, (x, y), layer=number, texttype=25))
-    box(cell, METAL[level], x, y, 0.1)
-    cell.add(gdstk.rectangle((x - 0.1, y - 0.1), (x + 0.1, y + 0.1), layer=number, datatype=2))
-
-
-# transistors
 
 def mos(cell, kind, w, length, ng, x, y):
     cell.add(gdstk.Reference(pcell(kind, w=f"{w}u", l=f"{length}u", ng=ng), (x, y)))
@@ -630,9 +514,7 @@ def main():
     library.write_gds(str(gds))
     (low_x, low_y), (high_x, high_y) = top.bounding_box()
     print(f"sha_core {high_x - low_x:.1f} um x {high_y - low_y:.1f} um")
-    python = os.environ.get("PYTHON_EXE", "python3")
-    subprocess.run([python, __file__, "--picture", str(gds), str(ROOT / "doc" / "sha_core_layout.png")],
-                   check=True)
+    picture(gds, ROOT / "doc" / "sha_core_layout.png")
 
 
 if __name__ == "__main__":

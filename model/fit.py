@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
+import otaop  # noqa: E402
 import record  # noqa: E402
 import sfdr  # noqa: E402
 from wake import crossings  # noqa: E402
@@ -255,6 +256,9 @@ def fit(folder, header, netlist, vdd, vcm, kelvin):
 
     # hold loop crossover
     run, _ = simulate("loop", ROOT / "benches/loop.sp", folder, header, netlist)
+    errors = otaop.unsaturated(run, "model", netlist)
+    if errors:
+        raise SystemExit("model: " + "; ".join(errors))
     _, crossover = loop.phase_margin(*loop.loop_gain(run / "dm_hold.txt"))
     parameters["tau"] = 1e9 / (2 * np.pi * crossover)
 

@@ -4,15 +4,28 @@
 xprsp presetb preset vdd vdd sg13_lv_pmos w=1u l=0.13u
 xprsn presetb preset vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* sense capacitors, 600 ff each
+* sense capacitors, 600 ff each as four 10 um units
 * The fold-source gates put about 2.5 pF on vcmc. With 100 fF here the loop was slow and the
-* switch charge left 27 mV of output cm error at ss_cold, so Cc and Cr are 600 fF.
-xccp vcmc outp cap_cmim w=20u l=20u
-xccn vcmc outn cap_cmim w=20u l=20u
+* switch charge left 27 mV of output cm error at ss_cold, so Cc is 600 fF.
+* Each capacitor is drawn as four units of a common-centroid array and is listed the same way.
+xccp1 vcmc outp cap_cmim w=10u l=10u
+xccp2 vcmc outp cap_cmim w=10u l=10u
+xccp3 vcmc outp cap_cmim w=10u l=10u
+xccp4 vcmc outp cap_cmim w=10u l=10u
+xccn1 vcmc outn cap_cmim w=10u l=10u
+xccn2 vcmc outn cap_cmim w=10u l=10u
+xccn3 vcmc outn cap_cmim w=10u l=10u
+xccn4 vcmc outn cap_cmim w=10u l=10u
 
-* refresh capacitors, equal to the sense capacitors
-xcrp rbp rap cap_cmim w=28.28u l=28.28u
-xcrn rbn ran cap_cmim w=28.28u l=28.28u
+* refresh capacitors, 1.2 pf each as four 14.14 um units
+xcrp1 rbp rap cap_cmim w=14.14u l=14.14u
+xcrp2 rbp rap cap_cmim w=14.14u l=14.14u
+xcrp3 rbp rap cap_cmim w=14.14u l=14.14u
+xcrp4 rbp rap cap_cmim w=14.14u l=14.14u
+xcrn1 rbn ran cap_cmim w=14.14u l=14.14u
+xcrn2 rbn ran cap_cmim w=14.14u l=14.14u
+xcrn3 rbn ran cap_cmim w=14.14u l=14.14u
+xcrn4 rbn ran cap_cmim w=14.14u l=14.14u
 
 * refresh on ph2, output side near 0.6 v
 * Long-L nmos halves of these gates keep them conducting at ss_cold, where short devices are off near 0.6 V.

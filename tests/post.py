@@ -20,3 +20,30 @@ def figure(result, name):
 
 def fails(result, name):
     return result.returncode != 0 and name not in result.stdout
+
+
+def ota_point(folder, netlist=ROOT / "spice" / "ota.spice", vds=0.3, vdss=0.1, width=3, table="ota_op.txt",
+              ids=None, gm=None, prefix="n.xs.xota."):
+    # the run folder's cells.spice with the given ota, and ngspice's show tables of its devices, a few
+    # devices a table and names cut to 21 characters as ngspice prints them; vds, ids and gm may be
+    # given a device at a time
+    text = Path(netlist).read_text()
+    (Path(folder) / "cells.spice").write_text(text)
+    names = [line.split()[0].lower() for line in text.splitlines()
+             if line[:1].lower() == "x" and "sg13_lv_" in line]
+    rows = [("vds", vds, 0.3), ("vdss", vdss, 0.1)]
+    rows += [(name, value, 1e-4) for name, value in (("ids", ids), ("gm", gm)) if value is not None]
+    lines = [" Vsource: Independent voltage source", "     device   vdd", "        vds   ?????????",
+             "       vdss   ?????????", ""]
+    for start in range(0, len(names), width):
+        chunk = names[start:start + width]
+        lines.append(" PSP103VA: A simulator independent device loaded with OSDI")
+        lines.append("     device " + " ".join(f"{prefix}{name}.nsg13_lv_pmos"[:21] for name in chunk))
+        lines.append("      model " + " ".join("sg13g2_lv_pmos_psp" for _ in chunk))
+        for row, value, default in rows:
+            given = value if isinstance(value, dict) else {}
+            plain = default if isinstance(value, dict) else value
+            lines.append(f"        {row} " + " ".join(str(given.get(name, plain)) for name in chunk))
+        lines.append("")
+    (Path(folder) / table).write_text("\n".join(lines))
+    return names

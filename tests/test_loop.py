@@ -29,6 +29,7 @@ def true_margin(gain):
 
 
 def write(folder, name, gain_dc, first_pole, second_pole):
+    post.ota_point(folder)
     gain, table = probe(gain_dc, first_pole, second_pole)
     np.savetxt(folder / f"{name}.txt", table)
     return true_margin(gain)
@@ -86,3 +87,12 @@ def test_garbled_file_fails(tmp_path):
     write(tmp_path, "cm_sampling", 100, 1e5, 5e8)
     (tmp_path / "cm_hold.txt").write_text((post.CASES / "garbled_loop.txt").read_text())
     assert post.fails(post.run("loop.py", tmp_path), "cm_pm_deg")
+
+
+def test_ota_device_in_triode_fails(tmp_path):
+    write(tmp_path, "dm_hold", 500, 1e5, 1.5e8)
+    write(tmp_path, "cm_hold", 200, 2e5, 4e7)
+    write(tmp_path, "cm_sampling", 100, 1e5, 5e8)
+    post.ota_point(tmp_path, vds={"xcaspb": 0.05})
+    result = post.run("loop.py", tmp_path)
+    assert post.fails(result, "pm_deg") and "xcaspb" in result.stderr

@@ -37,7 +37,9 @@ def node(cs, cp, drive, resistance=20e3, plate=300.0):
     return np.array(rows)
 
 
-def write(folder, cs=2.0e-12, cp=0.8e-12, kelvin=358.15, generators=GENERATORS, total=None, skip=()):
+def write(folder, cs=2.0e-12, cp=0.8e-12, kelvin=358.15, generators=GENERATORS, total=None, skip=(),
+          netlist=post.ROOT / "spice" / "ota.spice"):
+    post.ota_point(folder, netlist)
     np.savetxt(folder / "sampling_current.txt", node(cs, cp, "current"))
     np.savetxt(folder / "sampling_input.txt", node(cs, cp, "input"))
     lines = ["inoise_total = 1.0e+05"]
@@ -94,6 +96,38 @@ def test_device_groups(tmp_path):
     assert values["bias_uv"] == pytest.approx(np.hypot(0.2, 0.1), abs=1e-3)
     assert values["other_uv"] == pytest.approx(3.0, rel=1e-4)
     assert values["ncas_uv"] == 0 and values["cmfb_uv"] == 0
+
+
+def test_extracted_devices_go_by_their_gate_net(tmp_path):
+    generators = {
+        "n.xs.xota.x1.nsg13_lv_pmos": {"idid": 30e-6},
+        "n.xs.xota.x2.nsg13_lv_pmos": {"idid": 40e-6},
+        "n.xs.xota.x3.nsg13_lv_nmos": {"idid": 25e-6},
+        "n.xs.xota.x4.nsg13_lv_nmos": {"idid": 7e-6},
+        "n.xs.xota.x5.nsg13_lv_pmos": {"idid": 10e-6},
+        "n.xs.xota.x6.nsg13_lv_pmos": {"idid": 20e-6},
+        "n.xs.xota.x0.nsg13_lv_pmos": {"idid": 2e-7},
+        "n.xs.xota.x7.nsg13_lv_pmos": {"idid": 1e-9},
+    }
+    write(tmp_path, generators=generators, netlist=post.CASES / "ota_extracted.spice")
+    values = figures(run(tmp_path))
+    assert values["pair_uv"] == pytest.approx(50, rel=1e-4)
+    assert values["fold_uv"] == pytest.approx(25, rel=1e-4)
+    assert values["ncas_uv"] == pytest.approx(7, rel=1e-4)
+    assert values["pmos_uv"] == pytest.approx(np.hypot(10, 20), rel=1e-4)
+    assert values["bias_uv"] == pytest.approx(0.2, rel=1e-3)
+    assert values["other_uv"] == pytest.approx(1e-3, rel=1e-2)
+
+
+def test_ota_device_not_in_the_netlist_fails(tmp_path):
+    write(tmp_path, generators={**GENERATORS, "n.xs.xota.x99.nsg13_lv_pmos": {"idid": 1e-6}})
+    assert post.fails(run(tmp_path), "noise_uv")
+
+
+def test_ota_device_in_triode_fails(tmp_path):
+    write(tmp_path)
+    post.ota_point(tmp_path, vds={"xfoldb": 0.02})
+    assert post.fails(run(tmp_path), "noise_uv")
 
 
 def test_generators_that_miss_the_total_fail(tmp_path):
