@@ -22,8 +22,9 @@ CASES = [
 ]
 
 
-NETLIST = ("As in signoff/sha.toml, sha_core is simulated from its extraction and the other blocks from their "
-           "schematics. signoff's tables call such a mix 'schematic'.")
+NETLIST = ("As in signoff/sha.toml, sha_core, the OTA and the CMFB are simulated from their extractions, with "
+           "each device's fingers joined by layout/merge.py, and the other blocks from their schematics. "
+           "signoff's tables call such a mix 'schematic'.")
 
 
 def simulate(case, out, benches):
