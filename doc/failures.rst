@@ -407,3 +407,38 @@ ff, 85 C, 1.08 V, the short path 701.6 to 702.0 ns. The common mode at the first
 6.4 mV of vcm on both paths at the three corners and the two crossings of the wake rows (0.8 mV at ss, 85 C,
 1.08 V); the wake bench was not run at the other crossings. The pull-up adds 12 uW of
 active power at tt (1.555 mW) and 0.06 uA of leakage in power-down at ff_hot (3.48 uA).
+
+OTA layout: tracks of the split pair
+------------------------------------
+The first OTA layout drew the tail halves and the input pair as separate rows, so each had a tail track of its own
+and the metal4 tail strap found none to land on. The tail halves and the pair are now groups of one row that share
+its tracks. The ABBA and BAAB rows then split inp into pieces, because a track joined only neighbouring units, and
+in BAAB the inp track covered the middle two units alone. A track now extends the last open run of its net and slot,
+and inp, inn, fa and fb run over the whole pair group. A first version of that fix spread the tracks in every row,
+which would have shorted fa to fb over the fold and cascode rows; it was found by reading the script before the
+extraction, and the spreading now applies to the pair rows only. With the fault patch reverted but the layout not
+rebuilt, the faults check took the faulted GDS as its baseline, so layout/ota.py must run again after a revert.
+
+CMFB layout: capacitor top plates and symmetry
+----------------------------------------------
+The refresh array failed DRC (TM1.b, eight places) and its top plates were open in LVS. The top-plate tabs started
+0.13 um inside the unit edge, as in the core, but the 14.14 um cmim PCell's TopMetal1 stops 0.14 um inside its MIM
+edge (the 10 um unit's overhangs it by 0.04 um), so every tab that left to the right kept a 0.01 um slit. The tabs
+now start at the unit's centre. Part of rbn was separate because the right rb bus stopped short of the upper bar;
+both rb buses now run to the far bar. The first clean extraction was not symmetric (outp 24.6 and outn 23.0 fF to
+vss, rap 41.1 and ran 39.2 fF), because both rows had their bottom-plate lines below them and only one side's far
+line ran beside the vss ring. The lines now sit between each row and the ring, so the two sides swap under a half
+turn and each pair agrees within 0.1 fF.
+
+Extracted OTA three times slower to simulate
+--------------------------------------------
+Magic extracts every finger as a device, so the drawn OTA came out as 736 transistors against 11 in the schematic.
+The hold bench at tt took 223 s with that netlist against 80 s with the schematic OTA, which would have put the sfdr
+bench past its 60-minute limit. The benches of signoff/sha.toml now simulate Magic's netlists with the parallel
+fingers of each device joined by layout/merge.py into one instance with a multiplier and the average junction
+areas, every capacitor kept. A first version joined them as ng fingers: the kit's model with ng gave 0.12 dB more
+OTA gain at 10 MHz and 1.5 degrees less phase lag at 100 MHz than the same fingers apart, and the hold gain at tt
+moved from 0.99407 to 0.99466. With a multiplier the OTA's ac response matches the fingers to every printed digit,
+and the hold bench at tt gives gain 0.99407 against 0.99407 and cm 2.48 against 2.47 mV, in 50 s with the core
+joined as well (hand runs of that bench's deck, schematic CMFB). signoff/ota.toml, signoff/cmfb.toml and
+signoff/sha_core.toml keep Magic's own netlists.

@@ -1,9 +1,8 @@
-import itertools
 import math
 
 import gdstk
 
-from draw import BUILD, ROOT, box, hwire, label, pcell, picture, rect, stack, start, topvia, via, vwire
+from draw import ROOT, dummy_tab, finish, hwire, label, pcell, rect, row, stack, start, topvia, via, vwire
 
 library = start("cmfb")
 
@@ -51,104 +50,9 @@ FAR = 3.8
 CHANNEL = {0: 0, 1: 2, 2: 2, 3: 4}
 
 
-def mos(cell, kind, w, length, ng, x, y):
-    cell.add(gdstk.Reference(pcell(kind, w=f"{w}u", l=f"{length}u", ng=ng), (x, y)))
-    finger = max(w / ng, 0.3)
-    offset = 0.37 if w / ng < 0.3 else 0.34
-    pitch = 2 * offset - 0.3 + length
-    width = 0.3 + pitch * ng
-    strips = [x + 0.15 + pitch * i for i in range(ng + 1)]
-    gates = [x + offset + length / 2 + pitch * i for i in range(ng)]
-    top = y + finger
-
-    # gate bar above the channel
-    for gate in gates:
-        rect(cell, "poly", gate - length / 2, top, gate + length / 2, top + 0.3)
-    bar0, bar1 = gates[0] - 0.15, gates[-1] + 0.15
-    rect(cell, "poly", bar0, top + 0.25, bar1, top + 0.55)
-    count = int((bar1 - bar0 - 0.3) / 0.4) + 1
-    first = (bar0 + bar1) / 2 - 0.2 * (count - 1)
-    for i in range(count):
-        box(cell, "cont", first + 0.4 * i, top + 0.4, 0.08)
-    rect(cell, "m1", bar0, top + 0.3, x + width + 0.85, top + 0.5)
-    gate_at = (x + width + 0.65, top + 0.4)
-    via(cell, 1, *gate_at)
-
-    # source bus below, drain strap across the middle
-    for strip in strips[0::2]:
-        rect(cell, "m1", strip - 0.08, y - 0.5, strip + 0.08, y + 0.05)
-    rect(cell, "m1", x - 0.85, y - 0.85, strips[-1 if ng % 2 == 0 else -2] + 0.08, y - 0.45)
-    source_at = (x - 0.65, y - 0.65)
-    via(cell, 1, *source_at)
-    middle = y + finger / 2
-    drains = strips[1::2]
-    for strip in drains:
-        via(cell, 1, strip, middle)
-    rect(cell, "m2", drains[0] - 0.2, middle - 0.2, drains[-1] + 0.2, middle + 0.2)
-    drain_at = (drains[(len(drains) - 1) // 2], middle)
-    return {"d": drain_at, "g": gate_at, "s": source_at}, x + width
-
-
-def row(cell, devices, x0, y0, tracks):
-    # every terminal rises on metal2 to its own track on metal3
-    taps = {}
-    x = x0
-    nmos_end = x0
-    for (kind, bulk), group in itertools.groupby(devices, key=lambda device: (device[1], device[8])):
-        well = x
-        if kind == "pmos":
-            x += 1.0
-        group_top = y0
-        for name, kind, w, length, ng, drain, gate, source, bulk in group:
-            pins, end = mos(cell, kind, w, length, ng, x, y0)
-            group_top = max(group_top, y0 + max(w / ng, 0.3) + 0.6)
-            for terminal, net in zip("dgs", (drain, gate, source)):
-                taps.setdefault(net, []).append(pins[terminal])
-            if kind == "nmos":
-                nmos_end = end
-            x = end + 2.4
-
-        # well tie right of the pmos group
-        if kind == "pmos":
-            tap_x = x - 1.4
-            cell.add(gdstk.Reference(pcell("ntap1", w="1u", l="3u"), (tap_x, y0)))
-            via(cell, 1, tap_x + 0.5, y0 + 1.5)
-            taps.setdefault(bulk, []).append((tap_x + 0.5, y0 + 1.5))
-            rect(cell, "nwell", well, y0 - 0.8, tap_x + 1.5, max(group_top + 0.4, y0 + 3.3))
-            x = tap_x + 2.5
-
-    # substrate tie under the nmos devices
-    length = round(nmos_end - x0 + 3.0, 1)
-    cell.add(gdstk.Reference(pcell("ptap1", w=f"{length}u", l="1u"), (x0 - 2.0, y0 - 3.0)))
-    via(cell, 1, x0 - 1.5, y0 - 2.5)
-    taps.setdefault("vss", []).append((x0 - 1.5, y0 - 2.5))
-
-    for net, points in taps.items():
-        for px, py in points:
-            vwire(cell, 2, px, py, tracks[net], 0.3)
-            via(cell, 2, px, tracks[net])
-    return taps, x
-
-
 def dummy(cell, side, x, y, r, column):
-    # top plate tied to the ring through a tab on the outer side
-    middle_x, middle_y = x + side / 2, y + side / 2
-    if r == -1:
-        rect(cell, "m5", middle_x - 1.5, y + side, middle_x + 1.5, y + side + 2.8)
-        topvia(cell, middle_x, y + side + 1.8)
-        rect(cell, "tm1", middle_x - 0.82, y + side - 0.5, middle_x + 0.82, y + side + 2.62)
-    elif r == 2:
-        rect(cell, "m5", middle_x - 1.5, y - 2.8, middle_x + 1.5, y)
-        topvia(cell, middle_x, y - 1.8)
-        rect(cell, "tm1", middle_x - 0.82, y - 2.62, middle_x + 0.82, y + 0.5)
-    elif column == -1:
-        rect(cell, "m5", x - 2.8, middle_y - 1.5, x, middle_y + 1.5)
-        topvia(cell, x - 1.8, middle_y)
-        rect(cell, "tm1", x - 2.62, middle_y - 0.82, x + 0.5, middle_y + 0.82)
-    else:
-        rect(cell, "m5", x + side, middle_y - 1.5, x + side + 2.8, middle_y + 1.5)
-        topvia(cell, x + side + 1.8, middle_y)
-        rect(cell, "tm1", x + side - 0.5, middle_y - 0.82, x + side + 2.62, middle_y + 0.82)
+    edge = "top" if r == -1 else "bottom" if r == 2 else "left" if column == -1 else "right"
+    dummy_tab(cell, side, x, y, edge)
 
 
 def array(cell, center, bottom, side, split):
@@ -232,9 +136,9 @@ def build():
     device_top = max(max(w / ng, 0.3) for _, _, w, _, ng, *_ in SIDE) + 0.6
     tracks = {net: device_top + 1.5 + i for i, net in enumerate(TRACKS)}
     side = gdstk.Cell("cmfb_side")
-    side_taps, side_end = row(side, SIDE, 0.0, 0.0, tracks)
+    side_taps, side_end, _ = row(side, SIDE, 0.0, 0.0, tracks, tie_gap=2.5)
     library.add(side)
-    center_taps, center_end = row(top, CENTER, side_end + 2.0, 0.0, tracks)
+    center_taps, center_end, _ = row(top, CENTER, side_end + 2.0, 0.0, tracks, tie_gap=2.5)
     axis = (side_end + center_end) / 2 + 0.5
 
     def mirror(x):
@@ -319,13 +223,7 @@ def build():
 
 
 def main():
-    BUILD.mkdir(parents=True, exist_ok=True)
-    top = build()
-    gds = BUILD / "cmfb.gds"
-    library.write_gds(str(gds))
-    (low_x, low_y), (high_x, high_y) = top.bounding_box()
-    print(f"cmfb {high_x - low_x:.1f} um x {high_y - low_y:.1f} um")
-    picture(gds, ROOT / "doc" / "cmfb_layout.png", 560, 760)
+    finish(build(), "cmfb", 560, 760)
 
 
 if __name__ == "__main__":

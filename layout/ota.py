@@ -1,6 +1,6 @@
 import gdstk
 
-from draw import BUILD, ROOT, box, label, pcell, picture, rect, snap, start, via
+from draw import box, finish, label, pcell, rect, snap, start, via
 
 library = start("ota")
 
@@ -350,13 +350,7 @@ def build():
 
 
 def main():
-    BUILD.mkdir(parents=True, exist_ok=True)
-    top = build()
-    gds = BUILD / "ota.gds"
-    library.write_gds(str(gds))
-    (low_x, low_y), (high_x, high_y) = top.bounding_box()
-    print(f"ota {high_x - low_x:.1f} um x {high_y - low_y:.1f} um")
-    picture(gds, ROOT / "doc" / "ota_layout.png", 800, 490)
+    finish(build(), "ota", 800, 490)
 
 
 if __name__ == "__main__":
