@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work began, by reviewers who had no part in it and worked concrete cases
 through it. A second review of the plan added cases S1 to S3. Runs of the first transistor circuit at the
 crossings of the specification's ranges, outside CI, added cases C1 to C9, and the crossing runs of the drawn core
-case C10. A review of the landed circuit added cases L1 to L7. Each finding is listed once, with the run or test that now covers it.
+case C10. A review of the landed circuit added cases L1 to L7, and the drawing of the OTA and the CMFB cases L8 and L9. Each finding is listed once, with the run or test that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -240,3 +240,20 @@ case C10. A review of the landed circuit added cases L1 to L7. Each finding is l
      - xpgate_downp has an n-well of its own on pmid, so the path conducts over the whole input range; the
        bootsw bench prints pgate_lag_mv, the largest lag of pgate behind the input while on.
      - sfdr and core_sfdr at ss_cold; the bootsw bench's pgate lag over the input range
+   * - L8
+     - The loop, noise and ota benches checked the OTA's saturation and grouped its noise by device name
+       (xinp, xfolda), which the extraction renumbers, so on the drawn OTA they would have stopped in ngspice.
+     - serious
+     - The decks write ngspice's show tables of every device, and the post scripts (benches/otaop.py) give
+       each OTA device its part by its gate net and check vds against vdsat for every one, schematic or
+       extracted; the ota bench lists each part at the centre and both ends of the swing.
+     - loop, noise, ota and ota_alone benches; the tests of otaop, loop, noise and ota
+   * - L9
+     - Magic's netlist of the drawn OTA has 736 transistors, a finger each, and ran the hold bench three times
+       slower than the schematic; joined as ng fingers instead, the kit's model gave 0.12 dB more gain at
+       10 MHz than the fingers apart.
+     - minor
+     - layout/merge.py joins the fingers of each device with a multiplier and the average junctions, which
+       matches the fingers to the printed digits; signoff/sha.toml simulates the joined netlists of the
+       core, OTA and CMFB, and the configurations of the blocks alone keep Magic's own.
+     - the tests of merge.py; hold bench at tt on both netlists (doc/failures.rst)

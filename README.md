@@ -119,7 +119,7 @@ Two commands on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make` | places and routes the sequencer with the stock OpenROAD flow and writes its routed netlist (build/seq.spice), draws the core (build/gds/sha_core.gds) and runs the SFDR bench at tt, printing its figures |
+| `make` | places and routes the sequencer with the stock OpenROAD flow and writes its routed netlist (build/seq.spice), draws the core, the OTA and the CMFB (build/gds) with their joined netlists (build/merged) and runs the SFDR bench at tt, printing its figures |
 | `make check` | the tests of the post scripts and design scripts, then `signoff run` on every configuration in signoff/, then the pending list (what CI runs) |
 
 Other targets:
@@ -127,7 +127,7 @@ Other targets:
 | command | what it does |
 |---|---|
 | `make seq` | runs seq through the stock OpenROAD flow up to the routed result (syn/flow.py --route, in build/flow) and writes build/seq.spice from its routed netlist, with the kit's pin order (write_cdl) and the ports clk pd por preset ready vdd vss |
-| `make layout` | draws the core with layout/sha_core.py and redraws doc/sha_core_layout.png |
+| `make layout` | draws the core, the OTA and the CMFB (layout/sha_core.py, ota.py, cmfb.py) and redraws their pictures in doc/; extracts each with `signoff extract` and joins the parallel fingers of each device (layout/merge.py) into build/merged, the netlists that the whole-circuit benches simulate |
 | `make tables` | the gm/ID tables over VDS, VSB and length, and the inverter-delay tables (design/gmid.py, design/delay.py, into build/tables) |
 | `make crossings` | the shortest bench of each block at the crossings of the specification's ranges, into doc/crossings.rst (outside CI) |
 | `make mismatch` | the hold bench on 30 fixed-seed mismatch samples at tt, into doc/mismatch.rst (outside CI) |
@@ -142,7 +142,9 @@ One bench runs by hand at one corner with `signoff sim signoff/sha.toml hold --c
 `--samples 0` leaves out the mismatch samples and `--at vdd=1.08 --at temp=85` moves the corner's supply and
 temperature. The assembled deck of each run is build/signoff/sha.sim.hold/spec/hold/tt/run.sp, beside its log
 run.log and the records that the post scripts read. The core alone runs with
-`signoff sim signoff/sha_core.toml core --corner tt`.
+`signoff sim signoff/sha_core.toml core --corner tt`, the OTA alone with
+`signoff sim signoff/ota.toml ota_alone --corner tt` and the CMFB alone with
+`signoff sim signoff/cmfb.toml cmfb_alone --corner tt`.
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Yosys, OpenROAD,
 the stock OpenROAD flow under FLOW_HOME, Icarus Verilog, KLayout and its Python module ($PYTHON_EXE) and IHP SG13G2
@@ -158,13 +160,36 @@ that failed is on the pending list.
 | sha_analog | spice/sha_analog.spice | bias, core, OTA and CMFB with the wire loads of the top-level routes; the static benches use it too |
 | sha_core | spice/sha_core.spice, layout/sha_core.py | input, summing-node, feedback and reset switches, the summing-node switch driver, 2 x 8 units of 250 fF Cs in a common-centroid array with a dummy ring, Cn of 7.0 pF a side (8 units of 875 fF); drawn and extracted |
 | bootsw | spice/bootsw.spice | bootstrapped NMOS switch, 1.95 pF boot capacitor, pgate kicked off before the gate falls, bottom plate discharged late, pgate's return path with its PMOS in an n-well of its own |
-| ota | spice/ota.spice | folded cascode, PMOS input, tail 700 uA, branches 200 uA |
-| cmfb | spice/cmfb.spice | switched-capacitor CMFB, Cc = 600 fF, Cr = 1.2 pF, preset while preset is high |
+| ota | spice/ota.spice, layout/ota.py | folded cascode, PMOS input, tail 700 uA, branches 200 uA; drawn and extracted |
+| cmfb | spice/cmfb.spice, layout/cmfb.py | switched-capacitor CMFB, Cc = 600 fF and Cr = 1.2 pF, each as four units, preset while preset is high; drawn and extracted |
 | bias | spice/bias.spice | constant-gm reference on rsil, start-up and power-down, tracking cascode biases, vbref replica, vsum divider |
 | clkgen | spice/clkgen.spice | non-overlapping phases with ph1a and ph2a leading by about 1.2 ns, pd gate |
 | por | spice/por.spice | power-on reset: eight long PMOS in series charge 2 pF, a Schmitt trigger with a latch back onto the capacitor, no static current |
 | seq | rtl/seq.sv | pd synchroniser, count behind sg13g2_lgcp_1 with the clock tree behind the gate, preset released on the third counted edge, ready on the fifth |
 | sha_model | model/sha.sv | real-number model of sha in Icarus, with seq and a power-on reset, fitted by the model bench (doc/model.rst) |
+
+## Layout
+
+The core, the OTA and the CMFB are drawn by short gdstk scripts from the kit's PCells (layout/sha_core.py, ota.py
+and cmfb.py, with the shared helpers in layout/draw.py), each DRC clean and LVS matched in its own configuration of
+kind analog. The whole-circuit benches simulate their extractions (capacitance only). Magic writes one device a
+finger, 736 transistors for the OTA, so layout/merge.py joins the fingers of each device into one instance with a
+multiplier and the average junction areas, keeping every capacitor; that netlist runs the hold bench at tt about
+three times faster and gives the same figures (doc/failures.rst). The configurations of the blocks alone keep
+Magic's own netlists.
+
+| block | size | matching | extracted wiring (capacitance only) |
+|---|---|---|---|
+| sha_core | 495.8 x 191.7 um | Cs in a common-centroid 4 x 4 array with a dummy ring, Cn blocks mirrored | outp / outn 111.16 / 111.12 fF, xp / xn 76.37 / 76.73 fF |
+| ota | 161.3 x 98.2 um | input pair in ABBA over BAAB units of 8 fingers with dummies at both row ends, tail split evenly on both sides in both rows, fold sources, NMOS cascodes, PMOS sources and cascodes each a pair mirrored about the pair's axis with dummies, tie rings around the pair's well, the PMOS and the NMOS groups | inp / inn 41.52 / 41.50 fF (8.19 fF between them), outp / outn 162.72 / 162.72 fF, fa / fb 210.18 / 209.92 fF, 2030 fF in all |
+| cmfb | 130.8 x 178.4 um | Cc and Cr each as four units in ABBA over BAAB arrays with a dummy ring on vss, the two sides' switches one cell and its mirror, vcmc down the axis to both sense arrays | vcmc 62.44 fF, outp / outn 67.76 / 67.82 fF, rap / ran 93.64 / 93.64 fF, rbp / rbn 68.88 / 68.80 fF |
+
+The OTA's layout fault (tests/faults/ota_pair_drain.patch) puts the drain of one 8-finger unit of the input pair
+on the other side's fold node, and LVS catches it in signoff/ota.toml.
+
+![OTA layout](doc/ota_layout.png)
+
+![CMFB layout](doc/cmfb_layout.png)
 
 ## Power-on reset
 
@@ -231,17 +256,20 @@ on ph2a, as in the MDAC that follows). Benches that do not exercise the wake-up 
 | power | benches/power.sp | active_mw over 1.2 to 1.8 us with ready high, pd_ua over 2.8 to 3.6 us after pd rises at 1.8 us, with the routed netlist of seq |
 | startup | benches/startup.sp | start_ratio of the bias alone |
 | por | benches/por.sp | hold_min_us, hold_max_us (por held after vdd passes 1.08 V, over a 1 ns and a 50 us ramp), idle_na (its current over the last 5 us of the 100 us run, after both releases) |
-| ota | benches/ota.sp | a0_db, gain_swing_db, gamma_nf, and each device's current, gm/ID and vds - vdsat as diagnostic lines |
+| ota | benches/ota.sp, benches/ota.py | a0_db, gain_swing_db; from the post script, gamma_nf, and the current, gm/ID and least vds - vdsat of each device (its fingers added) at the centre and both ends of the swing as diagnostic lines |
 | bootsw | benches/bootsw.sp, benches/bootsw.py | ron_max_ohm, ron_min_ohm over the 0.4 to 0.8 V input, q_in_fc, q_out_fc, kick_mv; from the post script, which reads the devices of spice/bootsw.spice, vgs_max_v and vds_max_v over every device, and pgate_lag_mv, the largest lag of pgate behind the input while on, over a full-scale tone |
 | seq | benches/seq.sv, benches/icarus.py | failures, checks: rtl/seq.sv inside the real-number model (model/sha.sv, noise off) in Icarus |
 | reset | benches/reset.sv, benches/icarus.py | unknown_bits of preset and ready in Icarus: pd high from time zero with the clock running and stopped, and power-up with pd low behind por |
 | flow | syn/flow.py, syn/config.mk, syn/seq.sdc, syn/sta.tcl | violations (detailed routing, antennas and the kit's DRC), setup_slow_ns, hold_slow_ns, setup_fast_ns, hold_fast_ns |
 | model | model/fit.py, model/ota_curve.sp, model/step.sp, with benches/loop.sp, noise.sp and core.sp | sfdr_dbc of the real-number model, noise off, by the definition of the sfdr bench; the fitted OTA gain, tau, slew, OTA noise and switch terms |
 | core (signoff/sha_core.toml) | benches/core.sp, benches/core.py | sfdr_dbc of the charge that the extracted core alone samples and flips, read at xp and xn |
+| ota_alone (signoff/ota.toml) | benches/ota_alone.sp, benches/ota_alone.py | pm_deg of the extracted OTA alone in the hold network: Cs 2.0 pF (8 cap_cmim units), 0.11 pF more on each summing node for the switches and wiring, Cn 7.0 pF and the next stage's 2.0 pF, bias from its schematic, an ideal common-mode loop at the CMFB's dc law, the loop broken by double injection at the OTA inputs |
+| cmfb_alone (signoff/cmfb.toml) | benches/cmfb_alone.sp | cm_mv, the worst output common-mode error from vcm at the end of holds 15 to 26, with the extracted CMFB clocked by ph1 and ph2, the core, OTA and bias from their schematics and the outputs stepping between +-0.4 V differential every hold |
 
 The noise and loop benches give the floating nodes a dc level with noiseless elements and give no figure unless
 the operating point has the output common mode within 20 mV of 0.6 V, every OTA device saturated and the bottom
-plates within 1 mV of the outputs. The wake post script gives no figure unless the first hold flagged ready and the
+plates within 1 mV of the outputs. The OTA checks name each device's part by its gate net (benches/otaop.py), so
+they hold for the schematic and for the extraction, whose devices ngspice renumbers. The wake post script gives no figure unless the first hold flagged ready and the
 three after it are within 100 uV of their final values and 20 mV of the common mode.
 
 The sequencer bench releases pd at ten phases of the clock period and checks that ready rises on exactly the seventh
@@ -305,7 +333,8 @@ longest run by ngspice's analysis time: sfdr tt_sample_1, 2060 s of CPU
 - doc/mismatch.rst: the hold bench on 30 mismatch samples, written by `make mismatch` (tools/mismatch.py).
 - doc/model.rst: the real-number model, its parameters and how the model bench fits them.
 - doc/spectra.rst and doc/model_sfdr.png: the model's spectra, written by `make spectra` (model/spectra.py).
-- doc/sha_core_layout.png: the drawn core, written by `make layout`.
+- doc/sha_core_layout.png, doc/ota_layout.png and doc/cmfb_layout.png: the drawn core, OTA and CMFB, written by
+  `make layout`.
 - doc/spectrum_tt.png and doc/wake_tt.png: the SFDR spectrum and the wake-up at tt, drawn by tools/plots.py from
   the sign-off run of the results above (extracted core).
 - doc/loop_tt.png and doc/noise_tt.png: the loop gain of the hold feedback loop and the output noise density of the
