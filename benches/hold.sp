@@ -6,7 +6,10 @@ hold: full-scale levels, settling against a stretched hold, output common mode
 vdd vdd 0 {vdd}
 vref vcm 0 {vcm}
 vpd pd 0 0
-vpreset preset 0 0
+* The cmfb is preset for the first period, as seq holds it after power-up, and released just after the
+* clock edge at 100 ns. Left low from the start, the operating point (by ngspice's transient fallback
+* at ss_cold) could leave the cmfb charged with vcmc at vdd and the outputs railed.
+vpreset preset 0 pwl(0 {vdd} 100.2n {vdd} 100.4n 0)
 vhalf half 0 {vdd/2}
 
 * 14 clock periods, then the last hold is stretched to 1 us

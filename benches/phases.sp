@@ -6,7 +6,10 @@ phases: lead of the advanced phase at both ends of the input range
 vdd vdd 0 {vdd}
 vref vcm 0 {vcm}
 vpd pd 0 0
-vpreset preset 0 0
+* The cmfb is preset for the first period, as seq holds it after power-up, and released just after the
+* clock edge at 100 ns. Left low from the start, the operating point (by ngspice's transient fallback
+* at ss_cold) could leave the cmfb charged with vcmc at vdd and the outputs railed.
+vpreset preset 0 pwl(0 {vdd} 100.2n {vdd} 100.4n 0)
 vclk clk 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 100n)
 
 * input alternates -fs and +fs, changing in mid-hold

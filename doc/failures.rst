@@ -442,3 +442,16 @@ moved from 0.99407 to 0.99466. With a multiplier the OTA's ac response matches t
 and the hold bench at tt gives gain 0.99407 against 0.99407 and cm 2.48 against 2.47 mV, in 50 s with the core
 joined as well (hand runs of that bench's deck, schematic CMFB). signoff/ota.toml, signoff/cmfb.toml and
 signoff/sha_core.toml keep Magic's own netlists.
+
+Outputs railed at ss_cold after the OTA and CMFB were drawn
+-----------------------------------------------------------
+The first clean-clone run with the OTA and the CMFB extracted failed the hold and phases benches at ss_cold: gain
+0.043, output common mode 587 mV off and the summing node at -339 mV. At ss_cold the operating point of these
+benches converges only through ngspice's transient fallback, and with preset tied low from the start nothing set
+the charge on the CMFB's capacitors, so this time the fallback left vcmc at 1.09 V and the outputs at the rail,
+where the common-mode loop has no gain to recover. The sfdr bench at the same corner happened to start well
+(101.3 dBc). In the product seq holds preset high after power-up, so the hold, sfdr and phases benches now do the
+same for the first clock period: the operating point then has the outputs at vcm and vcmc at vbref through the
+preset switches. A hand run of that failed deck with the preset (ss_cold) gives gain 0.9955, settling 6.7 uV,
+cm 2.72 mV, and sum_min 71.9 mV in the phases deck. The model's step deck (model/step.sp, at tt only, where the
+operating point converges) still ties preset low.

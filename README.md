@@ -243,7 +243,8 @@ cell alone on the schematic at the five corners above, outside the bench.
 
 Every bench drives the inputs through 100 ohm and the clock with 200 ps edges, and loads the outputs with the next
 stage's sampling network (a bootstrapped switch on ph2 into 2.0 pF, far plate to a 0.3 V reference through an NMOS
-on ph2a, as in the MDAC that follows). Benches that do not exercise the wake-up tie preset low.
+on ph2a, as in the MDAC that follows). The hold, sfdr and phases benches hold preset high for the first clock period, as seq does after power-up,
+and release it just after the clock edge at 100 ns; the wake and power benches drive it from seq.
 
 | bench | deck | figures |
 |---|---|---|
