@@ -159,13 +159,13 @@ every corner but ss_cold. Hold pd high through such dips.
 Performance
 -----------
 
-The table holds the figures of the clean-clone run of commit b5fd957 (``bash .ci/run``, which runs ``signoff
+The table holds the figures of the clean-clone run of commit 7a7deb7 (``bash .ci/run``, which runs ``signoff
 run`` on signoff/sha.toml at every corner and on fixed-seed mismatch samples; it ended SIGNOFF OPEN, with
 ota_gain_swing the one open item). Worst is the
 worst figure over the corners (tt at 1.2 V and 27 C, ss_cold at 1.08 V and -40 C with the resistors and
 capacitors at wcs, ff_hot at 1.32 V and 85 C at bcs), and where names the corner that gave it. The benches of the
-whole circuit simulate the drawn core from its extracted layout (capacitance only) and the other analog blocks
-from their schematics, with estimated wire loads on the top-level routes. Noise is an estimate, because ngspice has
+whole circuit simulate the drawn core, OTA and CMFB from their extracted layouts (capacitance only) and the other
+analog blocks from their schematics, with estimated wire loads on the top-level routes. Noise is an estimate, because ngspice has
 no periodic noise analysis: 2kT(Cs + Cp)/Cs² for the charge that S_bp freezes on the whole summing node, with Cs
 and Cp measured by AC at the sampling instant, plus the OTA's hold-phase noise from .noise.
 
@@ -181,123 +181,123 @@ and Cp measured by AC at the sampling instant, plus the OTA's hold-phase noise f
      - source
    * - Hold gain, typical corner
      - at least 0.99, at most 1.01
-     - 0.99404
+     - 0.99409
      - V/V
      - tt
      - met
-     - extracted core
+     - extracted core, OTA and CMFB
    * - Hold gain
      - at least 0.99, at most 1.01
-     - 0.99260
+     - 0.99271
      - V/V
      - ff_hot
      - met
-     - extracted core
+     - extracted core, OTA and CMFB
    * - SFDR at 4.609 MHz full scale, typical corner
      - at least 70
-     - 99.866
+     - 99.694
      - dBc
      - tt
      - met
-     - extracted core
+     - extracted core, OTA and CMFB
    * - SFDR at 4.609 MHz full scale
      - at least 70
-     - 91.641
+     - 92.144
      - dBc
-     - ff_hot (ss_cold 101.40)
+     - ff_hot (ss_cold 101.85)
      - met
-     - extracted core
+     - extracted core, OTA and CMFB
    * - SFDR at 4.609 MHz full scale, mismatch samples
      - at least 70
-     - 98.948
+     - 98.536
      - dBc
-     - tt sample 3
+     - tt sample 2
      - met
-     - extracted core
+     - extracted core, OTA and CMFB
    * - SFDR stretch target
      - at least 76
-     - 91.641
+     - 92.144
      - dBc
      - ff_hot
      - met (stretch)
-     - extracted core
+     - extracted core, OTA and CMFB
    * - Settling error at the end of hold
      - at most 100
-     - 6.7
+     - 9.5
      - uV
-     - ss_cold
+     - ff_hot
      - met
-     - extracted core
+     - extracted core, OTA and CMFB
    * - Input-referred noise (estimate: 2kT/C plus hold-phase .noise)
      - at most 120
-     - 106.231
+     - 105.42
      - uV
-     - tt temp=85 (97.364 at 27 C)
+     - tt temp=85 (96.588 at 27 C)
      - met
-     - extracted core
+     - extracted core, OTA and CMFB
    * - Phase margin of the hold feedback loop
      - at least 55
-     - 83.161
+     - 82.429
      - deg
      - ff_hot
      - met
-     - extracted core
+     - extracted core, OTA and CMFB
    * - Phase margin of the common-mode feedback loop
      - at least 45
-     - 63.727
+     - 64.219
      - deg
      - tt
      - met
-     - extracted core
+     - extracted core, OTA and CMFB
    * - Output common-mode error from 0.6 V
      - at most 20
-     - 4.1635
+     - 2.7163
      - mV
      - ss_cold
      - met
-     - extracted core
+     - extracted core, OTA and CMFB
    * - Output common-mode error from 0.6 V, mismatch samples
      - at most 20
-     - 2.4771
+     - 1.1322
      - mV
-     - tt sample 5
+     - tt sample 7
      - met
-     - extracted core
+     - extracted core, OTA and CMFB
    * - Input-referred offset, sigma over mismatch samples (reported only)
      - no limit
-     - 0.85
+     - 1.0854
      - mV
      - tt, 8 samples
      - measured (stretch)
-     - extracted core
+     - extracted core, OTA and CMFB
    * - Lead of the advanced phase over the input-switch phase
      - at least 0
-     - 1.2688
+     - 1.2741
      - ns
      - ff_hot
      - met
-     - extracted core
+     - extracted core, OTA and CMFB
    * - Power-down release to first settled sample
      - at most 1000
      - 800.59
      - ns
      - ss_cold (tt 800.33, ff_hot 800.19)
      - met
-     - extracted core
+     - extracted core, OTA and CMFB
    * - Active power
      - at most 3
-     - 1.5546
+     - 1.556
      - mW
      - tt
      - met
-     - extracted core
+     - extracted core, OTA and CMFB
    * - Power-down supply current
      - at most 5
-     - 3.4759
+     - 3.4805
      - uA
      - ff_hot
      - met
-     - extracted core
+     - extracted core, OTA and CMFB
    * - Bias current after a slow supply ramp over that after a power-down release
      - at least 0.95, at most 1.05
      - 1
@@ -307,11 +307,11 @@ and Cp measured by AC at the sampling instant, plus the OTA's hold-phase noise f
      - bias schematic
    * - Model SFDR at 4.609 MHz full scale, typical corner
      - at least 70
-     - 98.411
+     - 99.214
      - dBc
      - tt
-     - met (1.46 dB from sfdr_tt)
-     - model, fitted on the extracted core
+     - met (0.48 dB from sfdr_tt)
+     - model, fitted on the extracted core, OTA and CMFB
    * - Failed checks of the sequencer bench
      - at most 0
      - 0
@@ -374,63 +374,63 @@ and Cp measured by AC at the sampling instant, plus the OTA's hold-phase noise f
      - dB
      - ff_hot
      - missed (out of reach, three records)
-     - OTA schematic
+     - extracted OTA
    * - SFDR at 4.609 MHz full scale, ff at 85 C and 1.08 V
      - at least 70
-     - 81.370
+     - 81.263
      - dBc
      - ff_hot vdd=1.08
      - met
-     - extracted core
+     - extracted core, OTA and CMFB
    * - SFDR at 4.609 MHz full scale, ss at 85 C and 1.08 V
      - at least 70
-     - 83.549
+     - 84.965
      - dBc
      - ss_cold temp=85
      - met
-     - extracted core
+     - extracted core, OTA and CMFB
    * - Input-referred noise (2kT(Cs + Cp)/Cs^2 plus hold-phase .noise), ss at 85 C
      - at most 120
-     - 99.634
+     - 99.054
      - uV
      - ss_cold temp=85
      - met
-     - extracted core
+     - extracted core, OTA and CMFB
    * - Input-referred noise (2kT(Cs + Cp)/Cs^2 plus hold-phase .noise), ff at 85 C
      - at most 120
-     - 114.274
+     - 113.16
      - uV
      - ff_hot temp=85
      - met
-     - extracted core
+     - extracted core, OTA and CMFB
    * - Power-down release to first settled sample, ss at 85 C and 1.08 V
      - at most 1000
      - 800.59
      - ns
      - ss_cold temp=85
      - met
-     - extracted core
+     - extracted core, OTA and CMFB
    * - Power-down release to first settled sample, ff at 85 C and 1.08 V
      - at most 1000
      - 800.33
      - ns
      - ff_hot vdd=1.08
      - met
-     - extracted core
+     - extracted core, OTA and CMFB
    * - Lowest summing-node voltage after the flip, full scale (S_bp gate at 0 V)
      - at least 0
-     - 79.751
+     - 71.9
      - mV
      - ss_cold
      - met
-     - extracted core
+     - extracted core, OTA and CMFB
    * - Lowest summing-node voltage after the flip, full scale, ff at 85 C and 1.08 V
      - at least 0
-     - 81.736
+     - 80.217
      - mV
      - ff_hot vdd=1.08
      - met
-     - extracted core
+     - extracted core, OTA and CMFB
    * - Largest gate-source voltage of a bootstrapped-switch device (the kit's rating)
      - at most 1.65
      - 1.4992
@@ -447,7 +447,7 @@ and Cp measured by AC at the sampling instant, plus the OTA's hold-phase noise f
      - por schematic
    * - Power-on reset held after the supply reaches 1.08 V, 1 ns and 50 us ramps, longest
      - at most 100
-     - 27.170
+     - 27.17
      - us
      - ss_cold
      - met
@@ -474,18 +474,22 @@ and Cp measured by AC at the sampling instant, plus the OTA's hold-phase noise f
      - met
      - por schematic
 
-The drawn core alone (signoff/sha_core.toml, in the same run, SIGNOFF PASS) passes the
-kit's DRC with zero errors and LVS, and samples the 4.609 MHz full-scale tone with an SFDR of 96.2 dBc at ss_cold
-and 112.8 dBc at best (row core_sfdr, at least 70 dBc, extracted core alone). Extracted, outp and outn carry
-111.16 fF and 111.12 fF of wiring (extraction of commit 88f7dd1; the core is drawn the same since).
+The drawn blocks alone pass in the same run, each SIGNOFF PASS with the kit's DRC at zero errors, LVS and its own
+row on Magic's netlist: the core samples the 4.609 MHz full-scale tone with an SFDR of 96.2 dBc at ss_cold and
+112.8 dBc at best (core_sfdr, at least 70 dBc), the OTA alone in the hold network has a phase margin of 80.7 deg at
+ff_hot and 82.6 deg at best (ota_phase_margin, at least 55 deg), and the CMFB alone leaves the output common mode
+3.9 mV from 0.6 V at ff_hot and 1.2 mV at best (cmfb_output_cm, at most 20 mV). Extracted, outp and outn carry
+111.16 fF and 111.12 fF of wiring in the core and 162.72 fF each in the OTA, and the OTA's inputs 41.52 fF and
+41.50 fF.
 
-In the clean-clone run the hold feedback factor is 0.680 at tt (noise bench, extracted core), with Cp of 0.86 pF
-a side at the sampling instant, and the real-number model's SFDR differs from the transistors' by 1.5 dB at tt
-(model 98.41 dBc against 99.87 dBc, goal model_agreement_db at most 3 dB). The block benches were run once at the crossings of the
-supply, temperature and process ranges on this circuit (doc/crossings_blocks.rst), and so were the hold and
-phases benches (doc/crossings.rst): every row is met there but the OTA's gain and the power-on reset at ss_bcs,
-with the settling at most 55.4 uV (ss, 85 C, 1.08 V). The 30-sample mismatch run (doc/mismatch.rst, offset sigma
-1.02 mV) is of commit b55b116, before the noise redesign and the new switches, and was not rerun.
+In the clean-clone run the hold feedback factor is 0.690 at tt (noise bench, extracted core, OTA and CMFB), with Cp
+of 0.83 pF a side at the sampling instant, the systematic offset at tt is -1.8 uV, and the real-number model's SFDR
+differs from the transistors' by 0.5 dB at tt (model 99.21 dBc against 99.69 dBc, goal model_agreement_db at most
+3 dB). The block benches were run once at the crossings of the supply, temperature and process ranges on this
+circuit (doc/crossings_blocks.rst), and so were the hold and phases benches (doc/crossings.rst): every row is met
+there but the OTA's gain and the power-on reset at ss_bcs, with the settling at most 47.3 uV (ss, 85 C, 1.08 V).
+The 30-sample mismatch run (doc/mismatch.rst) gives an offset sigma of 0.95 mV and a worst output common mode of
+1.99 mV.
 
 Curves
 ------
@@ -495,7 +499,7 @@ curve comes from ``make spectra`` and the layout from ``make layout``.
 
 .. figure:: spectrum_tt.png
 
-   Output spectrum at tt, 128 held samples of the 4.609 MHz full-scale tone (transistors, extracted core).
+   Output spectrum at tt, 128 held samples of the 4.609 MHz full-scale tone (transistors, extracted core, OTA and CMFB).
 
 .. figure:: model_sfdr.png
 
@@ -505,11 +509,11 @@ curve comes from ``make spectra`` and the layout from ``make layout``.
 .. figure:: wake_tt.png
 
    Wake-up at tt: the differential and common-mode output after a pd release just after a rising clock edge, and
-   ready (transistors, extracted core, routed seq).
+   ready (transistors, extracted core, OTA and CMFB, routed seq).
 
 .. figure:: loop_tt.png
 
-   Loop gain and phase of the hold feedback loop at tt (transistors, extracted core).
+   Loop gain and phase of the hold feedback loop at tt (transistors, extracted core, OTA and CMFB).
 
 .. figure:: noise_tt.png
 
@@ -519,22 +523,34 @@ curve comes from ``make spectra`` and the layout from ``make layout``.
 
    Layout of the drawn core, sha_core (495.8 um x 191.7 um).
 
+.. figure:: ota_layout.png
+
+   Layout of the drawn OTA (161.3 um x 98.2 um): PMOS sources and cascodes at the top, the input pair in ABBA over
+   BAAB between the tail halves, NMOS cascodes and fold sources at the bottom.
+
+.. figure:: cmfb_layout.png
+
+   Layout of the drawn CMFB (130.8 um x 178.4 um): refresh and sense capacitor arrays above the mirrored switch
+   rows.
+
 Open items
 ----------
 
 The project's own row on the OTA's differential gain over the 0.4 to 0.8 V output swing asks for 62 dB. The
 plain folded cascode on the kit's low-voltage NMOS gives 50.4 dB at tt, 52.2 dB at ss_cold and 48.6 dB at
-ff_hot (ota bench, schematic) after four recorded attempts on the earlier OTA (doc/failures.rst, three of them
+ff_hot (ota bench, extracted OTA; the same on the schematic) after four recorded attempts on the earlier OTA (doc/failures.rst, three of them
 recorded in doc/ota_gain). SFDR meets its rows with that gain. The row stays unmet on the pending list, so the IP
 is not signed off.
 
-The noise meets its rows, 106.2 uV at tt, 85 C and 114.3 uV at ff, 85 C (noise bench, extracted core), but not the
-design target of 100 uV at tt, 85 C. The charge that S_bp freezes on the summing node alone gives 84 uV there.
+The noise meets its rows, 105.4 uV at tt, 85 C and 113.2 uV at ff, 85 C (noise bench, extracted core, OTA and
+CMFB), but not the design target of 100 uV at tt, 85 C. The charge that S_bp freezes on the summing node alone gives
+83 uV there.
 
 The power-down current at ff_hot is 3.48 uA, under its limit of 5 uA but not the design aim of 3 uA.
 
 At ss_cold the operating points of the whole-circuit benches converge only through ngspice's transient fallback.
-The benches read after five to thirteen clock cycles, and the rows are met.
+The hold, sfdr and phases benches start with the CMFB preset for one clock period, as after power-up, so that the
+fallback finds the outputs at vcm; they read after five to thirteen clock cycles, and the rows are met.
 
 The sequencer counting from a por release has been simulated in Icarus, not at transistor level, and supply
 ramps slower than 50 us are not served by the power-on reset. At ss, -40 C, 1.08 V with the resistors and

@@ -23,36 +23,39 @@ main curves.
 
 ## Results
 
-The figures below come from the clean-clone run of commit b5fd957 (`bash .ci/run` with an empty HOME and the lock
-beside it), which passed in 4592 s (76.5 minutes) on this machine: SIGNOFF OPEN for signoff/sha.toml, with 39 of
+The figures below come from the clean-clone run of commit 7a7deb7 (`bash .ci/run` with an empty HOME and the lock
+beside it), which passed in 1635 s (27.3 minutes) on this machine: SIGNOFF OPEN for signoff/sha.toml, with 39 of
 its 40 spec items met and the one open item ota_gain_swing (out of reach, below), and SIGNOFF PASS for
-signoff/sha_core.toml. The commits after b5fd957 change documents alone. The benches of the whole circuit simulate the core (sha_core) from its extracted layout and
-the other blocks from their schematics. Noise is an estimate: 2kT(Cs + Cp)/Cs² for the charge that S_bp freezes on
-the summing node, with Cs and Cp fitted to the AC current into that node at the sampling instant, plus the
-hold-phase OTA noise from .noise. At ss_cold the operating points of the hold, sfdr and phases benches, and of the
-core alone, converge only through ngspice's transient fallback, which signoff notes.
+signoff/sha_core.toml, signoff/ota.toml and signoff/cmfb.toml. The benches of the whole circuit simulate the core,
+the OTA and the CMFB from their extracted layouts (capacitance only, each device's fingers joined by
+layout/merge.py) and the other blocks from their schematics, with estimated wire loads on the top-level routes
+between the blocks, which no extraction covers yet. Noise is an estimate: 2kT(Cs + Cp)/Cs² for the charge that S_bp
+freezes on the summing node, with Cs and Cp fitted to the AC current into that node at the sampling instant, plus
+the hold-phase OTA noise from .noise. At ss_cold the operating points of the hold, sfdr and phases benches, of the
+core alone and of the CMFB alone converge only through ngspice's transient fallback, which signoff notes; the hold,
+sfdr and phases benches start with the CMFB preset, so that the fallback finds the outputs at vcm.
 
 | row | limit | worst | unit | where | status | netlist |
 |---|---|---|---|---|---|---|
-| Hold gain, typical corner | at least 0.99, at most 1.01 | 0.99404 | V/V | tt | met | extracted core |
-| Hold gain | at least 0.99, at most 1.01 | 0.99260 | V/V | ff_hot | met | extracted core |
-| SFDR at 4.609 MHz full scale, typical corner | at least 70 | 99.866 | dBc | tt | met | extracted core |
-| SFDR at 4.609 MHz full scale | at least 70 | 91.641 | dBc | ff_hot (ss_cold 101.40) | met | extracted core |
-| SFDR at 4.609 MHz full scale, mismatch samples | at least 70 | 98.948 | dBc | tt sample 3 | met | extracted core |
-| SFDR stretch target | at least 76 | 91.641 | dBc | ff_hot | met (stretch) | extracted core |
-| Settling error at the end of hold | at most 100 | 6.7 | uV | ss_cold | met | extracted core |
-| Input-referred noise (estimate: 2kT/C plus hold-phase .noise) | at most 120 | 106.231 | uV | tt temp=85 (97.364 at 27 C) | met | extracted core |
-| Phase margin of the hold feedback loop | at least 55 | 83.161 | deg | ff_hot | met | extracted core |
-| Phase margin of the common-mode feedback loop | at least 45 | 63.727 | deg | tt | met | extracted core |
-| Output common-mode error from 0.6 V | at most 20 | 4.1635 | mV | ss_cold | met | extracted core |
-| Output common-mode error from 0.6 V, mismatch samples | at most 20 | 2.4771 | mV | tt sample 5 | met | extracted core |
-| Input-referred offset, sigma over mismatch samples (reported only) | no limit | 0.85 | mV | tt, 8 samples | measured (stretch) | extracted core |
-| Lead of the advanced phase over the input-switch phase | at least 0 | 1.2688 | ns | ff_hot | met | extracted core |
-| Power-down release to first settled sample | at most 1000 | 800.59 | ns | ss_cold (tt 800.33, ff_hot 800.19) | met | extracted core |
-| Active power | at most 3 | 1.5546 | mW | tt | met | extracted core |
-| Power-down supply current | at most 5 | 3.4759 | uA | ff_hot | met | extracted core |
+| Hold gain, typical corner | at least 0.99, at most 1.01 | 0.99409 | V/V | tt | met | extracted core, OTA and CMFB |
+| Hold gain | at least 0.99, at most 1.01 | 0.99271 | V/V | ff_hot | met | extracted core, OTA and CMFB |
+| SFDR at 4.609 MHz full scale, typical corner | at least 70 | 99.694 | dBc | tt | met | extracted core, OTA and CMFB |
+| SFDR at 4.609 MHz full scale | at least 70 | 92.144 | dBc | ff_hot (ss_cold 101.85) | met | extracted core, OTA and CMFB |
+| SFDR at 4.609 MHz full scale, mismatch samples | at least 70 | 98.536 | dBc | tt sample 2 | met | extracted core, OTA and CMFB |
+| SFDR stretch target | at least 76 | 92.144 | dBc | ff_hot | met (stretch) | extracted core, OTA and CMFB |
+| Settling error at the end of hold | at most 100 | 9.5 | uV | ff_hot | met | extracted core, OTA and CMFB |
+| Input-referred noise (estimate: 2kT/C plus hold-phase .noise) | at most 120 | 105.42 | uV | tt temp=85 (96.588 at 27 C) | met | extracted core, OTA and CMFB |
+| Phase margin of the hold feedback loop | at least 55 | 82.429 | deg | ff_hot | met | extracted core, OTA and CMFB |
+| Phase margin of the common-mode feedback loop | at least 45 | 64.219 | deg | tt | met | extracted core, OTA and CMFB |
+| Output common-mode error from 0.6 V | at most 20 | 2.7163 | mV | ss_cold | met | extracted core, OTA and CMFB |
+| Output common-mode error from 0.6 V, mismatch samples | at most 20 | 1.1322 | mV | tt sample 7 | met | extracted core, OTA and CMFB |
+| Input-referred offset, sigma over mismatch samples (reported only) | no limit | 1.0854 | mV | tt, 8 samples | measured (stretch) | extracted core, OTA and CMFB |
+| Lead of the advanced phase over the input-switch phase | at least 0 | 1.2741 | ns | ff_hot | met | extracted core, OTA and CMFB |
+| Power-down release to first settled sample | at most 1000 | 800.59 | ns | ss_cold (tt 800.33, ff_hot 800.19) | met | extracted core, OTA and CMFB |
+| Active power | at most 3 | 1.556 | mW | tt | met | extracted core, OTA and CMFB |
+| Power-down supply current | at most 5 | 3.4805 | uA | ff_hot | met | extracted core, OTA and CMFB |
 | Bias current after a slow supply ramp over that after a power-down release | at least 0.95, at most 1.05 | 1 | A/A | tt, ss_cold, ff_hot | met | bias schematic |
-| Model SFDR at 4.609 MHz full scale, typical corner | at least 70 | 98.411 | dBc | tt | met (1.46 dB from sfdr_tt) | model, fitted on the extracted core |
+| Model SFDR at 4.609 MHz full scale, typical corner | at least 70 | 99.214 | dBc | tt | met (0.48 dB from sfdr_tt) | model, fitted on the extracted core, OTA and CMFB |
 | Failed checks of the sequencer bench | at most 0 | 0 |  | tt | met | RTL in Icarus, with the model |
 | Checks made by the sequencer bench | at least 1 | 2692 |  | tt | met | RTL in Icarus, with the model |
 | Output bits unknown after reset in Icarus | at most 0 | 0 |  | tt | met | RTL in Icarus |
@@ -61,43 +64,48 @@ core alone, converge only through ngspice's transient fallback, which signoff no
 | Hold slack, slow corner, 5% derate | at least 0 | 0.3826 | ns | slow | met | routed seq (stock flow) |
 | Setup slack, fast corner, 5% derate | at least 0 | 24.602 | ns | fast | met | routed seq (stock flow) |
 | Hold slack, fast corner, 5% derate | at least 0 | 0.0979 | ns | fast | met | routed seq (stock flow) |
-| OTA differential gain, lowest over the 0.4 to 0.8 V output swing | at least 62 | 48.568 | dB | ff_hot | missed (out of reach, three records) | OTA schematic |
-| SFDR at 4.609 MHz full scale, ff at 85 C and 1.08 V | at least 70 | 81.370 | dBc | ff_hot vdd=1.08 | met | extracted core |
-| SFDR at 4.609 MHz full scale, ss at 85 C and 1.08 V | at least 70 | 83.549 | dBc | ss_cold temp=85 | met | extracted core |
-| Input-referred noise (2kT(Cs + Cp)/Cs^2 plus hold-phase .noise), ss at 85 C | at most 120 | 99.634 | uV | ss_cold temp=85 | met | extracted core |
-| Input-referred noise (2kT(Cs + Cp)/Cs^2 plus hold-phase .noise), ff at 85 C | at most 120 | 114.274 | uV | ff_hot temp=85 | met | extracted core |
-| Power-down release to first settled sample, ss at 85 C and 1.08 V | at most 1000 | 800.59 | ns | ss_cold temp=85 | met | extracted core |
-| Power-down release to first settled sample, ff at 85 C and 1.08 V | at most 1000 | 800.33 | ns | ff_hot vdd=1.08 | met | extracted core |
-| Lowest summing-node voltage after the flip, full scale (S_bp gate at 0 V) | at least 0 | 79.751 | mV | ss_cold | met | extracted core |
-| Lowest summing-node voltage after the flip, full scale, ff at 85 C and 1.08 V | at least 0 | 81.736 | mV | ff_hot vdd=1.08 | met | extracted core |
+| OTA differential gain, lowest over the 0.4 to 0.8 V output swing | at least 62 | 48.568 | dB | ff_hot | missed (out of reach, three records) | extracted OTA |
+| SFDR at 4.609 MHz full scale, ff at 85 C and 1.08 V | at least 70 | 81.263 | dBc | ff_hot vdd=1.08 | met | extracted core, OTA and CMFB |
+| SFDR at 4.609 MHz full scale, ss at 85 C and 1.08 V | at least 70 | 84.965 | dBc | ss_cold temp=85 | met | extracted core, OTA and CMFB |
+| Input-referred noise (2kT(Cs + Cp)/Cs^2 plus hold-phase .noise), ss at 85 C | at most 120 | 99.054 | uV | ss_cold temp=85 | met | extracted core, OTA and CMFB |
+| Input-referred noise (2kT(Cs + Cp)/Cs^2 plus hold-phase .noise), ff at 85 C | at most 120 | 113.16 | uV | ff_hot temp=85 | met | extracted core, OTA and CMFB |
+| Power-down release to first settled sample, ss at 85 C and 1.08 V | at most 1000 | 800.59 | ns | ss_cold temp=85 | met | extracted core, OTA and CMFB |
+| Power-down release to first settled sample, ff at 85 C and 1.08 V | at most 1000 | 800.33 | ns | ff_hot vdd=1.08 | met | extracted core, OTA and CMFB |
+| Lowest summing-node voltage after the flip, full scale (S_bp gate at 0 V) | at least 0 | 71.9 | mV | ss_cold | met | extracted core, OTA and CMFB |
+| Lowest summing-node voltage after the flip, full scale, ff at 85 C and 1.08 V | at least 0 | 80.217 | mV | ff_hot vdd=1.08 | met | extracted core, OTA and CMFB |
 | Largest gate-source voltage of a bootstrapped-switch device (the kit's rating) | at most 1.65 | 1.4992 | V | ff_hot | met | bootsw schematic |
 | Power-on reset held after the supply reaches 1.08 V, 1 ns and 50 us ramps, shortest | at least 2 | 10.625 | us | ff_hot | met | por schematic |
-| Power-on reset held after the supply reaches 1.08 V, 1 ns and 50 us ramps, longest | at most 100 | 27.170 | us | ss_cold | met | por schematic |
+| Power-on reset held after the supply reaches 1.08 V, 1 ns and 50 us ramps, longest | at most 100 | 27.17 | us | ss_cold | met | por schematic |
 | Power-on reset held after the supply reaches 1.08 V, shortest, ff at -40 C and 1.32 V | at least 2 | 5.9868 | us | ff_hot temp=-40 | met | por schematic |
 | Power-on reset held after the supply reaches 1.08 V, longest, ss at 85 C and 1.08 V | at most 100 | 39.306 | us | ss_cold temp=85 | met | por schematic |
 | Power-on reset cell supply current once settled | at most 100 | 12.803 | nA | ff_hot | met | por schematic |
 
-The drawn core alone (signoff/sha_core.toml, in the same clean-clone run) ends SIGNOFF PASS: DRC with zero errors, LVS match, extraction, the layout fault caught by LVS, and its own row:
+The drawn blocks alone (signoff/sha_core.toml, signoff/ota.toml and signoff/cmfb.toml, in the same clean-clone run)
+each end SIGNOFF PASS: DRC with zero errors, LVS match, extraction, the layout faults of the core and the OTA caught
+by LVS, and their own rows, on Magic's netlists:
 
-| row | limit | worst | unit | where | status | netlist |
-|---|---|---|---|---|---|---|
-| SFDR of the charge sampled by the core alone at 4.609 MHz full scale | at least 70 | 96.211 | dBc | ss_cold | met (112.84 at best) | extracted core alone |
+| row | limit | tt | ss_cold | ff_hot | unit | status | netlist |
+|---|---|---|---|---|---|---|---|
+| SFDR of the charge sampled by the core alone at 4.609 MHz full scale | at least 70 | 112.85 | 96.211 | 101.61 | dBc | met | extracted core alone |
+| Phase margin of the drawn OTA alone in the hold feedback network | at least 55 | 81.942 | 82.645 | 80.677 | deg | met | extracted OTA alone |
+| Output common-mode error from 0.6 V at the end of hold, the drawn CMFB alone | at most 20 | 1.7445 | 1.2461 | 3.9150 | mV | met | extracted CMFB with the OTA, core and bias schematics |
 
-Extracted, outp and outn carry 111.16 fF and 111.12 fF of wiring (5.8 fF each to ph1), and xp and xn 76.37 fF and
-76.73 fF (read from the extraction of commit 88f7dd1; the core has been drawn the same since). The hold feedback
-factor is 0.680 at tt (noise bench), Cp 0.86 pF a side at 27 C and 0.85 pF at 85 C. The offset sigma over the 8
-mismatch samples of the hold bench is 0.85 mV (sample standard deviation of their offset_mv). The noise target of
-100 uV at tt, 85 C is not reached (106.2 uV, doc/failures.rst). The aim of 3 uA for the power-down current at
-ff_hot is not reached either (3.48 uA, limit 5 uA). The bias start-up's margin, injection_off_mv of the startup
-bench, is 298, 354 and 260 mV at tt, ss_cold and ff_hot.
+The extracted wiring of each block is in the Layout section below. On the extracted OTA the hold feedback factor is
+0.690 at tt (noise bench, 0.680 with the OTA schematic before), with Cp 0.83 pF a side at 27 C and 0.82 pF at 85 C,
+and the systematic offset, the hold bench's offset at tt with no mismatch sample, is -1.8 uV. The offset sigma over
+the 8 mismatch samples of the hold bench is 1.09 mV (sample standard deviation of their offset_mv), and 0.95 mV over
+the 30 samples of doc/mismatch.rst. The noise target of 100 uV at tt, 85 C is not reached (105.4 uV,
+doc/failures.rst). The aim of 3 uA for the power-down current at ff_hot is not reached either (3.48 uA, limit 5 uA).
+The bias start-up's margin, injection_off_mv of the startup bench, is 298, 354 and 260 mV at tt, ss_cold and
+ff_hot.
 
-`signoff run signoff/sha.toml --release` was run once on commit b5fd957, in a second clean clone beside the
-clean-clone run and at the lowest priority (nice 19). It ended SIGNOFF FAIL, but not on the circuit: starved of the
+`signoff run signoff/sha.toml --release` was run once on commit b5fd957, before the OTA and the CMFB were drawn,
+in a second clean clone beside the clean-clone run and at the lowest priority (nice 19). It ended SIGNOFF FAIL, but not on the circuit: starved of the
 processor while CI ran, the hold bench at tt and the sfdr bench at tt and its four mismatch samples passed their
 wall-clock time-outs (30 and 60 minutes), so spec gave 32 of 40 with seven errors and the goal model_agreement_db
 had no sfdr_tt to compare. The other 32 items met as in CI, lock and faults (3 of 3) passed, and ota_gain_swing
-stood as open under the release, since it names its out_of_reach records. A release run on an idle machine, which
-takes about 75 minutes here, was not made.
+stood as open under the release, since it names its out_of_reach records. No release run was made on the
+present circuit.
 
 Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C,
 bcs). The rows of the project's own are the OTA gain over the output swing (ota_gain_swing), the lowest
@@ -107,9 +115,9 @@ noise_fast_hot), the wake-up at the two hot, low-supply crossings (wake_slow_hot
 wake_fast_hot_low_supply), the bootstrapped switch's largest gate-source voltage (bootsw_vgs) and the power-on
 reset's hold time and idle current (por_hold_min, por_hold_max, their two crossings, por_idle). The block benches
 at the crossings are in doc/crossings_blocks.rst and the shortest bench of each block, hold and phases among them,
-in doc/crossings.rst (both on the present circuit), and a 30-sample mismatch run of an earlier circuit in
-doc/mismatch.rst, outside CI. At the crossings every row is met but the OTA gain (46.7 dB at worst, ff, 85 C,
-1.08 V) and the por bench at ss_bcs (pending); the settling is 55.4 uV at worst (ss, 85 C, 1.08 V).
+in doc/crossings.rst (both on the present circuit), and a 30-sample mismatch run in doc/mismatch.rst, outside
+CI. At the crossings every row is met but the OTA gain (46.7 dB at worst, ff, 85 C,
+1.08 V) and the por bench at ss_bcs (pending); the settling is 47.3 uV at worst (ss, 85 C, 1.08 V).
 
 ![core layout](doc/sha_core_layout.png)
 
@@ -288,35 +296,32 @@ the fast one, with the SDC's 5% derate, early and late. pd and por are asynchron
 
 ## Run times
 
-Wall time of each bench run of the clean-clone run of commit b5fd957 (`bash .ci/run` on 8 cores), read from its run
-folders by tools/runtimes.py. signoff/sha.toml and signoff/sha_core.toml ran side by side, eight runs at a time
-each, and a release run of the same commit and a crossings run went on beside them at the lowest priority. The
-whole .ci/run took 4592 s (76.5 minutes): the tests 57 s, the flow and the layout about 2 minutes, the spec of
-sha.toml 4008 s and its faults 414 s. That is inside the 120-minute limit but not the 45-minute aim. This machine
-simulates the whole circuit about twice as slowly as the machine of the CI run that took 37 minutes (the hold
-bench 157 to 168 s there), and the sfdr bench's nine runs of 14 us (corners, mismatch samples and the two
-crossings) are now the longest part: about 1950 s each with the two configurations side by side. The hold, wake
-and power benches take steps of up to 1 ns between the clock edges instead of their print step (0.1 ns), which
-halved the wake and power runs (wake 1630 to 910 s, power 1440 to 750 s) and changed the figures by less than
-their last printed digit or two (hold at tt: settling 1.8 to 1.6 uV, cm 1.789 to 1.726 mV; power at ff_hot: pd
-current 3.416 to 3.421 uA on the same circuit). The sfdr bench gained nothing from larger steps (1395 s with 2 ns,
-1346 s with 5 ns, against 1415 s), since its steps near the clock edges set its time.
+Wall time of each bench run of the clean-clone run of commit 7a7deb7 (`bash .ci/run` on 8 cores), read from its run
+folders by tools/runtimes.py. The four configurations ran side by side, eight runs at a time each, and a crossings
+run went on beside them at the lowest priority. The whole .ci/run took 1635 s (27.3 minutes): the tests 35 s, the
+flow, the layouts and their extractions about 2 minutes, the spec of sha.toml 1355 s and its faults 160 s. The
+benches simulate the joined netlists of the drawn blocks, and the sfdr runs take about a third of their time in
+the clean-clone run of b5fd957 (about 1950 s each, with the core's netlist a device a finger and the OTA and CMFB
+schematics), so the run is now inside the 45-minute aim.
 
 | bench | tt | ss_cold | ff_hot | mismatch and other runs |
 |---|---|---|---|---|
-| bootsw | 12 s | 13 s | 11 s |  |
-| hold | 239 s | 227 s | 240 s | 8 runs, 185 to 261 s |
-| loop | 57 s | 49 s | 49 s |  |
-| noise |  |  |  | 4 runs, 26 to 49 s |
-| ota | 9 s | 14 s | 12 s |  |
-| phases | 239 s | 250 s | 257 s | 1 runs, 222 to 222 s |
-| por | 7 s | 8 s | 8 s | 2 runs, 7 to 8 s |
-| power | 749 s |  | 707 s |  |
-| sfdr | 1967 s | 1953 s | 1947 s | 6 runs, 1571 to 2064 s |
-| startup | 2 s | 2 s | 2 s |  |
-| wake | 993 s | 909 s | 913 s | 2 runs, 872 to 945 s |
+| bootsw | 7 s | 7 s | 7 s |  |
+| hold | 106 s | 111 s | 105 s | 8 runs, 53 to 96 s |
+| loop | 9 s | 9 s | 8 s |  |
+| noise |  |  |  | 4 runs, 5 to 12 s |
+| ota | 7 s | 8 s | 6 s |  |
+| phases | 71 s | 71 s | 70 s | 1 run, 67 s |
+| por | 5 s | 5 s | 4 s | 2 runs, 4 s each |
+| power | 302 s |  | 306 s |  |
+| sfdr | 642 s | 650 s | 634 s | 6 runs, 461 to 645 s |
+| startup | 1 s | 1 s | 1 s |  |
+| wake | 413 s | 413 s | 409 s | 2 runs, 343 to 396 s |
+| core (sha_core.toml) | 440 s | 423 s | 434 s |  |
+| ota_alone (ota.toml) | 7 s | 26 s | 29 s |  |
+| cmfb_alone (cmfb.toml) | 87 s | 100 s | 91 s |  |
 
-longest run by ngspice's analysis time: sfdr tt_sample_1, 2060 s of CPU
+The longest run by ngspice's analysis time was sfdr at ss_cold, 649 s of CPU.
 
 ## Documents
 
@@ -337,7 +342,7 @@ longest run by ngspice's analysis time: sfdr tt_sample_1, 2060 s of CPU
 - doc/sha_core_layout.png, doc/ota_layout.png and doc/cmfb_layout.png: the drawn core, OTA and CMFB, written by
   `make layout`.
 - doc/spectrum_tt.png and doc/wake_tt.png: the SFDR spectrum and the wake-up at tt, drawn by tools/plots.py from
-  the sign-off run of the results above (extracted core).
+  the sign-off run of the results above (extracted core, OTA and CMFB).
 - doc/loop_tt.png and doc/noise_tt.png: the loop gain of the hold feedback loop and the output noise density of the
   hold (a .noise estimate, without the sampled kT/C) at tt, 27 C, drawn by tools/plots.py from the same sign-off run
-  (extracted core).
+  (extracted core, OTA and CMFB).
