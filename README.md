@@ -182,8 +182,8 @@ The core, the OTA and the CMFB are drawn by short gdstk scripts from the kit's P
 and cmfb.py, with the shared helpers in layout/draw.py), each DRC clean and LVS matched in its own configuration of
 kind analog. The whole-circuit benches simulate their extractions (capacitance only). Magic writes one device a
 finger, 736 transistors for the OTA, so layout/merge.py joins the fingers of each device into one instance with a
-multiplier and the average junction areas, keeping every capacitor; that netlist runs the hold bench at tt about
-three times faster and gives the same figures (doc/failures.rst). The configurations of the blocks alone keep
+multiplier and the average junction areas, keeping every capacitor. With the OTA and the core joined, the hold
+bench's deck at tt ran in 50 s against 223 s with Magic's OTA, and gave the same figures (doc/failures.rst). The configurations of the blocks alone keep
 Magic's own netlists.
 
 | block | size | matching | extracted wiring (capacitance only) |
