@@ -183,8 +183,8 @@ and cmfb.py, with the shared helpers in layout/draw.py), each DRC clean and LVS 
 kind analog. The whole-circuit benches simulate their extractions (capacitance only). Magic writes one device a
 finger, 736 transistors for the OTA, so layout/merge.py joins the fingers of each device into one instance with a
 multiplier and the average junction areas, keeping every capacitor. With the OTA and the core joined, the hold
-bench's deck at tt ran in 50 s against 223 s with Magic's netlists of both, and gave the same figures (doc/failures.rst). The configurations of the blocks alone keep
-Magic's own netlists.
+bench's deck at tt ran in 50 s against 223 s with Magic's netlists of both, and gave the same figures
+(doc/failures.rst). The configurations of the blocks alone keep Magic's own netlists.
 
 | block | size | matching | extracted wiring (capacitance only) |
 |---|---|---|---|
