@@ -99,13 +99,10 @@ doc/failures.rst). The aim of 3 uA for the power-down current at ff_hot is not r
 The bias start-up's margin, injection_off_mv of the startup bench, is 298, 354 and 260 mV at tt, ss_cold and
 ff_hot.
 
-`signoff run signoff/sha.toml --release` was run once on commit b5fd957, before the OTA and the CMFB were drawn,
-in a second clean clone beside the clean-clone run and at the lowest priority (nice 19). It ended SIGNOFF FAIL, but not on the circuit: starved of the
-processor while CI ran, the hold bench at tt and the sfdr bench at tt and its four mismatch samples passed their
-wall-clock time-outs (30 and 60 minutes), so spec gave 32 of 40 with seven errors and the goal model_agreement_db
-had no sfdr_tt to compare. The other 32 items met as in CI, lock and faults (3 of 3) passed, and ota_gain_swing
-stood as open under the release, since it names its out_of_reach records. No release run was made on the
-present circuit.
+`signoff run signoff/sha.toml --release` was run once on commit 62aea8e (the figures above with documents since),
+in a clean clone on an otherwise idle machine after `make seq layout`. It ended SIGNOFF OPEN (exit 0) in 1678 s:
+spec 39 of 40, lock, goals (model_agreement_db 0.48) and faults (3 of 3) passed, and ota_gain_swing stood as open
+under the release, since it names its out_of_reach records.
 
 Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C,
 bcs). The rows of the project's own are the OTA gain over the output swing (ota_gain_swing), the lowest
