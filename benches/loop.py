@@ -33,9 +33,7 @@ def phase_margin(frequency, gain):
 
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    errors = otaop.unsaturated(folder, "loop")
-    if errors:
-        raise SystemExit("loop: " + "; ".join(errors))
+    otaop.check(folder, "loop")
     margins = {}
     for name in ("dm_hold", "cm_hold", "cm_sampling"):
         margins[name], crossover = phase_margin(*loop_gain(os.path.join(folder, f"{name}.txt")))

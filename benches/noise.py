@@ -108,12 +108,10 @@ def groups(entries, total, parts):
 
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    errors = otaop.unsaturated(folder, "noise")
-    if errors:
-        raise SystemExit("noise: " + "; ".join(errors))
+    parts = otaop.check(folder, "noise")
     cs, cp = capacitances(os.path.join(folder, "sampling_current.txt"), os.path.join(folder, "sampling_input.txt"))
     kelvin, ota, entries = totals(os.path.join(folder, "totals.txt"))
-    power = groups(entries, ota, otaop.parts(folder, "noise"))
+    power = groups(entries, ota, parts)
 
     # S_bp freezes kT (Cs + Cp) of charge noise a side, which the hold returns across Cs; two sides
     sampled = 2 * BOLTZMANN * kelvin * (cs + cp) / cs ** 2

@@ -41,9 +41,7 @@ def summary(devices, point):
 
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    errors = otaop.unsaturated(folder, "ota", table="ota_centre.txt")
-    if errors:
-        raise SystemExit("ota: " + "; ".join(errors))
+    otaop.check(folder, "ota", table="ota_centre.txt")
     devices = otaop.devices(os.path.join(folder, "cells.spice"), "ota")
     inoise, kelvin = white(os.path.join(folder, "ota_white.txt"))
 

@@ -57,15 +57,11 @@ noise v(outp,outn) vid lin 1 20meg 20meg
 let white = inoise_spectrum
 echo "inoise $&white kelvin $&op1.tk" > ota_white.txt
 
-foreach point $vidlo $vidhi
-  alter vid dc = $point
-  op
-  let vout = v(outp) - v(outn)
-  if vout < 0
-    show all : ids gm vds vdss > ota_low.txt
-  else
-    show all : ids gm vds vdss > ota_high.txt
-  end
-end
+alter vid dc = $vidlo
+op
+show all : ids gm vds vdss > ota_low.txt
+alter vid dc = $vidhi
+op
+show all : ids gm vds vdss > ota_high.txt
 .endc
 .end

@@ -94,3 +94,11 @@ def unsaturated(folder, tool, netlist=None, table="ota_op.txt"):
         if values["vds"] < values["vdss"]:
             errors.append(f"{name} ({role}) is not saturated, vds {values['vds']:.4g} vdsat {values['vdss']:.4g}")
     return errors
+
+
+def check(folder, tool, netlist=None, table="ota_op.txt"):
+    # stops the post script on any ota device out of saturation, else gives each device's part
+    errors = unsaturated(folder, tool, netlist, table)
+    if errors:
+        raise SystemExit(f"{tool}: " + "; ".join(errors))
+    return parts(folder, tool, netlist)

@@ -256,9 +256,7 @@ def fit(folder, header, netlist, vdd, vcm, kelvin):
 
     # hold loop crossover
     run, _ = simulate("loop", ROOT / "benches/loop.sp", folder, header, netlist)
-    errors = otaop.unsaturated(run, "model", netlist)
-    if errors:
-        raise SystemExit("model: " + "; ".join(errors))
+    otaop.check(run, "model", netlist)
     _, crossover = loop.phase_margin(*loop.loop_gain(run / "dm_hold.txt"))
     parameters["tau"] = 1e9 / (2 * np.pi * crossover)
 

@@ -82,3 +82,11 @@ def test_unknown_gate_net_fails(tmp_path):
     post.ota_point(tmp_path, netlist)
     with pytest.raises(SystemExit):
         otaop.parts(tmp_path, "test")
+
+
+def test_check_gives_the_parts_or_stops(tmp_path):
+    post.ota_point(tmp_path, EXTRACTED)
+    assert otaop.check(tmp_path, "test")["x1"] == "pair"
+    post.ota_point(tmp_path, EXTRACTED, vds={"x3": 0.01})
+    with pytest.raises(SystemExit, match="test: x3 .fold. is not saturated"):
+        otaop.check(tmp_path, "test")
