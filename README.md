@@ -26,7 +26,9 @@ main curves.
 The figures below come from the clean-clone run of commit 7a7deb7 (`bash .ci/run` with an empty HOME and the lock
 beside it), which passed in 1635 s (27.3 minutes) on this machine: SIGNOFF OPEN for signoff/sha.toml, with 39 of
 its 40 spec items met and the one open item ota_gain_swing (out of reach, below), and SIGNOFF PASS for
-signoff/sha_core.toml, signoff/ota.toml and signoff/cmfb.toml. The benches of the whole circuit simulate the core,
+signoff/sha_core.toml, signoff/ota.toml and signoff/cmfb.toml. The last clean-clone run, of commit aeb52d6 (the
+post scripts' saturation check gathered into one function), passed in 1748 s with the same verdicts and every
+figure of signoff/sha.toml equal. The benches of the whole circuit simulate the core,
 the OTA and the CMFB from their extracted layouts (capacitance only, each device's fingers joined by
 layout/merge.py) and the other blocks from their schematics, with estimated wire loads on the top-level routes
 between the blocks, which no extraction covers yet. Noise is an estimate: 2kT(Cs + Cp)/Cs² for the charge that S_bp
