@@ -156,6 +156,13 @@ On a ramp slower than 50 us, por can fall before vdd reaches 1.08 V (at about 0.
 ramp gives a new por. A dip that stays above 0.3 V leaves por low, and a dip to 0.1 V for 10 us gives a new por at
 every corner but ss_cold. Hold pd high through such dips.
 
+Over-range
+----------
+
+An input up to 10% beyond full scale (+-0.44 V differential) is held at its value, with each output about 0.22 V
+from vcm and so outside the 0.4 to 0.8 V range. The sample that follows settles as any other (row
+overrange_recovery in the performance table).
+
 Performance
 -----------
 
@@ -473,6 +480,16 @@ and Cp measured by AC at the sampling instant, plus the OTA's hold-phase noise f
      - ff_hot
      - met
      - por schematic
+   * - Error of the first sample after a 10% over-range, full-scale step back
+     - at most 100
+     - 12.9
+     - uV
+     - ff_hot (tt 2.3, ss_cold 6.6)
+     - met
+     - extracted core, OTA and CMFB
+
+The over-range row is newer than that run. Its figures come from the overrange bench alone at the three corners
+(``signoff sim`` on commit 539effd, extracted core, OTA and CMFB).
 
 The drawn blocks alone pass in the same run, each SIGNOFF PASS with the kit's DRC at zero errors, LVS and its own
 row on Magic's netlist: the core samples the 4.609 MHz full-scale tone with an SFDR of 96.2 dBc at ss_cold and

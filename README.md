@@ -112,7 +112,12 @@ summing-node voltage after the flip (summing_node_min, and at ff, 85 C, 1.08 V),
 crossings (sfdr_fast_hot_low_supply, sfdr_slow_hot_low_supply), noise at ss and ff at 85 C (noise_slow_hot,
 noise_fast_hot), the wake-up at the two hot, low-supply crossings (wake_slow_hot_low_supply,
 wake_fast_hot_low_supply), the bootstrapped switch's largest gate-source voltage (bootsw_vgs) and the power-on
-reset's hold time and idle current (por_hold_min, por_hold_max, their two crossings, por_idle). The block benches
+reset's hold time and idle current (por_hold_min, por_hold_max, their two crossings, por_idle), and the first
+sample after a 10% over-range (overrange_recovery). That row is newer than the clean-clone run. The overrange bench
+alone (`signoff sim signoff/sha.toml overrange --samples 0` on commit 539effd, extracted core, OTA and CMFB) gives
+2.3, 6.6 and 12.9 uV at tt, ss_cold and ff_hot, where the hold bench run the same way gives a settle_uv of 4.3,
+6.7 and 9.5 uV. The same deck with the over-range samples at full scale (+-0.4 V) also gives 12.9 uV at ff_hot,
+so the present circuit carries no error from the over-range into the next sample. The block benches
 at the crossings are in doc/crossings_blocks.rst and the shortest bench of each block, hold and phases among them,
 in doc/crossings.rst (both on the present circuit), and a 30-sample mismatch run in doc/mismatch.rst, outside
 CI. At the crossings every row is met but the OTA gain (46.7 dB at worst, ff, 85 C,
@@ -250,7 +255,7 @@ cell alone on the schematic at the five corners above, outside the bench.
 
 Every bench drives the inputs through 100 ohm and the clock with 200 ps edges, and loads the outputs with the next
 stage's sampling network (a bootstrapped switch on ph2 into 2.0 pF, far plate to a 0.3 V reference through an NMOS
-on ph2a, as in the MDAC that follows). The hold, sfdr and phases benches hold preset high for the first clock period, as seq does after power-up,
+on ph2a, as in the MDAC that follows). The hold, sfdr, phases and overrange benches hold preset high for the first clock period, as seq does after power-up,
 and release it just after the clock edge at 100 ns; the wake and power benches drive it from seq.
 
 | bench | deck | figures |
@@ -260,6 +265,7 @@ and release it just after the clock edge at 100 ns; the wake and power benches d
 | noise | benches/noise.sp, benches/noise.py | noise_uv, the sampled term 2kT(Cs + Cp)/Cs² (sampled_uv) with Cs and Cp fitted to the AC current into the summing nodes at the sampling instant (cs_pf, cp_pf), and the hold's OTA term (ota_uv) read across the next-stage capacitors, with each device group's share (pair_uv, fold_uv, ncas_uv, pmos_uv, switches_uv, cmfb_uv, bias_uv, other_uv); beta (hold feedback factor at 100 MHz); the output density into noise.txt |
 | loop | benches/loop.sp, benches/loop.py | pm_deg, cm_pm_deg by double injection, differential at the OTA inputs, common mode at the CMFB output |
 | phases | benches/phases.sp | advance_ns (the summing-node switch driver's output against the input switch's gate), sum_min_mv |
+| overrange | benches/overrange.sp | recover_uv, the worse of recover_pos_uv and recover_neg_uv. Each is the first sample back at the opposite full scale (-0.4 V or +0.4 V differential) after five held 10% over it (+0.44 V or -0.44 V), against the same input two samples later, read 300 ns into a stretched hold. over_pos_mv and over_neg_mv are the last over-range samples |
 | wake | benches/wake.sp, benches/wake.py | wake_ns, the later of two releases of pd, 0.2 ns after and 1 ns before a rising clock edge, each from the operating point in power-down, with the routed netlist of seq |
 | power | benches/power.sp | active_mw over 1.2 to 1.8 us with ready high, pd_ua over 2.8 to 3.6 us after pd rises at 1.8 us, with the routed netlist of seq |
 | startup | benches/startup.sp | start_ratio of the bias alone |
@@ -320,7 +326,9 @@ schematics), so the run is now inside the 45-minute aim.
 | ota_alone (ota.toml) | 7 s | 26 s | 29 s |  |
 | cmfb_alone (cmfb.toml) | 87 s | 100 s | 91 s |  |
 
-The longest run by ngspice's analysis time was sfdr at ss_cold, 649 s of CPU.
+The longest run by ngspice's analysis time was sfdr at ss_cold, 649 s of CPU. The overrange bench came after
+that run. Run alone with `signoff sim` on commit 539effd, beside one other run, it took 78 s at tt, 79 s at ss_cold
+and 80 s at ff_hot.
 
 ## Documents
 
