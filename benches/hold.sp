@@ -28,6 +28,7 @@ xload vdd 0 outp outn ph2 ph2b ph2a ap an bp bn nextstage
 .tran 0.1n 2.36u 0 1n
 .control
 save v(outp) v(outn) v(ph2a) v(half) v(vcm)
+save v(xsha.xana.xota.gna) v(xsha.xana.xota.gnb) v(xsha.xana.xota.gpa) v(xsha.xana.xota.gpb)
 run
 let vod = v(outp) - v(outn)
 
@@ -49,6 +50,18 @@ meas tran cn12 find v(outn) at=tm12
 meas tran dfinal avg vod from=2.33u to=2.35u
 meas tran dearly avg vod from=1.59u to=1.61u
 
+* halfway through the hold of sample 11, where a slow booster recovery or a doublet would still show
+let tmid = tp11 - 23n
+meas tran dmid find vod at=tmid
+
+* each booster output's largest excursion from its value in the stretched hold, over samples 10 to 12
+foreach node gna gnb gpa gpb
+  meas tran top max v(xsha.xana.xota.{$node}) from=1.0u to=1.35u
+  meas tran bottom min v(xsha.xana.xota.{$node}) from=1.0u to=1.35u
+  meas tran rest avg v(xsha.xana.xota.{$node}) from=2.33u to=2.35u
+  let swing_{$node} = 1e3 * max(top - rest, rest - bottom)
+end
+
 let gain = (dp11 - dm12) / 0.8
 let settle_uv = 1e6 * abs(dp11 - dfinal)
 let drift_uv = 1e6 * abs(dfinal - dearly)
@@ -57,7 +70,13 @@ meas tran vcmv find v(vcm) at=1u
 compose heldp values cm10 cm11 cm12
 compose heldn values cn10 cn11 cn12
 let cm_mv = 1e3 * vecmax(abs((heldp + heldn) / 2 - vcmv))
+let mid_uv = 1e6 * abs(dmid - dfinal)
+let boost_n_mv = max(swing_gna, swing_gnb)
+let boost_p_mv = max(swing_gpa, swing_gpb)
 echo "gain = $&gain"
+echo "mid_uv = $&mid_uv"
+echo "boost_n_mv = $&boost_n_mv"
+echo "boost_p_mv = $&boost_p_mv"
 echo "settle_uv = $&settle_uv"
 echo "drift_uv = $&drift_uv"
 echo "cm_mv = $&cm_mv"

@@ -23,7 +23,7 @@ ldxn dxn xn 1e9
 op
 let common = (v(outp) + v(outn)) / 2 - v(vcm)
 * the post script checks that every ota device is saturated, by the gate net that names its part
-show all : vds vdss > ota_op.txt
+show all : ids vds vdss > ota_op.txt
 let unsaturated = 0
 echo "op output common mode error $&common V"
 

@@ -19,12 +19,14 @@ GROUPS = [
     ("fold", "fold sources", None),
     ("ncas", "nmos cascodes", None),
     ("pmos", "pmos sources and cascodes", None),
+    ("boost", "cascode boosters, their clamps and references", None),
     ("switches", "switches of the core, their drivers and capacitors", r"xs\.xcore\."),
     ("cmfb", "cmfb", r"xs\.xcmfb\."),
     ("bias", "bias cell and ota tail", r"xs\.xbias\."),
     ("other", "anything else (bench elements, ota dummies)", r""),
 ]
-OTA_GROUP = {"pair": "pair", "fold": "fold", "ncas": "ncas", "pmos": "pmos", "tail": "bias", "dummy": "other"}
+OTA_GROUP = {"pair": "pair", "fold": "fold", "ncas": "ncas", "pmos": "pmos", "boost": "boost", "clamp": "boost",
+             "tail": "bias", "dummy": "other"}
 
 
 def capacitances(current_path, input_path):

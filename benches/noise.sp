@@ -36,7 +36,7 @@ vmin ixn xn dc 0
 op
 let common = (v(outp) + v(outn)) / 2 - v(vcm)
 * the post script checks that every ota device is saturated, by the gate net that names its part
-show all : vds vdss > ota_op.txt
+show all : ids vds vdss > ota_op.txt
 let unsaturated = 0
 echo "op output common mode error $&common V"
 
@@ -69,7 +69,7 @@ if abs(common) < 0.02 and unsaturated = 0
   alter @ixp[acmag] = 0.5
   alter @ixn[acmag] = 0.5
   alter @ixn[acphase] = 180
-  ac dec 10 2meg 50meg
+  ac dec 10 1meg 20meg
   let vx = v(xp) - v(xn)
   let vb = v(xs.xcore.bpp) - v(xs.xcore.bpn)
   let ix = i(vmip) - i(vmin) + i(vmdp) - i(vmdn)
@@ -79,7 +79,7 @@ if abs(common) < 0.02 and unsaturated = 0
   alter @vsp[acmag] = 0.5
   alter @vsn[acmag] = 0.5
   alter @vsn[acphase] = 180
-  ac dec 10 2meg 50meg
+  ac dec 10 1meg 20meg
   let vx = v(xp) - v(xn)
   let vb = v(xs.xcore.bpp) - v(xs.xcore.bpn)
   let ix = i(vmip) - i(vmin) + i(vmdp) - i(vmdn)

@@ -38,7 +38,16 @@ end
 show all : ids gm vds vdss > ota_centre.txt
 
 * gain against differential output
+* a coarse sweep finds the input for the ends of the swing, and a fine one 25% past them reads the gain,
+* since the boosted gain reaches the ends within a few uV
 dc vid -3m 3m 1u
+let vod = v(outp) - v(outn)
+meas dc vidlo find v(ind) when vod=-0.4
+meas dc vidhi find v(ind) when vod=0.4
+let start = 1.25 * vidlo
+let stop = 1.25 * vidhi
+let step = (stop - start) / 2000
+dc vid $&start $&stop $&step
 let vod = v(outp) - v(outn)
 let gain = abs(deriv(vod))
 meas dc vidlo find v(ind) when vod=-0.4

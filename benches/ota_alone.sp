@@ -42,7 +42,7 @@ bcm vcmc 0 v = v(vbref) + (v(outp) + v(outn)) / 2 - v(vcm)
 
 .control
 op
-show all : vds vdss > ota_op.txt
+show all : ids vds vdss > ota_op.txt
 let common = (v(outp) + v(outn)) / 2 - v(vcm)
 echo "op output common mode error $&common V"
 if abs(common) < 0.02

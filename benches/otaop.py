@@ -2,7 +2,14 @@ import os
 import re
 
 # an ota device's part, from its gate net; the tail shares vbp with the pmos sources
-PARTS = {"inp": "pair", "inn": "pair", "vcmc": "fold", "vbnc": "ncas", "vbpc": "pmos", "vbp": "pmos"}
+PARTS = {"inp": "pair", "inn": "pair", "vcmc": "fold", "gna": "ncas", "gnb": "ncas", "gpa": "pmos", "gpb": "pmos",
+         "vbp": "pmos"}
+
+# the boosters' own nets (bn..., bp...) and their bias and references; the clamps' comparators (bnk...)
+# rest in triode with the injector off
+BOOSTER_NETS = {"vbnb", "vrefn", "vrefp"}
+BOOSTER_INPUTS = {"fa", "fb", "pa", "pb"}
+CLAMP_LEAK = 1e-7
 
 # ngspice's show cuts a device's name to 21 characters, which keeps the instance (n.xs.xota.x123.)
 SHOWN = re.compile(r"n\.(?:xs\.)?xota\.([a-z0-9_]+)\.")
@@ -43,6 +50,11 @@ def part(terminals):
         return "dummy"
     if gate == "vbp" and "tail" in (drain, source):
         return "tail"
+    if any(net.startswith("bnk") for net in (drain, gate, source)):
+        return "clamp"
+    if gate in BOOSTER_INPUTS or any(net in BOOSTER_NETS or net[:2] in ("bn", "bp")
+                                     for net in (drain, gate, source)):
+        return "boost"
     if gate not in PARTS:
         raise SystemExit(f"ota device on gate {gate} belongs to no part")
     return PARTS[gate]
@@ -81,14 +93,24 @@ def operating_point(path, tool):
 
 
 def unsaturated(folder, tool, netlist=None, table="ota_op.txt"):
-    # every active ota device must have vds at least vdsat (both as magnitudes, as psp gives them)
-    roles = parts(folder, tool, netlist)
+    # every active ota device must have vds at least vdsat (both as magnitudes, as psp gives them), and
+    # every clamp injector must be off
+    found = devices(netlist or os.path.join(folder, "cells.spice"), tool)
     point = operating_point(os.path.join(folder, table), tool)
     errors = []
-    for name, role in sorted(roles.items()):
+    for name, terminals in sorted(found.items()):
+        role = part(terminals)
         if role == "dummy":
             continue
         values = point.get(name, {})
+        if role == "clamp":
+            if not terminals[1].startswith("bnk"):
+                continue
+            if "ids" not in values:
+                raise SystemExit(f"{tool}: no current for clamp injector {name}")
+            if abs(values["ids"]) > CLAMP_LEAK:
+                errors.append(f"{name} (clamp) conducts at rest, {values['ids']:.3g} A")
+            continue
         if "vds" not in values or "vdss" not in values:
             raise SystemExit(f"{tool}: no operating point for ota device {name}")
         if values["vds"] < values["vdss"]:
