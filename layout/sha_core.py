@@ -130,11 +130,19 @@ def array(top):
         0: ("a", "b"), 1: ("c_left", "b"), 2: ("d", "c_right"), 3: ("d", "e"),
     }
 
+    # two bottom-plate lines in the gap under each row, near the row and far from it. Each row has one side's
+    # units on its left half and the other's on its right, and its two lines cross on the array's axis, so each
+    # runs near under its own units and far under the others': the bpn lines are the mirror images of the bpp
+    # lines, and both sides pass the same neighbours (the vss ring under row 3 among them). lines[r][net] is
+    # the line's height left and right of the axis.
     lines = {}
     for r in range(6 - 2):
         base = ys[r] - 0.6
         near, far = base - 1.0, base - 2.2
-        lines[r] = {"bpp": near, "bpn": far} if r % 2 == 0 else {"bpn": near, "bpp": far}
+        first, second = "bp" + PATTERN[r][0], "bp" + PATTERN[r][-1]
+        if PATTERN[r] != PATTERN[r][0] * 2 + PATTERN[r][-1] * 2 or first == second:
+            raise SystemExit(f"sha_core.py: row {r} ({PATTERN[r]}) does not have one side on each half")
+        lines[r] = {first: (near, far), second: (far, near)}
 
     for r in range(-1, 5):
         for column in range(-1, 5):
@@ -148,7 +156,7 @@ def array(top):
             name = channel[reach[column][0 if side == "p" else 1]]
             edge = x + 0.13 if name < middle_x else x + UNIT - 0.13
             rect(top, "tm1", edge, middle_y - 1.5, name, middle_y + 1.5)
-            line = lines[r]["bp" + side]
+            line = lines[r]["bp" + side][0 if middle_x < center else 1]
             rect(top, "m5", middle_x - 0.5, y - 0.6, middle_x + 0.5, line - 0.25)
             via(top, 4, middle_x, line)
 
@@ -159,11 +167,25 @@ def array(top):
     for x in (xs[-1], xs[4]):
         rect(top, "m5", x - 0.6, ys[4], x + UNIT + 0.6, ys[-1])
 
-    # bottom-plate lines on metal4, bpp out to the left and bpn to the right
+    # bottom-plate lines on metal4, bpp out to the left and bpn to the right. At the crossing, the line that is
+    # near on the left steps down on metal4 on the axis, and the other passes under it on metal3; which side
+    # dips alternates with the rows' pattern, two rows each.
     span = {"bpp": (left - 8.0, right - 2.0), "bpn": (left + 2.0, right + 8.0)}
+    jog = 1.5
     for r, pair in lines.items():
-        for net, y in pair.items():
-            hwire(top, 4, *span[net], y, 0.6)
+        for net, (y_left, y_right) in pair.items():
+            start, end = span[net]
+            if y_left > y_right:
+                hwire(top, 4, start, center, y_left, 0.6)
+                vwire(top, 4, center, y_left, y_right, 0.6)
+                hwire(top, 4, center, end, y_right, 0.6)
+            else:
+                hwire(top, 4, start, center - jog, y_left, 0.6)
+                via(top, 3, center - jog, y_left)
+                vwire(top, 3, center - jog, y_left, y_right, 0.6)
+                hwire(top, 3, center - jog, center + jog, y_right, 0.6)
+                via(top, 3, center + jog, y_right)
+                hwire(top, 4, center + jog, end, y_right, 0.6)
 
     # channels up to the summing-node bars on metal5 above the ring
     lowest = ys[3] + UNIT / 2 - 1.5
@@ -242,7 +264,8 @@ def build():
 
     # the ring ties and the output taps sit between bottom-plate lines, inside the block's height
     ring_y = ys[2] + 10.5
-    out_y = (max(core["lines"][1].values()) + min(core["lines"][0].values())) / 2
+    out_y = (max(max(pair) for pair in core["lines"][1].values())
+             + min(min(pair) for pair in core["lines"][0].values())) / 2
     for y in (ring_y, out_y):
         if not cn_bottom + 1.5 < y < cn_top - 1.5:
             raise SystemExit(f"sha_core.py: Cn from {cn_bottom:.1f} to {cn_top:.1f} um misses its taps at {y:.1f} um")
@@ -264,11 +287,11 @@ def build():
     # array lines end on the bp buses
     joins = {side: [] for side in sides}
     for pair in core["lines"].values():
-        joins["left"].append(pair["bpp"])
-        joins["right"].append(pair["bpn"])
+        joins["left"].append(pair["bpp"][0])
+        joins["right"].append(pair["bpn"][1])
     for r, pair in core["lines"].items():
-        hwire(top, 4, bus("left", "bp"), core["left"] - 8.0, pair["bpp"], 0.6)
-        hwire(top, 4, bus("right", "bp"), core["right"] + 8.0, pair["bpn"], 0.6)
+        hwire(top, 4, bus("left", "bp"), core["left"] - 8.0, pair["bpp"][0], 0.6)
+        hwire(top, 4, bus("right", "bp"), core["right"] + 8.0, pair["bpn"][1], 0.6)
 
     # output load and ring to their buses on metal2
     for side in sides:
