@@ -187,9 +187,14 @@ bench's deck at tt ran in 50 s against 223 s with Magic's netlists of both, and 
 
 | block | size | matching | extracted wiring (capacitance only) |
 |---|---|---|---|
-| sha_core | 495.8 x 191.7 um | Cs in a common-centroid 4 x 4 array with a dummy ring, Cn blocks mirrored | outp / outn 111.16 / 111.12 fF, xp / xn 76.37 / 76.73 fF |
+| sha_core | 495.8 x 191.7 um | Cs in a common-centroid 4 x 4 array with a dummy ring, the two bottom-plate lines under each row crossed on the axis so that bpn's wiring mirrors bpp's, Cn blocks mirrored | bpp / bpn 209.76 / 209.77 fF (99.66 / 99.66 fF to vss), outp / outn 111.12 / 111.12 fF, xp / xn 76.36 / 76.73 fF, 1663 fF in all |
 | ota | 161.3 x 98.2 um | input pair in ABBA over BAAB units of 8 fingers with dummies at both row ends, tail split evenly on both sides in both rows, fold sources, NMOS cascodes, PMOS sources and cascodes each a pair mirrored about the pair's axis with dummies, tie rings around the pair's well, the PMOS and the NMOS groups | inp / inn 41.52 / 41.50 fF (8.19 fF between them), outp / outn 162.72 / 162.72 fF, fa / fb 210.18 / 209.92 fF, 2030 fF in all |
 | cmfb | 130.8 x 178.4 um | Cc and Cr each as four units in ABBA over BAAB arrays with a dummy ring on vss, the two sides' switches one cell and its mirror, vcmc down the axis to both sense arrays | vcmc 62.44 fF, outp / outn 67.76 / 67.82 fF, rap / ran 93.64 / 93.64 fF, rbp / rbn 68.88 / 68.80 fF |
+
+The core's row is from `make layout` at commit 37bf595, whose `signoff run signoff/sha_core.toml` ended SIGNOFF
+PASS with core_sfdr 113.29, 98.929 and 101.59 dBc at tt, ss_cold and ff_hot. Before it, bpp's line was the near
+one under rows 0 and 2 and the far one under rows 1 and 3, so only bpp ran beside the vss ring under the last row;
+bpp had 100.03 fF to vss and bpn 98.02 fF, and core_sfdr was 112.84, 96.211 and 101.61 dBc (same bench).
 
 The OTA's layout fault (tests/faults/ota_pair_drain.patch) puts the drain of one 8-finger unit of the input pair
 on the other side's fold node, and LVS catches it in signoff/ota.toml.
