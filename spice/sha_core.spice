@@ -48,9 +48,8 @@ xfbn vdd vss outn bpn ph2 ph2b bootsw
 * -1 mV at ss_cold (hold bench), and each ph1 charges its 57 fF of wiring and the in-side junctions back
 * from the outputs, which is small beside their 14 pF: held at 0.6 V through every hold by an ideal
 * switch (hold bench), rmid raised the common mode 10 ns into ph1 by 0.2 mV at tt and 0.6 mV at
-* ss_cold, against a dip of about 40 mV that the bootstrapped gates draw, and left gain, settling and
-* common mode at the end of hold as they were (within 1 uV and 0.05 mV). So rmid has no tie to vcm,
-* which would need a port.
+* ss_cold, against a dip of about 40 mV as ph1 starts, and left gain, settling and common mode at the
+* end of hold as they were (within 1 uV and 0.05 mV). So rmid has no tie to vcm, which would need a port.
 xrstp vdd vss rmid outp ph1 ph1b bootsw
 xrstn vdd vss rmid outn ph1 ph1b bootsw
 
