@@ -41,13 +41,24 @@ def devices():
          "gm to settle 7 pF a side; l=0.25u for a small summing-node cp, long enough for its flicker"),
         ("xfolda", "nmos", 1.0, fold, FOLD_NODE, 0.0, ("gm_id", 16.5),
          "vdsat under 0.17 V at ff 85 C, small gate area on the cmfb node"),
-        ("xcasna", "nmos", 1.0, BRANCH, OUTPUT_CM - FOLD_NODE, FOLD_NODE, ("gm_id", 20.5),
-         "l=1u keeps the fold pole above the loop crossover"),
+        ("xcasna", "nmos", 0.5, BRANCH, OUTPUT_CM - FOLD_NODE, FOLD_NODE, ("gm_id", 23.5),
+         "boosted, so l=0.5u for a small gate on the booster and a small fold node"),
         ("xcaspa", "pmos", 0.5, BRANCH, 0.3, 0.0, ("gm_id", 21.0),
          "weak inversion to share 0.28 V with the source at 1.08 V"),
         ("xsrca", "pmos", 0.5, BRANCH, PMOS_SOURCE_DROP, 0.0, ("ratio", BRANCH / REFERENCE),
          "copies of the 20 uA reference at the same l and density"),
     ]
+
+
+# the boosters at their drawn sizes: name, type, current, vds, vsb, what the size is for
+BOOSTERS = [
+    ("xbnina", "pmos", 60e-6, 0.25, 0.0, "nmos booster input, short for a small gate on the fold node"),
+    ("xbnmoa", "nmos", 60e-6, 0.45, 0.0, "nmos booster mirror, strong inversion for low noise"),
+    ("xbpina", "nmos", 54e-6, 0.35, 0.4, "pmos booster input, 1 mS for a unity gain above the loop bandwidth"),
+    ("xbpsoa", "pmos", 70e-6, 0.15, 0.0, "pmos booster fold source, copies of the reference"),
+    ("xbpcoa", "pmos", 16e-6, 0.3, 0.0, "pmos booster cascode"),
+    ("xbpmoa", "nmos", 16e-6, 0.45, 0.0, "pmos booster mirror"),
+]
 
 
 def netlist_sizes(path):
@@ -101,7 +112,31 @@ def main():
     pmos_side = conductance["xcaspa"][0] / conductance["xcaspa"][1] / conductance["xsrca"][1]
     output = 1 / (1 / nmos_side + 1 / pmos_side)
     print(f"output resistance at tt: nmos side {nmos_side / 1e3:.0f} kohm, pmos side {pmos_side / 1e3:.0f} kohm, "
-          f"a0 about {20 * math.log10(gm_input * output):.1f} dB")
+          f"a0 about {20 * math.log10(gm_input * output):.1f} dB unboosted")
+
+    print()
+    print(f"{'booster':8} {'type':5} {'l um':>5} {'id uA':>6} {'w um':>6} {'gm/id':>6} {'gm/gds':>6} {'vdsat':>6}")
+    booster = {}
+    for name, kind, current, vds, vsb, reason in BOOSTERS:
+        if name not in sizes:
+            print(f"{name} is not in {NETLIST.name}")
+            failures += 1
+            continue
+        width, length, _ = sizes[name]
+        point = lookup(kind, "tt", length, vds, vsb, id_w=current / width)
+        booster[name] = (point["gm_id"] * current, point["gm_id"] * current / point["gm_gds"])
+        print(f"{name:8} {kind:5} {length:5g} {current * 1e6:6.0f} {width:6g} {point['gm_id']:6.1f} "
+              f"{point['gm_gds']:6.1f} {point['vdsat']:6.3f}")
+        print(f"{'':8} {reason}")
+    if len(booster) == len(BOOSTERS):
+        # five-transistor nmos booster: its pair against the mirror; the pmos booster's output is its
+        # cascode over the fold source against the mirror
+        gain_n = booster["xbnina"][0] / (booster["xbnina"][1] + booster["xbnmoa"][1])
+        cascode = booster["xbpcoa"][0] / booster["xbpcoa"][1] / booster["xbpsoa"][1]
+        gain_p = booster["xbpina"][0] / (1 / cascode + booster["xbpmoa"][1])
+        boosted = 1 / (1 / (nmos_side * (1 + gain_n)) + 1 / (pmos_side * (1 + gain_p)))
+        print(f"booster gain at tt: nmos {20 * math.log10(gain_n):.1f} dB, pmos {20 * math.log10(gain_p):.1f} dB, "
+              f"a0 about {20 * math.log10(gm_input * boosted):.1f} dB boosted")
     if failures:
         print(f"{failures} devices differ from {NETLIST.name}")
         sys.exit(1)

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work began, by reviewers who had no part in it and worked concrete cases
 through it. A second review of the plan added cases S1 to S3. Runs of the first transistor circuit at the
 crossings of the specification's ranges, outside CI, added cases C1 to C9, and the crossing runs of the drawn core
-case C10. A review of the landed circuit added cases L1 to L7, and the drawing of the OTA and the CMFB cases L8 and L9. Each finding is listed once, with the run or test that now covers it.
+case C10. A review of the landed circuit added cases L1 to L7, the drawing of the OTA and the CMFB cases L8 and L9, a
+review of the drawn circuit cases L10 to L14, and the review of the gain boosting case P6. Each finding is listed once, with the run or test that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -226,12 +227,11 @@ case C10. A review of the landed circuit added cases L1 to L7, and the drawing o
        stress list is read from the devices of the bootsw subcircuit.
      - phases bench; bootsw bench and the tests of its post script
    * - L6
-     - ota_gain_swing missed 62 dB after four recorded attempts, and a release could not carry it without a
-       record.
+     - ota_gain_swing missed 62 dB after four recorded attempts with the plain folded cascode, and a release
+       could not carry it without a record.
      - minor
-     - The row names three records of its attempts (doc/ota_gain) and stays printed as unmet with its best
-       figure.
-     - signoff run --release
+     - Both cascodes are gain-boosted and the row is met at every corner and crossing, so it needs no record.
+     - ota bench at the three corners and the crossings
    * - L7
      - At ss_cold the pgate return path of the bootstrapped switch stopped conducting in mid-range (its PMOS
        half in the top-plate well, about 1 V of reverse body bias), so pgate lagged the input and caught up
@@ -257,3 +257,49 @@ case C10. A review of the landed circuit added cases L1 to L7, and the drawing o
        matches the fingers to the printed digits; signoff/sha.toml simulates the joined netlists of the
        core, OTA and CMFB, and the configurations of the blocks alone keep Magic's own.
      - the tests of merge.py; hold bench at tt on both netlists (doc/failures.rst)
+   * - L10
+     - At ss, 85 C, 1.08 V the PMOS sources and cascodes sat 2 to 6 mV above vdsat at the top of the swing, where
+       the gain fell.
+     - minor
+     - The boosters hold pa at the replica's level, and the booster multiplies the cascode's output resistance
+       whether the cascode or the source is nearer triode. The 0.28 V above the highest output equals the sum
+       of the two vdsat at 85 C, so one of them still sits within 10 mV of triode at the top of the swing at
+       that crossing (the ota bench lists both), and the gain there is 73 dB.
+     - ota bench at the crossings (doc/crossings.rst)
+   * - L11
+     - rmid sits near ground through every hold, not at the common mode as the netlist's comment said.
+     - minor
+     - The comment now says where rmid sits and why: a hand run that held it at 0.6 V through every hold moved
+       the common mode 10 ns into ph1 by 0.2 to 0.6 mV and the end-of-hold figures by less than 1 uV, so it
+       gets no tie, which would need a vcm port on the core.
+     - hold bench
+   * - L12
+     - The extracted bottom plates differed by 2 fF to ground (bpp 100.03 fF, bpn 98.02 fF).
+     - minor
+     - The two bottom-plate lines under each row of the array cross on its axis, so bpn's wiring mirrors bpp's
+       (99.66 fF to vss each).
+     - extraction of signoff/sha_core.toml
+   * - L13
+     - The OTA's fold sources, cascodes and PMOS sources were mirrored side by side rather than
+       common-centroid.
+     - minor
+     - Common-centroid in the redrawn OTA, with the boosters' pairs.
+     - layout/ota.py; extraction of signoff/ota.toml
+   * - L14
+     - A 20 mV sine on vdd at 859 kHz puts sidebands on the 4.609 MHz tone at -76.8 dBc at tt and -72.2 dBc at
+       ss_cold, because the sample instant moves about 0.5 and 0.85 ps per mV of vdd.
+     - serious (margin)
+     - A regulated rail for the drive of the sampling edge, planned with the clock generator's drawing. The
+       boosters do not touch that path.
+     - open
+   * - P6
+     - In every full-scale hold one NMOS cascode turns off and its fold node rises by about 0.4 V for 20 to
+       30 ns, so a booster sensing it drives its cascode gate to a rail and recovers too late for the settling
+       row.
+     - serious
+     - A comparator clamp on each NMOS booster's output holds the gate about 0.1 V under its operating point
+       after a dip of about 2 ns, and the gate is back within 15 ns of the start of the hold; the PMOS cascodes
+       never turn off, so their boosters move about 60 mV and have no clamp. The hold bench prints each
+       booster's largest excursion and the error halfway through the hold, and the overrange bench drives 10%
+       over full scale.
+     - hold bench (boost_n_mv, boost_p_mv, mid_uv); overrange_recovery

@@ -4,34 +4,60 @@ Design failures
 Each entry gives what failed, its cause and the fix, or says that the failure is still open. Every figure is from
 the schematic, from signoff runs of the bench that the entry names at the corner given.
 
-OTA gain over the output swing (out of reach with a plain folded cascode)
--------------------------------------------------------------------------
+OTA gain over the output swing
+------------------------------
 The first cut reached 53 dB over the swing at tt and 45 dB at ff_hot, against 62 dB, and at ff, 85 C, 1.08 V its
 gain fell to 41 dB (114 V/V at the ends of the swing) and SFDR to 64.8 dBc. The constant-gm reference ran 1.5
 times its typical current at 85 C, and the fold node had no room left at 1.08 V. The reference resistor is now
 rsil, whose rise with temperature offsets the mobility's fall, so the bias current spans 15.3 to 26.5 uA over the
 corners. The NMOS cascode bias is a narrow diode that tracks the fold devices' vdsat, the PMOS cascode bias a
-replica on rppd, and the OTA devices sit near weak inversion at L = 0.5 to 1 um. SFDR now meets its rows at
-every corner and at both hot crossings, with the swing gain between 46.7 and 52.5 dB (ota bench, schematic).
+replica on rppd, and the OTA devices sit near weak inversion at L = 0.5 to 1 um.
 
-Four attempts at the 62 dB were recorded (swing gain over A0 in dB, in the order tt, ss_cold, ff_hot, ff 85 C
-1.08 V, ss 85 C 1.08 V, ff -40 C 1.08 V, ff -40 C 1.32 V):
+Four attempts at 62 dB with the plain folded cascode followed (fold sources 480u/2u; the same with NMOS cascodes
+320u/2u; branches at 150 uA; the kept design) and reached 46.7 to 56.7 dB over the corners and crossings. The
+kit's low-voltage NMOS gives gm/gds of only 20 to 38 for L of 1 to 4 um at VDS of 0.2 to 0.4 V, so the NMOS side
+set about 80 to 150 kohm at the output, which with 3.7 mS of input gm is 50 to 56 dB.
 
-1. The kept design: 52.0/52.2, 53.9/54.4, 50.1/51.0, 48.3/50.6, 49.6/50.4, 52.6/53.7, 53.6/53.9.
-2. Fold sources 480u/2u: 53.4/53.6, 55.1/55.6, 51.5/52.4, 49.4/52.0, 51.0/51.9, 53.7/54.9, 54.8/55.1. The fold
-   gate area on the CMFB node is four times larger, so it was not kept.
-3. As 2, with NMOS cascodes 320u/2u: 55.1/55.4, 56.7/57.3, 53.4/54.2, 50.8/53.7, 52.6/53.6, 55.2/56.6,
-   56.5/56.9. Noise rose to 116.5 uV at 85 C and the phase margin fell to 63.8 degrees at ff_hot.
-4. Branches at 150 uA: 50.8/51.0, 52.5/53.1, 49.0/49.9, 46.7/49.4, 48.2/49.2, 51.2/52.4, 52.4/52.7, with SFDR
-   73.5 dBc at ff, 85 C, 1.08 V and noise 115.0 uV.
+Both cascodes are now gain-boosted, and the row is met at every corner and crossing. The boosters' own failures
+follow in the next three entries.
 
-The settling crossing below then made attempt 4 the kept design: 50.8/51.0, 52.5/53.1, 49.0/49.9, 46.7/49.4,
-48.2, 51.2, 52.4 (ota bench at commit b55b116; the crossings from make crossings, doc/crossings.rst), with SFDR
-79.9 dBc at ff, 85 C, 1.08 V.
+Noise of the first boosters
+---------------------------
+The first boosters were folded cascodes on both sides, 60 uA a booster on the NMOS side. They raised the gain over
+the swing to 84 dB at ff, 85 C, 1.08 V, but the noise at tt, 85 C went from 105.4 to 116.4 uV and at ff, 85 C to
+125.3 uV, against 120 uV (noise bench, OTA schematic, core and CMFB extracted). The NMOS boosters gave 43 uV. Their
+input-referred noise reaches the output through the fold node's admittance, whose capacitance (about 2 pF) dominates
+above 30 MHz, and the folded cascode adds its current sources' noise to its pair's. Raising the fold node by 40 mV to
+lower the fold sources' output conductance changed nothing, which confirmed the capacitive path, and PMOS cascodes
+on the input pair (gates at vss) took the booster share to 30 uV but the loop's phase margin from 81 to 73 degrees
+and its common-mode margin to 53 degrees.
 
-The kit's low-voltage NMOS gives gm/gds of only 20 to 38 for L of 1 to 4 um at VDS of 0.2 to 0.4 V, so the
-NMOS side sets about 80 to 150 kohm at the output, which with 3.7 mS of input gm is 50 to 56 dB. 62 dB needs four
-times that resistance, which takes gain boosting or another device, not a longer channel. The row stays open.
+The NMOS boosters are now five-transistor amplifiers: a short PMOS pair (80u/0.25u, wells on vdd, so that the
+0.47 V output fits under its sources), a mirror in strong inversion (16u/2u, gm/id 9) and a tail of 120 uA. The
+NMOS cascodes went from l=1u to 0.5u, which halves the gate that the booster drives and the fold node, and raised
+the loop's phase margin from 69 to 84 degrees. The booster share is 23 uV and the total 108.3 uV at tt, 85 C and
+116.1 uV at ff, 85 C. Boosting also holds the fold node at high frequencies, so the fold node no longer shunts part
+of the pair's, fold sources' and PMOS branches' noise currents: those groups rose from 41.2, 33.1 and 35.1 uV to
+44.1, 35.9 and 32.6 uV. Doubling the boosters' current again gave 108.0 uV, so it was not kept. The noise targets of
+106 uV at tt, 85 C and 115 uV at ff, 85 C are not reached.
+
+Booster outputs driven to ground in a full-scale hold
+-----------------------------------------------------
+Without a clamp, the settling error at the end of hold was 260 uV at tt. In every full-scale hold the pair steers
+up to 700 uA into one fold node against 550 uA of fold source, so that side's NMOS cascode turns off and its fold
+node rises from 0.2 to 0.59 V for about 15 ns. The booster drove the cascode gate from 0.47 V to 20 mV, and once
+the slew ended the cascode stayed off until the gate came back, while the fold source pulled the fold node below
+its operating point. A comparator clamp (a sense device on the gate against a 15 uA reference, and an injector
+from vdd) now holds the gate about 0.1 V under its operating point. It trips about 2 ns after the gate starts to
+fall, so the gate still dips briefly (the hold bench prints the largest excursion, boost_n_mv), and the gate is
+back within 15 ns of the start of the hold. At rest the injector is off, which otaop checks.
+
+Noise fit of the summing node with the boosters
+-----------------------------------------------
+The noise bench fits the AC current into the summing nodes at the sampling instant to Cs and Cp over 2 to 50 MHz.
+With the boosters the fit's residual was 3% against 2%: the booster loop gives the OTA input a small conductance
+that grows as the square of the frequency above about 20 MHz (0.13 uS at 3.4 MHz), while the capacitance itself is
+flat within 0.1% from 0.2 to 30 MHz (0.758 pF at tt, 85 C). The fit now runs from 1 to 20 MHz.
 
 PMOS cascode bias off by 0.14 V
 -------------------------------
@@ -199,9 +225,9 @@ Fix: the branches carry 150 uA, as the plan has them, with the PMOS sources and 
 widened by 1.5 and the fold sources to 280u, so that every device keeps its current density, vdsat and bias
 replica. The same hold bench gives 47.9 uV at that crossing. SFDR at ff, 85 C, 1.08 V is 79.9 dBc (81.9 before)
 and at ss, 85 C, 1.08 V 87.3 dBc (72.5 before); noise at tt and 85 C rises from 109.1 to 114.5 uV (noise bench,
-.noise estimate), and the active power by 0.12 mW. Attempt 4 on the OTA gain above was the same OTA, run on the
-schematic core of that time, where it gave 73.5 dBc at ff, 85 C, 1.08 V; it was not kept then because it did not
-raise the gain.
+.noise estimate), and the active power by 0.12 mW. The third of the plain folded-cascode attempts on the OTA
+gain above was the same OTA, run on the schematic core of that time, where it gave 73.5 dBc at ff, 85 C, 1.08 V;
+it was not kept then because it did not raise the gain.
 
 Power-down current of the new switch
 ------------------------------------

@@ -55,7 +55,7 @@ xrefpf vss vbpc vrefp vdd sg13_lv_pmos w=32u l=0.5u ng=4
 
 * nmos cascode boosters, 120u each
 * The input sits near 0.2 V, so a pmos pair, and the output near 0.47 V fits under the pair's sources
-* with their wells on vdd. Its noise reaches the output through the fold node's capacitance, so the
+* with their wells on vdd. 1.1 mS into about 1 pF of gate puts the unity gain near 180 MHz. Its noise reaches the output through the fold node's capacitance, so the
 * pair is short (0.25u) and the mirror long and in strong inversion; a folded cascode booster gave
 * 43 uV against 23 uV at tt, 85 C. The output cannot rise more than about 0.1 V above its operating
 * point before the pair leaves saturation.
@@ -86,25 +86,26 @@ xbnsenseb bnkb gnb vss vss sg13_lv_nmos w=4u l=1u ng=1
 xbnkrefb bnkb vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=6
 xbninjectb vdd bnkb gnb vss sg13_lv_nmos w=4u l=0.5u ng=1
 
-* pmos cascode boosters, 90u each
+* pmos cascode boosters, 140u each
 * The input sits near vdd, where the pair of a five-transistor booster would leave saturation at
-* ss_cold, so an nmos-input folded cascode. The pmos cascodes never turn off in a hold, so these
-* outputs move about 60 mV and need no clamp.
-xbptaila bpta vbnb vss vss sg13_lv_nmos w=192u l=4u ng=12
-xbpina bpoa pa bpta vss sg13_lv_nmos w=24u l=0.5u ng=4
-xbprefa bpda vrefp bpta vss sg13_lv_nmos w=24u l=0.5u ng=4
-xbpsoa bpoa vbp vdd vdd sg13_lv_pmos w=160u l=0.5u ng=16
-xbpsda bpda vbp vdd vdd sg13_lv_pmos w=160u l=0.5u ng=16
+* ss_cold, so an nmos-input folded cascode. 1 mS into the 2 pF of the cascode gate puts its unity gain
+* near 80 MHz, above the hold loop's closed-loop bandwidth. The pmos cascodes never turn off in a hold,
+* so these outputs move about 60 mV and need no clamp.
+xbptaila bpta vbnb vss vss sg13_lv_nmos w=288u l=4u ng=18
+xbpina bpoa pa bpta vss sg13_lv_nmos w=36u l=0.5u ng=6
+xbprefa bpda vrefp bpta vss sg13_lv_nmos w=36u l=0.5u ng=6
+xbpsoa bpoa vbp vdd vdd sg13_lv_pmos w=224u l=0.5u ng=28
+xbpsda bpda vbp vdd vdd sg13_lv_pmos w=224u l=0.5u ng=28
 xbpcoa gpa vbpc bpoa vdd sg13_lv_pmos w=64u l=0.5u ng=8
 xbpcda bpma vbpc bpda vdd sg13_lv_pmos w=64u l=0.5u ng=8
 xbpmoa gpa bpma vss vss sg13_lv_nmos w=12u l=1u ng=2
 xbpmda bpma bpma vss vss sg13_lv_nmos w=12u l=1u ng=2
 
-xbptailb bptb vbnb vss vss sg13_lv_nmos w=192u l=4u ng=12
-xbpinb bpob pb bptb vss sg13_lv_nmos w=24u l=0.5u ng=4
-xbprefb bpdb vrefp bptb vss sg13_lv_nmos w=24u l=0.5u ng=4
-xbpsob bpob vbp vdd vdd sg13_lv_pmos w=160u l=0.5u ng=16
-xbpsdb bpdb vbp vdd vdd sg13_lv_pmos w=160u l=0.5u ng=16
+xbptailb bptb vbnb vss vss sg13_lv_nmos w=288u l=4u ng=18
+xbpinb bpob pb bptb vss sg13_lv_nmos w=36u l=0.5u ng=6
+xbprefb bpdb vrefp bptb vss sg13_lv_nmos w=36u l=0.5u ng=6
+xbpsob bpob vbp vdd vdd sg13_lv_pmos w=224u l=0.5u ng=28
+xbpsdb bpdb vbp vdd vdd sg13_lv_pmos w=224u l=0.5u ng=28
 xbpcob gpb vbpc bpob vdd sg13_lv_pmos w=64u l=0.5u ng=8
 xbpcdb bpmb vbpc bpdb vdd sg13_lv_pmos w=64u l=0.5u ng=8
 xbpmob gpb bpmb vss vss sg13_lv_nmos w=12u l=1u ng=2

@@ -31,8 +31,13 @@ def ota_point(folder, netlist=ROOT / "spice" / "ota.spice", vds=0.3, vdss=0.1, w
     (Path(folder) / "cells.spice").write_text(text)
     names = [line.split()[0].lower() for line in text.splitlines()
              if line[:1].lower() == "x" and "sg13_lv_" in line]
-    rows = [("vds", vds, 0.3), ("vdss", vdss, 0.1)]
-    rows += [(name, value, 1e-4) for name, value in (("ids", ids), ("gm", gm)) if value is not None]
+    # a clamp's injector (gate on bnk...) is off at rest unless a current is given for it by name
+    resting = {line.split()[0].lower(): 1e-12 for line in text.splitlines()
+               if line[:1].lower() == "x" and "sg13_lv_" in line and line.split()[2].lower().startswith("bnk")}
+    currents = dict(resting, **ids) if isinstance(ids, dict) else dict(
+        {name: (ids if ids is not None else 1e-4) for name in names}, **resting)
+    rows = [("vds", vds, 0.3), ("vdss", vdss, 0.1), ("ids", currents, 1e-4)]
+    rows += [("gm", gm, 1e-4)] if gm is not None else []
     lines = [" Vsource: Independent voltage source", "     device   vdd", "        vds   ?????????",
              "       vdss   ?????????", ""]
     for start in range(0, len(names), width):

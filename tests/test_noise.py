@@ -95,7 +95,7 @@ def test_device_groups(tmp_path):
     assert values["switches_uv"] == pytest.approx(np.hypot(8, 0.1), rel=1e-4)
     assert values["bias_uv"] == pytest.approx(np.hypot(0.2, 0.1), abs=1e-3)
     assert values["other_uv"] == pytest.approx(3.0, rel=1e-4)
-    assert values["ncas_uv"] == 0 and values["cmfb_uv"] == 0
+    assert values["ncas_uv"] == 0 and values["cmfb_uv"] == 0 and values["boost_uv"] == 0
 
 
 def test_extracted_devices_go_by_their_gate_net(tmp_path):
@@ -108,9 +108,12 @@ def test_extracted_devices_go_by_their_gate_net(tmp_path):
         "n.xs.xota.x6.nsg13_lv_pmos": {"idid": 20e-6},
         "n.xs.xota.x0.nsg13_lv_pmos": {"idid": 2e-7},
         "n.xs.xota.x7.nsg13_lv_pmos": {"idid": 1e-9},
+        "n.xs.xota.x10.nsg13_lv_pmos": {"idid": 6e-6},
+        "n.xs.xota.x12.nsg13_lv_nmos": {"idid": 8e-6},
     }
     write(tmp_path, generators=generators, netlist=post.CASES / "ota_extracted.spice")
     values = figures(run(tmp_path))
+    assert values["boost_uv"] == pytest.approx(10, rel=1e-4)
     assert values["pair_uv"] == pytest.approx(50, rel=1e-4)
     assert values["fold_uv"] == pytest.approx(25, rel=1e-4)
     assert values["ncas_uv"] == pytest.approx(7, rel=1e-4)

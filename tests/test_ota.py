@@ -42,7 +42,7 @@ def test_diagnostic_lines_group_the_fingers(tmp_path):
     result = post.run("ota.py", tmp_path)
     assert result.returncode == 0, result.stderr
     centre = [line for line in result.stdout.splitlines() if line.startswith("centre: ")]
-    assert len(centre) == 7 and not any("dummy" in line for line in centre)
+    assert len(centre) == 10 and not any("dummy" in line for line in centre)
     assert "centre: pair on inp (fa-tail) id 100.00 uA gm/id 20.00 headroom 0.2000 V" in centre
 
 

@@ -18,14 +18,17 @@ def test_schematic_parts(tmp_path):
     assert parts["xcasna"] == parts["xcasnb"] == "ncas"
     assert {parts[name] for name in ("xsrca", "xsrcb", "xcaspa", "xcaspb")} == {"pmos"}
     assert parts["xtail"] == "tail"
-    assert len(parts) == 11
+    assert {parts[name] for name in parts if name.startswith(("xbn", "xbp", "xref"))} == {"boost", "clamp"}
+    assert {name for name, part in parts.items() if part == "clamp"} == {
+        f"xbn{role}{side}" for role in ("sense", "kref", "inject") for side in "ab"}
+    assert len(parts) == 51
 
 
 def test_extracted_parts_by_gate_net(tmp_path):
     post.ota_point(tmp_path, EXTRACTED)
     parts = otaop.parts(tmp_path, "test")
-    assert [parts[f"x{k}"] for k in range(10)] == ["tail", "pair", "pair", "fold", "ncas", "pmos", "pmos",
-                                                     "dummy", "dummy", "dummy"]
+    assert [parts[f"x{k}"] for k in range(13)] == ["tail", "pair", "pair", "fold", "ncas", "pmos", "pmos",
+                                                     "dummy", "dummy", "dummy", "boost", "clamp", "clamp"]
 
 
 def test_saturated_ota_passes(tmp_path):
@@ -90,3 +93,25 @@ def test_check_gives_the_parts_or_stops(tmp_path):
     post.ota_point(tmp_path, EXTRACTED, vds={"x3": 0.01})
     with pytest.raises(SystemExit, match="test: x3 .fold. is not saturated"):
         otaop.check(tmp_path, "test")
+
+
+def test_clamp_sense_in_triode_is_not_an_error(tmp_path):
+    # the comparator's sense device rests in triode by design
+    post.ota_point(tmp_path, EXTRACTED, vds={"x11": 0.05})
+    assert otaop.unsaturated(tmp_path, "test") == []
+
+
+@pytest.mark.parametrize("current", [2e-7, -2e-7])
+def test_clamp_injector_on_at_rest_is_named(tmp_path, current):
+    post.ota_point(tmp_path, EXTRACTED, ids={"x12": current})
+    errors = otaop.unsaturated(tmp_path, "test")
+    assert len(errors) == 1 and errors[0].startswith("x12 (clamp) conducts")
+
+
+def test_clamp_injector_without_current_fails(tmp_path):
+    post.ota_point(tmp_path, EXTRACTED)
+    text = (tmp_path / "ota_op.txt").read_text()
+    (tmp_path / "ota_op.txt").write_text("\n".join(line for line in text.splitlines()
+                                                  if not line.strip().startswith("ids ")))
+    with pytest.raises(SystemExit, match="no current for clamp injector x12"):
+        otaop.unsaturated(tmp_path, "test")
