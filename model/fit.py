@@ -38,6 +38,7 @@ CORE_SAMPLE_NS = 48.9
 CORE_SKIP = 4
 CORE_SAMPLES = 40
 FULL_SCALE = 0.4
+CORE_OPTIONS = "reltol=1e-5"
 
 
 def assemble(deck, header, netlist, cells=CELLS):
@@ -69,7 +70,7 @@ def expand(line, folder, cells):
     return text
 
 
-def simulate(name, deck, folder, header, netlist, stop=None):
+def simulate(name, deck, folder, header, netlist, stop=None, options=None):
     run = folder / name
     run.mkdir(parents=True, exist_ok=True)
     text = assemble(deck, header, netlist)
@@ -77,6 +78,8 @@ def simulate(name, deck, folder, header, netlist, stop=None):
         text, count = re.subn(r"(?im)^(\.tran\s+\S+\s+)\S+", rf"\g<1>{stop}", text)
         if count != 1:
             raise SystemExit(f"model: {deck} has no single .tran line to shorten")
+    if options is not None:
+        text = text.replace("\n.end\n", f"\n.option {options}\n.end\n")
     (run / "run.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
     (run / "run.log").write_text(done.stdout + done.stderr)
@@ -273,8 +276,10 @@ def fit(folder, header, netlist, vdd, vcm, kelvin):
     parameters |= fit_step(*record.load(run / "step.txt", 5, "model"), vdd)
 
     # switch tracking from the core alone, on a shorter record than its own bench
+    # At reltol 1e-4 the held values carry about 2 uV of numerical error, which the fit took for a dynamic
+    # third-order term near -108 dBc; at 1e-5 the residual is 0.13 uV and the term is gone.
     stop = f"{(CORE_SKIP + CORE_SAMPLES) * PERIOD_NS + 50:g}n"
-    run, _ = simulate("core", ROOT / "benches/core.sp", folder, header, netlist, stop)
+    run, _ = simulate("core", ROOT / "benches/core.sp", folder, header, netlist, stop, options=CORE_OPTIONS)
     parameters |= fit_switch(*core_samples(*record.load(run / "held.txt", 2, "model")))
     return parameters, curve
 

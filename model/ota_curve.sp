@@ -6,7 +6,8 @@ vpd pd 0 0
 
 xbias vdd 0 pd vbp vbpc vbnc vbref vsum bias
 
-* differential input around vsum
+* differential input around vsum, swept finely enough that the boosted gain has about a thousand points
+* over the swing
 vid ind 0 dc 0
 einp inp vsum ind 0 0.5
 einn inn vsum ind 0 -0.5
@@ -21,7 +22,7 @@ rcm cmdrive vcmc 1e6
 ccm vcmc 0 1
 
 .control
-dc vid -20m 20m 20u
+dc vid -2m 2m 0.1u
 let vod = v(outp) - v(outn)
 let vin = v(ind)
 wrdata ota_curve.txt vod vin
