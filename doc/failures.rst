@@ -455,3 +455,25 @@ same for the first clock period: the operating point then has the outputs at vcm
 preset switches. A hand run of that failed deck with the preset (ss_cold) gives gain 0.9955, settling 6.7 uV,
 cm 2.72 mV, and sum_min 71.9 mV in the phases deck. The model's step deck (model/step.sp, at tt only, where the
 operating point converges) still ties preset low.
+
+OTA layout with the boosters: the bus channel
+---------------------------------------------
+The boosters sit beside the core and meet it at a channel of vertical metal4 buses. The first drawing took the
+core's tracks and the boosters' tracks into that channel on metal3 from both sides. Where a booster row stood
+level with a core row, a track from one side crossed the columns at which a track from the other side ended, and
+the script's own spacing check stopped at eight places (pa against the PMOS booster's vss and gna against the
+NMOS booster's fa, among others). The core's tracks now end at the five inner columns (vdd, vss, vbp, pa or fa,
+gpa or gna) and the boosters' own nets at the four outer ones. Each booster joins the nets that it shares with the
+core through a metal5 link from one of its straps. The first links stopped at the centres of the straps they land
+on, which left their via4 arrays without the metal5 end enclosure (M5.c1, 40 places). They now cover both arrays.
+
+OTA layout with the boosters: coupling of the twin nets
+-------------------------------------------------------
+With the fold sources, the NMOS cascodes and the PMOS sources and cascodes drawn ABBA over BAAB like the input
+pair, the twin nets of each pair run side by side in the two slots of a half over whole rows. The first extraction
+had 87 fF between fa and fb and 83 fF between pa and pb (Magic's capacitors summed per net). The two slots of a
+half now keep 0.9 um apart, which gives 61 and 57 fF. fa and fb then differed by 0.97 fF, because the two rows of
+a band see different neighbours above and below, and the lower NMOS cascode row's outer slot faced the fold
+sources' gate track with fa. Of the 16 ways to start each of the four bands with its a side or its b side on top,
+starting the NMOS cascodes with the b side gave the smallest differences, 0.59 fF at most (pa against pb), and is
+kept.
