@@ -185,7 +185,7 @@ that failed is on the pending list.
 The core, the OTA and the CMFB are drawn by short gdstk scripts from the kit's PCells (layout/sha_core.py, ota.py
 and cmfb.py, with the shared helpers in layout/draw.py), each DRC clean and LVS matched in its own configuration of
 kind analog. The whole-circuit benches simulate their extractions (capacitance only). Magic writes one device a
-finger, 736 transistors for the OTA, so layout/merge.py joins the fingers of each device into one instance with a
+finger, 1136 transistors for the OTA, so layout/merge.py joins the fingers of each device into one instance with a
 multiplier and the average junction areas, keeping every capacitor. With the OTA and the core joined, the hold
 bench's deck at tt ran in 50 s against 223 s with Magic's netlists of both, and gave the same figures
 (doc/failures.rst). The configurations of the blocks alone keep Magic's own netlists.
@@ -193,11 +193,23 @@ bench's deck at tt ran in 50 s against 223 s with Magic's netlists of both, and 
 | block | size | matching | extracted wiring (capacitance only) |
 |---|---|---|---|
 | sha_core | 495.8 x 191.7 um | Cs in a common-centroid 4 x 4 array with a dummy ring, Cn blocks mirrored | outp / outn 111.16 / 111.12 fF, xp / xn 76.37 / 76.73 fF |
-| ota | 161.3 x 98.2 um | input pair in ABBA over BAAB units of 8 fingers with dummies at both row ends, tail split evenly on both sides in both rows, fold sources, NMOS cascodes, PMOS sources and cascodes each a pair mirrored about the pair's axis with dummies, tie rings around the pair's well, the PMOS and the NMOS groups | inp / inn 41.52 / 41.50 fF (8.19 fF between them), outp / outn 162.72 / 162.72 fF, fa / fb 210.18 / 209.92 fF, 2030 fF in all |
+| ota | 214.5 x 194.9 um | input pair in ABBA over BAAB units of 8 fingers between the tail halves, fold sources, NMOS cascodes, PMOS sources and PMOS cascodes each ABBA over BAAB in two rows, dummies at every row end and tie rings around each group, the boosters beside the cascodes in cells of their own with the b side's cells the mirror images of the a side's about the axis, each booster's input pair ABBA, the clamps beside the NMOS boosters | extraction of commit cf46090: inp / inn 41.59 / 41.57 fF (8.19 fF between them), outp / outn 197.18 / 197.15 fF, fa / fb 285.38 / 285.21 fF (60.77 fF between them), pa / pb 277.91 / 277.32 fF, gna / gnb 118.09 / 118.20 fF, gpa / gpb 149.57 / 149.89 fF, every booster net equal to its twin (bnta 95.95, bnma 35.55, bnka 24.15, bpta 76.71, bpoa 46.49, bpda 47.25, bpma 24.66 fF), 3728 fF in all |
 | cmfb | 130.8 x 178.4 um | Cc and Cr each as four units in ABBA over BAAB arrays with a dummy ring on vss, the two sides' switches one cell and its mirror, vcmc down the axis to both sense arrays | vcmc 62.44 fF, outp / outn 67.76 / 67.82 fF, rap / ran 93.64 / 93.64 fF, rbp / rbn 68.88 / 68.80 fF |
 
+The OTA's core takes the middle of its block, with the PMOS sources and cascodes at the top, the input pair
+between the tail halves and the NMOS cascodes over the fold sources. The PMOS boosters sit beside the PMOS rows and
+the NMOS boosters with their clamps beside the NMOS rows. A channel of metal4 buses between the core and each side's
+boosters carries the nets that they share, and the booster bias and the two replicas are split in halves between
+the two sides' cells. Every internal net is labelled with its schematic name, so the extracted netlist keeps the
+names that the benches and benches/otaop.py read.
+
 The OTA's layout fault (tests/faults/ota_pair_drain.patch) puts the drain of one 8-finger unit of the input pair
-on the other side's fold node, and LVS catches it in signoff/ota.toml.
+on the other side's fold node, and LVS catches it in signoff/ota.toml. `signoff run signoff/ota.toml` on commit
+cf46090 ended SIGNOFF PASS, with zero DRC errors, LVS matching 51 devices, the fault caught by LVS and the phase
+margin of the extracted OTA alone at 81.16, 82.22 and 79.69 degrees at tt, ss_cold and ff_hot. With that OTA
+extracted, the hold bench at tt gives gain 0.99967, settle_uv 1.1, cm_mv 1.37 and offset_mv -0.0019, and the ota
+bench gives a0_db 75.24 and gain_swing_db 74.94 (`signoff sim` with `--samples 0` on commit cf46090, the hold
+bench with the core, the OTA and the CMFB extracted and the ota bench with the OTA extracted).
 
 ![OTA layout](doc/ota_layout.png)
 
