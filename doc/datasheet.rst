@@ -542,8 +542,9 @@ curve comes from ``make spectra`` and the layout from ``make layout``.
 
 .. figure:: ota_layout.png
 
-   Layout of the drawn OTA (161.3 um x 98.2 um): PMOS sources and cascodes at the top, the input pair in ABBA over
-   BAAB between the tail halves, NMOS cascodes and fold sources at the bottom.
+   Layout of the drawn OTA (214.5 um x 194.9 um): PMOS sources and cascodes at the top, the input pair in ABBA over
+   BAAB between the tail halves, NMOS cascodes and fold sources at the bottom, the PMOS boosters beside the PMOS
+   rows and the NMOS boosters with their clamps beside the NMOS rows.
 
 .. figure:: cmfb_layout.png
 
