@@ -145,7 +145,7 @@ Power-up
 --------
 
 The por cell holds seq cleared while the supply comes up, because the flops of seq start in any state and pd
-may be low at power-up. por is high from the start of the ramp until 2.5 to 39 us after vdd has reached 1.08 V
+may be low at power-up. por is high from the start of the ramp until 2.6 to 40 us after vdd has reached 1.08 V
 (over the corners and the crossings of process, supply and temperature, on the schematic), for supply ramps
 from 0 to vdd in 1 ns to 50 us. seq clears on por as on pd, so ready is low and the CMFB preset throughout, and the wake-up sequence above starts
 when por falls, as after a pd release. The cell draws leakage alone once released (12.8 nA at ff_hot, on the
@@ -161,7 +161,9 @@ Performance
 
 The table holds the figures of the clean-clone run of commit 7a7deb7 (``bash .ci/run``, which runs ``signoff
 run`` on signoff/sha.toml at every corner and on fixed-seed mismatch samples; it ended SIGNOFF OPEN, with
-ota_gain_swing the one open item). Worst is the
+ota_gain_swing the one open item), but for the five power-on reset rows, which come from ``signoff sim
+signoff/sha.toml por --corner CORNER --samples 0`` at tt, ss_cold and ff_hot on commit b22d91d (the trigger
+capacitor; the clean-clone run gave 10.625, 27.17, 5.9868, 39.306 and 12.803). Worst is the
 worst figure over the corners (tt at 1.2 V and 27 C, ss_cold at 1.08 V and -40 C with the resistors and
 capacitors at wcs, ff_hot at 1.32 V and 85 C at bcs), and where names the corner that gave it. The benches of the
 whole circuit simulate the drawn core, OTA and CMFB from their extracted layouts (capacitance only) and the other
@@ -440,39 +442,39 @@ and Cp measured by AC at the sampling instant, plus the OTA's hold-phase noise f
      - bootsw schematic
    * - Power-on reset held after the supply reaches 1.08 V, 1 ns and 50 us ramps, shortest
      - at least 2
-     - 10.625
+     - 10.739
      - us
      - ff_hot
      - met
-     - por schematic
+     - por schematic (b22d91d)
    * - Power-on reset held after the supply reaches 1.08 V, 1 ns and 50 us ramps, longest
      - at most 100
-     - 27.17
+     - 27.884
      - us
      - ss_cold
      - met
-     - por schematic
+     - por schematic (b22d91d)
    * - Power-on reset held after the supply reaches 1.08 V, shortest, ff at -40 C and 1.32 V
      - at least 2
-     - 5.9868
+     - 6.0928
      - us
      - ff_hot temp=-40
      - met
-     - por schematic
+     - por schematic (b22d91d)
    * - Power-on reset held after the supply reaches 1.08 V, longest, ss at 85 C and 1.08 V
      - at most 100
-     - 39.306
+     - 39.704
      - us
      - ss_cold temp=85
      - met
-     - por schematic
+     - por schematic (b22d91d)
    * - Power-on reset cell supply current once settled
      - at most 100
      - 12.803
      - nA
      - ff_hot
      - met
-     - por schematic
+     - por schematic (b22d91d)
 
 The drawn blocks alone pass in the same run, each SIGNOFF PASS with the kit's DRC at zero errors, LVS and its own
 row on Magic's netlist: the core samples the 4.609 MHz full-scale tone with an SFDR of 96.2 dBc at ss_cold and
@@ -487,7 +489,8 @@ of 0.83 pF a side at the sampling instant, the systematic offset at tt is -1.8 u
 differs from the transistors' by 0.5 dB at tt (model 99.21 dBc against 99.69 dBc, goal model_agreement_db at most
 3 dB). The block benches were run once at the crossings of the supply, temperature and process ranges on this
 circuit (doc/crossings_blocks.rst), and so were the hold and phases benches (doc/crossings.rst): every row is met
-there but the OTA's gain and the power-on reset at ss_bcs, with the settling at most 47.3 uV (ss, 85 C, 1.08 V).
+there but the OTA's gain, with the settling at most 47.3 uV (ss, 85 C, 1.08 V), and the power-on reset meets its
+rows at every crossing (doc/crossings_por.rst, commit b22d91d).
 The 30-sample mismatch run (doc/mismatch.rst) gives an offset sigma of 0.95 mV and a worst output common mode of
 1.99 mV.
 
@@ -553,6 +556,4 @@ The hold, sfdr and phases benches start with the CMFB preset for one clock perio
 fallback finds the outputs at vcm; they read after five to thirteen clock cycles, and the rows are met.
 
 The sequencer counting from a por release has been simulated in Icarus, not at transistor level, and supply
-ramps slower than 50 us are not served by the power-on reset. At ss, -40 C, 1.08 V with the resistors and
-capacitors at bcs the por bench stops in ngspice ('timestep too small' in the delay stack at the release on the
-50 us ramp), so the power-on reset has no figure at that crossing.
+ramps slower than 50 us are not served by the power-on reset.

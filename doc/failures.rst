@@ -455,3 +455,28 @@ same for the first clock period: the operating point then has the outputs at vcm
 preset switches. A hand run of that failed deck with the preset (ss_cold) gives gain 0.9955, settling 6.7 uV,
 cm 2.72 mV, and sum_min 71.9 mV in the phases deck. The model's step deck (model/step.sp, at tt only, where the
 operating point converges) still ties preset low.
+
+Power-on reset stalls ngspice at ss, -40 C, 1.08 V, bcs
+-------------------------------------------------------
+At ss, -40 C, 1.08 V with the resistors and capacitors at bcs (crossing ss_bcs) the por bench stopped with
+'timestep too small' at the release on the 50 us ramp, with 'trouble with node xporslow.d1', the delay stack's
+first inner node. That node was not the cause. ngspice names the first node in its list that fails the
+convergence test, and d1 is the cell's first node; with the stack's lines in reverse order the stalls named ramp
+instead. A probe compiled with OpenVAF, a Verilog-A device that prints the cell's node voltages at every Newton
+iteration, showed the step where the Schmitt trigger flips. sch swung by 0.08 V and sn by 0.07 V for 100
+iterations, while no node of the stack, ramp included, moved by more than 0.3 mV. The last iterates ran to hundreds
+of volts, the next attempt started from them with NaN at every node, and every smaller step failed the same way.
+sch had only the few fF of the gates on it, so past the trip point the trigger flipped in 2 ns or less, within one
+step of the slowly rising ramp. The problem was not limited to this crossing. In runs of the bench deck at the 17
+corners and crossings, 27 of 32 releases had a step that ran out of Newton iterations, and 3 of 357 runs with the
+two ramps shifted by up to 1 us (the 50 us ramp) and 70 ns (the 1 ns ramp) stopped (ss_bcs, fs_hot and tt).
+
+A 97 fF MIM capacitor (8 by 8 um) from sch to vdd now makes the flip take 13 to 54 ns. It goes to vdd so that sch
+follows vdd on the 1 ns ramp. To vss, it would turn the latch on at power-up. In the same runs, all 357 finish, no
+step at the 34 releases runs out of iterations, and none takes more than 11. The releases come 0.1 to 0.7 us
+later: 2.6 to 39.7 us over the corners and crossings (doc/crossings_por.rst). The current once settled is unchanged.
+Two other changes left the stalls in place. With 20 to 100 fF on each inner node of the stack, 1 to 2 of 119 runs
+still stopped. With the gates of the first seven stack devices at vss, 57 of 119 stopped. Some of those stopped at
+the trigger's flip and others in iterations on the stack's inner nodes. The stack's inner nodes still swing to
+-14 V on the 1 ns ramp and up to 0.93 V above vdd at the release, because the quasi-static model puts the channel
+charge of the 10 um devices on nodes of a fraction of a fF. They caused none of the stalls of the present cell.

@@ -76,11 +76,16 @@ sfdr and phases benches start with the CMFB preset, so that the fallback finds t
 | Lowest summing-node voltage after the flip, full scale (S_bp gate at 0 V) | at least 0 | 71.9 | mV | ss_cold | met | extracted core, OTA and CMFB |
 | Lowest summing-node voltage after the flip, full scale, ff at 85 C and 1.08 V | at least 0 | 80.217 | mV | ff_hot vdd=1.08 | met | extracted core, OTA and CMFB |
 | Largest gate-source voltage of a bootstrapped-switch device (the kit's rating) | at most 1.65 | 1.4992 | V | ff_hot | met | bootsw schematic |
-| Power-on reset held after the supply reaches 1.08 V, 1 ns and 50 us ramps, shortest | at least 2 | 10.625 | us | ff_hot | met | por schematic |
-| Power-on reset held after the supply reaches 1.08 V, 1 ns and 50 us ramps, longest | at most 100 | 27.17 | us | ss_cold | met | por schematic |
-| Power-on reset held after the supply reaches 1.08 V, shortest, ff at -40 C and 1.32 V | at least 2 | 5.9868 | us | ff_hot temp=-40 | met | por schematic |
-| Power-on reset held after the supply reaches 1.08 V, longest, ss at 85 C and 1.08 V | at most 100 | 39.306 | us | ss_cold temp=85 | met | por schematic |
-| Power-on reset cell supply current once settled | at most 100 | 12.803 | nA | ff_hot | met | por schematic |
+| Power-on reset held after the supply reaches 1.08 V, 1 ns and 50 us ramps, shortest | at least 2 | 10.739 | us | ff_hot | met | por schematic (b22d91d) |
+| Power-on reset held after the supply reaches 1.08 V, 1 ns and 50 us ramps, longest | at most 100 | 27.884 | us | ss_cold | met | por schematic (b22d91d) |
+| Power-on reset held after the supply reaches 1.08 V, shortest, ff at -40 C and 1.32 V | at least 2 | 6.0928 | us | ff_hot temp=-40 | met | por schematic (b22d91d) |
+| Power-on reset held after the supply reaches 1.08 V, longest, ss at 85 C and 1.08 V | at most 100 | 39.704 | us | ss_cold temp=85 | met | por schematic (b22d91d) |
+| Power-on reset cell supply current once settled | at most 100 | 12.803 | nA | ff_hot | met | por schematic (b22d91d) |
+
+The five power-on reset rows marked b22d91d are not from that run: they come from
+`signoff sim signoff/sha.toml por --corner CORNER --samples 0` at tt, ss_cold and ff_hot on commit b22d91d, which
+added a capacitor to the cell's trigger (Power-on reset, below). The clean-clone run gave 10.625, 27.17, 5.9868,
+39.306 and 12.803.
 
 The drawn blocks alone (signoff/sha_core.toml, signoff/ota.toml and signoff/cmfb.toml, in the same clean-clone run)
 each end SIGNOFF PASS: DRC with zero errors, LVS match, extraction, the layout faults of the core and the OTA caught
@@ -114,9 +119,10 @@ noise_fast_hot), the wake-up at the two hot, low-supply crossings (wake_slow_hot
 wake_fast_hot_low_supply), the bootstrapped switch's largest gate-source voltage (bootsw_vgs) and the power-on
 reset's hold time and idle current (por_hold_min, por_hold_max, their two crossings, por_idle). The block benches
 at the crossings are in doc/crossings_blocks.rst and the shortest bench of each block, hold and phases among them,
-in doc/crossings.rst (both on the present circuit), and a 30-sample mismatch run in doc/mismatch.rst, outside
-CI. At the crossings every row is met but the OTA gain (46.7 dB at worst, ff, 85 C,
-1.08 V) and the por bench at ss_bcs (pending); the settling is 47.3 uV at worst (ss, 85 C, 1.08 V).
+in doc/crossings.rst (both on the present circuit but for the por cell, which doc/crossings_por.rst has on commit
+b22d91d), and a 30-sample mismatch run in doc/mismatch.rst, outside CI. At the crossings every row is met but the
+OTA gain (46.7 dB at worst, ff, 85 C, 1.08 V); the settling is 47.3 uV at worst (ss, 85 C, 1.08 V), and the power-on
+reset is held 2.6 us at least (ff, -40 C, 1.08 V) and 39.7 us at most (ss, 85 C, 1.08 V).
 
 ![core layout](doc/sha_core_layout.png)
 
@@ -204,21 +210,25 @@ The por cell holds seq cleared while the supply comes up, because seq has no res
 in any state when pd is low at power-up. Eight 10 um PMOS in series charge 2 pF (ramp) from vdd. They conduct
 only once vdd passes the PMOS threshold, so ramp stays near ground while vdd rises, and por, the buffered output
 of a Schmitt trigger on ramp, follows vdd. When ramp passes the trigger's upper threshold, por falls, a PMOS
-latches ramp to vdd and the stack, whose gates follow the inverted trigger output, turns off. The trigger's input
+latches ramp to vdd and the stack, whose gates follow the inverted trigger output, turns off. A 97 fF capacitor
+from the trigger's output to vdd makes it flip in 13 to 54 ns instead of 2 ns or less, because ngspice's Newton
+iterations did not always converge over the faster flip (doc/failures.rst). The trigger's input
 then sits at the rail and the cell draws leakage alone. The latch also keeps por low through supply noise and
 dips, so it never chatters.
 
 The cell serves supply ramps from 0 to vdd in 1 ns to 50 us. Over that range por stays high until vdd has
 reached 1.08 V and for the times below after it. The figures come from benches/por.sp on the schematic, run with
-`signoff sim signoff/sha.toml por --corner CORNER --samples 0`, which also runs the two crossings.
+`signoff sim signoff/sha.toml por --corner CORNER --samples 0` on commit b22d91d, which also runs the two
+crossings. The current is the bench's idle_na, the larger of the two cells'. At the crossings of
+doc/crossings_por.rst the cell is held 2.6 us (ff, -40 C, 1.08 V) to 39.7 us (ss, 85 C, 1.08 V).
 
 | corner | held after 1.08 V, 50 us ramp | held after 1.08 V, 1 ns ramp | current once settled |
 |---|---|---|---|
-| tt | 13.8 us | 21.0 us | 0.58 nA |
-| ss_cold | 17.2 us | 27.2 us | 0.26 nA |
-| ff_hot | 10.6 us | 16.3 us | 12.8 nA |
-| ff, -40 C, 1.32 V | 6.0 us | 11.6 us | 1.1 nA |
-| ss, 85 C, 1.08 V | 28.3 us | 39.3 us | 0.46 nA |
+| tt | 14.0 us | 21.2 us | 0.58 nA |
+| ss_cold | 17.9 us | 27.9 us | 0.26 nA |
+| ff_hot | 10.7 us | 16.4 us | 12.8 nA |
+| ff, -40 C, 1.32 V | 6.1 us | 11.6 us | 1.1 nA |
+| ss, 85 C, 1.08 V | 28.7 us | 39.7 us | 0.50 nA |
 
 A ramp faster than 1 ns behaves as the 1 ns ramp, with por a few ns behind vdd. On a ramp slower than 50 us the
 delay runs out while vdd is still rising, so por can fall below 1.08 V (at about 0.97 V for a 100 us ramp at ff,
@@ -229,7 +239,9 @@ When the supply is removed, ramp follows vdd down through the latch to 0.2 to 0.
 leakage. After 1 us at 0 V, a 1 ns ramp gives por again, held 7.8 us (ff, -40 C) to 21 us (ss, 85 C). A dip that
 stays above 0.3 V for 10 us leaves por low at every corner. A 10 us dip to 0.1 V gives a new por at tt, ff_hot and
 both crossings, but not at ss_cold, where the leakage is too low to discharge ramp. These cases were run with the
-cell alone on the schematic at the five corners above, outside the bench.
+cell alone on the schematic at the five corners above, outside the bench, before the trigger capacitor. With it,
+and 1 ns edges, 1 us at 0 V gives por held 7.8 us (ff, -40 C) to 20.8 us (ss, 85 C); the cell without it gave 7.7
+and 20.4 us in the same runs.
 
 ## Ports
 
@@ -241,7 +253,7 @@ cell alone on the schematic at the five corners above, outside the bench.
 | clk | input | 0 to vdd, 10 MHz | high is sampling |
 | vcm | input | 0.6 V | common-mode reference of the CMFB |
 | pd | input | 0 to vdd | power-down, active high, asynchronous |
-| por | output of sha, input of seq | 0 to vdd | power-on reset, high from power-up until 2.5 to 39 us after vdd reaches 1.08 V; seq clears on it as on pd |
+| por | output of sha, input of seq | 0 to vdd | power-on reset, high from power-up until 2.6 to 40 us after vdd reaches 1.08 V; seq clears on it as on pd |
 | preset | output of seq, input of sha | 0 to vdd | high in power-down and for the first three counted edges; the CMFB is preset while it is high |
 | ready | output of seq | 0 to vdd | samples are valid, from the fifth counted edge after the synchronised release |
 | ph2, ph2b, ph2a | output | 0 to vdd | the next stage's sampling phase, its complement and its advanced phase |
