@@ -258,12 +258,10 @@ delay runs out while vdd is still rising, so por can fall below 1.08 V (at about
 simulated, so the system should hold pd high until the supply is within range on such ramps.
 
 When the supply is removed, ramp follows vdd down through the latch to 0.2 to 0.4 V and then discharges by
-leakage. After 1 us at 0 V, a 1 ns ramp gives por again, held 7.8 us (ff, -40 C) to 21 us (ss, 85 C). A dip that
-stays above 0.3 V for 10 us leaves por low at every corner. A 10 us dip to 0.1 V gives a new por at tt, ff_hot and
-both crossings, but not at ss_cold, where the leakage is too low to discharge ramp. These cases were run with the
-cell alone on the schematic at the five corners above, outside the bench, before the trigger capacitor. With it,
-and 1 ns edges, 1 us at 0 V gives por held 7.8 us (ff, -40 C) to 20.8 us (ss, 85 C); the cell without it gave 7.7
-and 20.4 us in the same runs.
+leakage. With 1 ns edges, 1 us at 0 V gives por again, held 7.8 us (ff, -40 C) to 20.8 us (ss, 85 C), and so does
+a 10 us dip to 0.3 V at every corner. With 10 us edges neither a dip nor a removal of the supply gives a new por.
+These cases were run with the cell alone on the schematic at the five corners above, outside the bench, so the
+system should hold pd high through any dip of the supply.
 
 ## Ports
 
