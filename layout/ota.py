@@ -31,6 +31,18 @@ CROSS_BOTTOM = ["vbnc"]
 TWINS = {"fa": "fb", "pa": "pb", "gna": "gnb", "gpa": "gpb"}
 
 
+
+def stacked(specs, gap_before):
+    # row tops from the top of a cell down, with a group gap above the named row
+    rows, y = {}, 0.0
+    for name, finger, gates in specs:
+        if name == gap_before:
+            y -= GROUP_GAP + 1.0
+        y -= finger + GATE_HEIGHT[gates]
+        rows[name] = y
+        y -= ROW_GAP
+    return rows
+
 def schematic():
     devices = {}
     for line in (ROOT / "spice" / "ota.spice").read_text().lower().splitlines():
@@ -518,17 +530,9 @@ def pboost(reach):
     x["boundary"] = boundary
     x = shifted(x, x["right"] + 0.6)
 
-    rows = {}
-    y = 0.0
-    for name, finger, gates in (("tail1", DEVICES["xbptaila"]["finger"], 1),
-                                ("tail0", DEVICES["xbptaila"]["finger"], 1),
-                                ("pair", DEVICES["xbpina"]["finger"], 2), ("upper", DEVICES["xbpcoa"]["finger"], 2),
-                                ("loads", DEVICES["xbpsoa"]["finger"], 1)):
-        if name == "upper":
-            y -= GROUP_GAP + 1.0
-        y -= finger + GATE_HEIGHT[gates]
-        rows[name] = y
-        y -= ROW_GAP
+    rows = stacked((("tail1", DEVICES["xbptaila"]["finger"], 1), ("tail0", DEVICES["xbptaila"]["finger"], 1),
+                    ("pair", DEVICES["xbpina"]["finger"], 2), ("upper", DEVICES["xbpcoa"]["finger"], 2),
+                    ("loads", DEVICES["xbpsoa"]["finger"], 1)), "upper")
 
     margin = {net: (x[net] - 0.6, None) for net in ("vss", "vrefp")}
     vss = {"vss": (x["vss"] - 0.6, x["right"] + 0.2)}
@@ -604,18 +608,9 @@ def nboost(reach):
     x["gna"], x["vdd"] = x["right"] + 1.4, x["right"] + 2.8
     x = shifted(x, x["vdd"] + 1.0)
 
-    rows = {}
-    y = 0.0
-    for name, finger, gates in (("pair", DEVICES["xbnina"]["finger"], 2),
-                                ("middle", DEVICES["xbntaila"]["finger"], 1),
-                                ("lower", DEVICES["xbntaila"]["finger"], 1),
-                                ("mirror", DEVICES["xbnmda"]["finger"], 1),
-                                ("clamp", DEVICES["xbnsensea"]["finger"], 2)):
-        if name == "mirror":
-            y -= GROUP_GAP + 1.0
-        y -= finger + GATE_HEIGHT[gates]
-        rows[name] = y
-        y -= ROW_GAP
+    rows = stacked((("pair", DEVICES["xbnina"]["finger"], 2), ("middle", DEVICES["xbntaila"]["finger"], 1),
+                    ("lower", DEVICES["xbntaila"]["finger"], 1), ("mirror", DEVICES["xbnmda"]["finger"], 1),
+                    ("clamp", DEVICES["xbnsensea"]["finger"], 2)), "mirror")
 
     spine = {net: (None, x[net] + 0.6) for net in ("gna", "vdd")}
     vdd = {"vdd": (x["left"] - 0.2, x["vdd"] + 0.6)}
