@@ -5,7 +5,7 @@ an image-sensor readout. It is built from the 1.2 V core devices of IHP SG13G2. 
 2.0 pF of cap_cmim through a bootstrapped switch, with the top plate held at vsum (0.3 V) by the summing-node
 switch S_bp. S_bp opens on the advanced phase ph1a, before the input switch opens on ph1, so the sample instant
 and its charge injection do not depend on the signal. In hold the bottom plates are flipped onto the outputs of a
-folded-cascode OTA with PMOS input, which restores the sampled charge with a gain of one. A switched-capacitor
+folded-cascode OTA with PMOS input and gain-boosted cascodes, which restores the sampled charge with a gain of one. A switched-capacitor
 CMFB sets the output common mode to vcm (0.6 V). The supply is 1.08 to 1.32 V and the temperature -40 to 85 C.
 
 ```
@@ -178,7 +178,7 @@ that failed is on the pending list.
 | sha_analog | spice/sha_analog.spice | bias, core, OTA and CMFB with the wire loads of the top-level routes; the static benches use it too |
 | sha_core | spice/sha_core.spice, layout/sha_core.py | input, summing-node, feedback and reset switches, the summing-node switch driver, 2 x 8 units of 250 fF Cs in a common-centroid array with a dummy ring, Cn of 7.0 pF a side (8 units of 875 fF); drawn and extracted |
 | bootsw | spice/bootsw.spice | bootstrapped NMOS switch, 1.95 pF boot capacitor, pgate kicked off before the gate falls, bottom plate discharged late, pgate's return path with its PMOS in an n-well of its own |
-| ota | spice/ota.spice, layout/ota.py | folded cascode, PMOS input, tail 700 uA, branches 200 uA; drawn and extracted |
+| ota | spice/ota.spice, layout/ota.py | folded cascode, PMOS input, tail 700 uA, branches 200 uA, a booster on each cascode (five-transistor with a clamp on the NMOS cascodes, folded cascode on the PMOS cascodes); drawn and extracted |
 | cmfb | spice/cmfb.spice, layout/cmfb.py | switched-capacitor CMFB, Cc = 600 fF and Cr = 1.2 pF, each as four units, preset while preset is high; drawn and extracted |
 | bias | spice/bias.spice | constant-gm reference on rsil, start-up and power-down, tracking cascode biases, vbref replica, vsum divider |
 | clkgen | spice/clkgen.spice | non-overlapping phases with ph1a and ph2a leading by about 1.2 ns, pd gate |
@@ -287,9 +287,9 @@ and release it just after the clock edge at 100 ns; the wake and power benches d
 
 | bench | deck | figures |
 |---|---|---|
-| hold | benches/hold.sp | gain, settle_uv (against a hold stretched to 1 us), drift_uv (that hold from 250 ns to 1 us), cm_mv, offset_mv |
+| hold | benches/hold.sp | gain, settle_uv (against a hold stretched to 1 us), drift_uv (that hold from 250 ns to 1 us), cm_mv, offset_mv; mid_uv, the error halfway through a hold, and boost_n_mv and boost_p_mv, the largest excursion of the NMOS and PMOS boosters' outputs from their values in the stretched hold |
 | sfdr | benches/sfdr.sp, benches/sfdr.py | sfdr_dbc from 128 held samples of a 4.609375 MHz tone, after 12 discarded; held_gain, the held tone over the source's |
-| noise | benches/noise.sp, benches/noise.py | noise_uv, the sampled term 2kT(Cs + Cp)/Cs² (sampled_uv) with Cs and Cp fitted to the AC current into the summing nodes at the sampling instant (cs_pf, cp_pf), and the hold's OTA term (ota_uv) read across the next-stage capacitors, with each device group's share (pair_uv, fold_uv, ncas_uv, pmos_uv, switches_uv, cmfb_uv, bias_uv, other_uv); beta (hold feedback factor at 100 MHz); the output density into noise.txt |
+| noise | benches/noise.sp, benches/noise.py | noise_uv, the sampled term 2kT(Cs + Cp)/Cs² (sampled_uv) with Cs and Cp fitted to the AC current into the summing nodes at the sampling instant from 1 to 20 MHz (cs_pf, cp_pf), and the hold's OTA term (ota_uv) read across the next-stage capacitors, with each device group's share (pair_uv, fold_uv, ncas_uv, pmos_uv, boost_uv for the boosters with their clamps and references, switches_uv, cmfb_uv, bias_uv, other_uv); beta (hold feedback factor at 100 MHz); the output density into noise.txt |
 | loop | benches/loop.sp, benches/loop.py | pm_deg, cm_pm_deg by double injection, differential at the OTA inputs, common mode at the CMFB output |
 | phases | benches/phases.sp | advance_ns (the summing-node switch driver's output against the input switch's gate), sum_min_mv |
 | overrange | benches/overrange.sp | recover_uv, the worse of recover_pos_uv and recover_neg_uv. Each is the first sample back at the opposite full scale (-0.4 V or +0.4 V differential) after five held 10% over it (+0.44 V or -0.44 V), against the same input two samples later, read 300 ns into a stretched hold. over_pos_mv and over_neg_mv are the last over-range samples |
@@ -297,7 +297,7 @@ and release it just after the clock edge at 100 ns; the wake and power benches d
 | power | benches/power.sp | active_mw over 1.2 to 1.8 us with ready high, pd_ua over 2.8 to 3.6 us after pd rises at 1.8 us, with the routed netlist of seq |
 | startup | benches/startup.sp | start_ratio of the bias alone |
 | por | benches/por.sp | hold_min_us, hold_max_us (por held after vdd passes 1.08 V, over a 1 ns and a 50 us ramp), idle_na (its current over the last 5 us of the 100 us run, after both releases) |
-| ota | benches/ota.sp, benches/ota.py | a0_db, gain_swing_db; from the post script, gamma_nf, and the current, gm/ID and least vds - vdsat of each device (its fingers added) at the centre and both ends of the swing as diagnostic lines |
+| ota | benches/ota.sp, benches/ota.py | a0_db, gain_swing_db (on a sweep 25% past the ends of the swing, 2000 points); from the post script, gamma_nf, and the current, gm/ID and least vds - vdsat of each device (its fingers added) at the centre and both ends of the swing as diagnostic lines |
 | bootsw | benches/bootsw.sp, benches/bootsw.py | ron_max_ohm, ron_min_ohm over the 0.4 to 0.8 V input, q_in_fc, q_out_fc, kick_mv; from the post script, which reads the devices of spice/bootsw.spice, vgs_max_v and vds_max_v over every device, and pgate_lag_mv, the largest lag of pgate behind the input while on, over a full-scale tone |
 | seq | benches/seq.sv, benches/icarus.py | failures, checks: rtl/seq.sv inside the real-number model (model/sha.sv, noise off) in Icarus |
 | reset | benches/reset.sv, benches/icarus.py | unknown_bits of preset and ready in Icarus: pd high from time zero with the clock running and stopped, and power-up with pd low behind por |
@@ -308,9 +308,10 @@ and release it just after the clock edge at 100 ns; the wake and power benches d
 | cmfb_alone (signoff/cmfb.toml) | benches/cmfb_alone.sp | cm_mv, the worst output common-mode error from vcm at the end of holds 15 to 26, with the extracted CMFB clocked by ph1 and ph2, the core, OTA and bias from their schematics and the outputs stepping between +-0.4 V differential every hold |
 
 The noise and loop benches give the floating nodes a dc level with noiseless elements and give no figure unless
-the operating point has the output common mode within 20 mV of 0.6 V, every OTA device saturated and the bottom
-plates within 1 mV of the outputs. The OTA checks name each device's part by its gate net (benches/otaop.py), so
-they hold for the schematic and for the extraction, whose devices ngspice renumbers. The wake post script gives no figure unless the first hold flagged ready and the
+the operating point has the output common mode within 20 mV of 0.6 V, every OTA device saturated, each clamp's
+injector off (under 0.1 uA) and the bottom plates within 1 mV of the outputs. A clamp's sense device rests in
+triode by design and is not held to saturation. The OTA checks name each device's part by its gate and terminal
+nets (benches/otaop.py), so they hold for the schematic and for the extraction, whose devices ngspice renumbers. The wake post script gives no figure unless the first hold flagged ready and the
 three after it are within 100 uV of their final values and 20 mV of the common mode.
 
 The sequencer bench releases pd at ten phases of the clock period and checks that ready rises on exactly the seventh
@@ -367,7 +368,6 @@ and 80 s at ff_hot.
   `python3 tools/crossings.py --benches ota startup bootsw loop noise --out build/crossings_blocks --doc doc/crossings_blocks.rst`.
 - doc/crossings.rst: the shortest bench of each block (ota, startup, bootsw, por, loop, phases, hold) at the same
   crossings on the present circuit, written by `make crossings` (tools/crossings.py).
-- doc/ota_gain: the records of three attempts on the OTA's gain over the swing, named by the row ota_gain_swing.
 - doc/crossings_por.rst: the por bench at the same crossings, written by
   `python3 tools/crossings.py --benches por --out build/crossings_por --doc doc/crossings_por.rst`.
 - doc/mismatch.rst: the hold bench on 30 mismatch samples, written by `make mismatch` (tools/mismatch.py).
