@@ -9,9 +9,9 @@ low-noise front end of a 12-bit pipeline ADC in an image-sensor readout, and its
 Each side samples its input on 2.0 pF of cap_cmim through a bootstrapped NMOS switch, with the top plate held at
 vsum (0.3 V) by the summing-node switch S_bp. S_bp opens on the advanced phase ph1a, before the input switch opens
 on ph1, so the sample instant and its charge injection do not depend on the signal. In hold the bottom plates are
-flipped onto the outputs of a folded-cascode OTA with PMOS input, through the bootstrapped feedback switches, and
-the held output equals the sampled input with a gain of one. A switched-capacitor CMFB sets the output common
-mode to vcm. The IP powers down between frames, and a sequencer flags the first settled sample after a
+flipped onto the outputs of a folded-cascode OTA with PMOS input and gain-boosted cascodes, through the
+bootstrapped feedback switches, and the held output equals the sampled input with a gain of one. A
+switched-capacitor CMFB sets the output common mode to vcm. The IP powers down between frames, and a sequencer flags the first settled sample after a
 power-down release or a power-up.
 
 Block diagram
@@ -37,7 +37,8 @@ Block diagram
      - bootstrapped input, feedback and reset switches, S_bp and its driver, 2 x 8 units of 250 fF in a
        common-centroid array with a dummy ring, Cn of 7.0 pF a side (drawn)
    * - ota
-     - folded cascode with PMOS input, 700 uA tail, 200 uA branches
+     - folded cascode with PMOS input, 700 uA tail, 200 uA branches, a gain booster on each cascode (the NMOS
+       cascodes' with an output clamp), 74.9 dB over the output swing at tt (drawn)
    * - cmfb
      - switched-capacitor CMFB, Cc = 600 fF, Cr = 1.2 pF, preset while preset is high
    * - bias
@@ -545,7 +546,7 @@ curve comes from ``make spectra`` and the layout from ``make layout``.
 
 .. figure:: ota_layout.png
 
-   Layout of the drawn OTA (214.5 um x 194.9 um): PMOS sources and cascodes at the top, the input pair in ABBA over
+   Layout of the drawn OTA (242.9 um x 192.9 um): PMOS sources and cascodes at the top, the input pair in ABBA over
    BAAB between the tail halves, NMOS cascodes and fold sources at the bottom, the PMOS boosters beside the PMOS
    rows and the NMOS boosters with their clamps beside the NMOS rows.
 
