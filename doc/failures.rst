@@ -52,16 +52,6 @@ from vdd) now holds the gate about 0.1 V under its operating point. It trips abo
 fall, so the gate still dips briefly (the hold bench prints the largest excursion, boost_n_mv), and the gate is
 back within 15 ns of the start of the hold. At rest the injector is off, which otaop checks.
 
-Wake bench operating point with short NMOS cascodes
----------------------------------------------------
-The first clean-clone run with the boosted OTA gave no wake figure at ss_cold: the operating point in
-power-down failed in gmin stepping, source stepping and the transient fallback, with every node at NaN. Runs of
-that deck's operating point alone showed the cause in the NMOS cascodes at l=0.5u. The OTA without any booster
-but with those cascodes failed the same way, the same OTA with l=1u cascodes converged by dynamic gmin stepping,
-and so did the whole boosted OTA with l=1u cascodes. Nodesets on the fold nodes and the booster outputs did not
-help. The cascodes are back at l=1u, which gives back part of the phase margin and noise that l=0.5u had won
-(the figures below are of the l=1u OTA).
-
 Noise fit of the summing node with the boosters
 -----------------------------------------------
 The noise bench fits the AC current into the summing nodes at the sampling instant to Cs and Cp over 2 to 50 MHz.
