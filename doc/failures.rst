@@ -36,10 +36,11 @@ The NMOS boosters are now five-transistor amplifiers: a short PMOS pair (80u/0.2
 0.47 V output fits under its sources), a mirror in strong inversion (16u/2u, gm/id 9) and a tail of 120 uA. The
 NMOS cascodes went from l=1u to 0.5u, which halves the gate that the booster drives and the fold node, and raised
 the loop's phase margin from 69 to 84 degrees. The booster share is 23 uV and the total 108.3 uV at tt, 85 C and
-116.1 uV at ff, 85 C. Boosting also holds the fold node at high frequencies, so the fold node no longer shunts part
-of the pair's, fold sources' and PMOS branches' noise currents: those groups rose from 41.2, 33.1 and 35.1 uV to
-44.1, 35.9 and 32.6 uV. Doubling the boosters' current again gave 108.0 uV, so it was not kept. The noise targets of
-106 uV at tt, 85 C and 115 uV at ff, 85 C are not reached.
+116.1 uV at ff, 85 C with the OTA schematic. Boosting also holds the fold node at high frequencies, so the fold node
+no longer shunts part of the pair's, fold sources' and PMOS branches' noise currents: those groups rose from 41.2,
+33.1 and 35.1 uV to 44.1, 35.9 and 32.6 uV. Doubling the boosters' current again gave 108.0 uV, so it was not kept.
+With the OTA drawn and extracted, the clean-clone run of 55f1a5c gives 107.2 uV at tt, 85 C, so the target of
+106 uV there is not reached, and 114.7 uV at ff, 85 C, within its target of 115 uV.
 
 Booster outputs driven to ground in a full-scale hold
 -----------------------------------------------------
@@ -51,6 +52,30 @@ its operating point. A comparator clamp (a sense device on the gate against a 15
 from vdd) now holds the gate about 0.1 V under its operating point. It trips about 2 ns after the gate starts to
 fall, so the gate still dips briefly (the hold bench prints the largest excursion, boost_n_mv), and the gate is
 back within 15 ns of the start of the hold. At rest the injector is off, which otaop checks.
+
+Wake bench operating point at ss_cold with the boosted OTA (open)
+-----------------------------------------------------------------
+The clean-clone run of 55f1a5c gave no wake figure at ss_cold: the operating point in power-down failed in gmin
+stepping, source stepping and the transient fallback, with every node at NaN. tt, ff_hot and both hot low-supply
+crossings converge (800.33 to 800.59 ns). Runs of that deck's operating point alone found the following. The deck
+converges with the OTA's schematic in place of its extraction, with or without the boosters, and with the OTA of
+the previous landing extracted. It fails with the extraction, merged or as Magic wrote it, and also with the
+extraction's capacitors, dummies, junction areas or pre_layout flags taken out, so the cause lies in the drawn
+devices' multiplier form against the schematic's fingers rather than in a connection (the device lists match
+net for net). Nodesets at the schematic's power-down levels on every OTA node, node shunts of 10 Gohm, gmin of
+1e-10 and 50 gmin and source steps did not help. With l=1u NMOS cascodes the schematic converged but the
+extraction failed at ss_cold again and gave no ready at ss, 85 C, 1.08 V, so l=0.5u is kept and the row stands on
+the pending list.
+
+Model agreement at tt with the boosted OTA (open)
+-------------------------------------------------
+With the boosted OTA the model's SFDR at tt first read 107.5 dBc against 112.6 dBc for the transistors (OTA
+schematic). The fit of the core's switch took about 2 uV of numerical error in its held values for a dynamic
+third-order term; at reltol 1e-5 the core's record has 0.13 uV of residual, the term is gone and the model gives
+111.5 dBc. With the OTA extracted the transistors give 108.6 dBc, their third harmonic at -108.6 dBc, and the
+model 112.1 dBc (clean-clone run of 55f1a5c), 3.4 dB apart against 3 dB. The model's OTA is its static curve with
+one settling time constant and a slew rate, and has no term for the boosted OTA's settling in hold, which is
+where the third harmonic at this level comes from. The goal stands on the pending list.
 
 Noise fit of the summing node with the boosters
 -----------------------------------------------
