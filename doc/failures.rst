@@ -73,9 +73,11 @@ With the boosted OTA the model's SFDR at tt first read 107.5 dBc against 112.6 d
 schematic). The fit of the core's switch took about 2 uV of numerical error in its held values for a dynamic
 third-order term; at reltol 1e-5 the core's record has 0.13 uV of residual, the term is gone and the model gives
 111.5 dBc. With the OTA extracted the transistors give 108.6 dBc, their third harmonic at -108.6 dBc, and the
-model 112.1 dBc (clean-clone run of 55f1a5c), 3.4 dB apart against 3 dB. The model's OTA is its static curve with
-one settling time constant and a slew rate, and has no term for the boosted OTA's settling in hold, which is
-where the third harmonic at this level comes from. The goal stands on the pending list.
+model 112.1 dBc (clean-clone run of 55f1a5c), 3.4 dB apart against 3 dB. With the OTA schematic the transistors
+showed no third harmonic above -114 dBc, so it comes with the drawn OTA, whose static curve the model takes from
+the extraction too. The model's OTA is that curve with one settling time constant and a slew rate, so a third
+harmonic of the settling in hold has no term in it. It was not traced further, and the goal stands on the pending
+list.
 
 Noise fit of the summing node with the boosters
 -----------------------------------------------
