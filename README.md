@@ -23,110 +23,101 @@ main curves.
 
 ## Results
 
-The figures below come from the clean-clone run of commit 7a7deb7 (`bash .ci/run` with an empty HOME and the lock
-beside it), which passed in 1635 s (27.3 minutes) on this machine: SIGNOFF OPEN for signoff/sha.toml, with 39 of
-its 40 spec items met and the one open item ota_gain_swing (out of reach, below), and SIGNOFF PASS for
-signoff/sha_core.toml, signoff/ota.toml and signoff/cmfb.toml. The last clean-clone run, of commit aeb52d6 (the
-post scripts' saturation check gathered into one function), passed in 1748 s with the same verdicts and every
-figure of signoff/sha.toml equal. The benches of the whole circuit simulate the core,
-the OTA and the CMFB from their extracted layouts (capacitance only, each device's fingers joined by
-layout/merge.py) and the other blocks from their schematics, with estimated wire loads on the top-level routes
-between the blocks, which no extraction covers yet. Noise is an estimate: 2kT(Cs + Cp)/Cs² for the charge that S_bp
-freezes on the summing node, with Cs and Cp fitted to the AC current into that node at the sampling instant, plus
-the hold-phase OTA noise from .noise. At ss_cold the operating points of the hold, sfdr and phases benches, of the
-core alone and of the CMFB alone converge only through ngspice's transient fallback, which signoff notes; the hold,
-sfdr and phases benches start with the CMFB preset, so that the fallback finds the outputs at vcm.
+The figures below come from the clean-clone run of commit 55f1a5c (`bash .ci/run` with an empty HOME and the lock
+beside it), the first with the boosted OTA drawn and extracted. It ended SIGNOFF PASS for signoff/sha_core.toml,
+signoff/ota.toml and signoff/cmfb.toml, and for signoff/sha.toml with two open items, both now on the pending list:
+the wake bench gave no figure at ss_cold, where its operating point in power-down does not converge with the
+extracted boosted OTA, and the model's SFDR at tt is 3.4 dB from the transistors' against 3 dB (doc/failures.rst).
+Every other row of signoff/sha.toml is met. The benches of the whole circuit simulate the core, the OTA and the
+CMFB from their extracted layouts (capacitance only, each device's fingers joined by layout/merge.py) and the other
+blocks from their schematics, with estimated wire loads on the top-level routes between the blocks, which no
+extraction covers yet; signoff's table calls such a mix "schematic". Noise is an estimate: 2kT(Cs + Cp)/Cs² for the
+charge that S_bp freezes on the summing node, with Cs and Cp fitted to the AC current into that node at the
+sampling instant, plus the hold-phase OTA noise from .noise. At ss_cold the operating points of the hold, sfdr and
+phases benches, of the core alone and of the CMFB alone converge only through ngspice's transient fallback, which
+signoff notes; the hold, sfdr and phases benches start with the CMFB preset, so that the fallback finds the
+outputs at vcm.
 
-| row | limit | worst | unit | where | status | netlist |
-|---|---|---|---|---|---|---|
-| Hold gain, typical corner | at least 0.99, at most 1.01 | 0.99409 | V/V | tt | met | extracted core, OTA and CMFB |
-| Hold gain | at least 0.99, at most 1.01 | 0.99271 | V/V | ff_hot | met | extracted core, OTA and CMFB |
-| SFDR at 4.609 MHz full scale, typical corner | at least 70 | 99.694 | dBc | tt | met | extracted core, OTA and CMFB |
-| SFDR at 4.609 MHz full scale | at least 70 | 92.144 | dBc | ff_hot (ss_cold 101.85) | met | extracted core, OTA and CMFB |
-| SFDR at 4.609 MHz full scale, mismatch samples | at least 70 | 98.536 | dBc | tt sample 2 | met | extracted core, OTA and CMFB |
-| SFDR stretch target | at least 76 | 92.144 | dBc | ff_hot | met (stretch) | extracted core, OTA and CMFB |
-| Settling error at the end of hold | at most 100 | 9.5 | uV | ff_hot | met | extracted core, OTA and CMFB |
-| Input-referred noise (estimate: 2kT/C plus hold-phase .noise) | at most 120 | 105.42 | uV | tt temp=85 (96.588 at 27 C) | met | extracted core, OTA and CMFB |
-| Phase margin of the hold feedback loop | at least 55 | 82.429 | deg | ff_hot | met | extracted core, OTA and CMFB |
-| Phase margin of the common-mode feedback loop | at least 45 | 64.219 | deg | tt | met | extracted core, OTA and CMFB |
-| Output common-mode error from 0.6 V | at most 20 | 2.7163 | mV | ss_cold | met | extracted core, OTA and CMFB |
-| Output common-mode error from 0.6 V, mismatch samples | at most 20 | 1.1322 | mV | tt sample 7 | met | extracted core, OTA and CMFB |
-| Input-referred offset, sigma over mismatch samples (reported only) | no limit | 1.0854 | mV | tt, 8 samples | measured (stretch) | extracted core, OTA and CMFB |
-| Lead of the advanced phase over the input-switch phase | at least 0 | 1.2741 | ns | ff_hot | met | extracted core, OTA and CMFB |
-| Power-down release to first settled sample | at most 1000 | 800.59 | ns | ss_cold (tt 800.33, ff_hot 800.19) | met | extracted core, OTA and CMFB |
-| Active power | at most 3 | 1.556 | mW | tt | met | extracted core, OTA and CMFB |
-| Power-down supply current | at most 5 | 3.4805 | uA | ff_hot | met | extracted core, OTA and CMFB |
-| Bias current after a slow supply ramp over that after a power-down release | at least 0.95, at most 1.05 | 1 | A/A | tt, ss_cold, ff_hot | met | bias schematic |
-| Model SFDR at 4.609 MHz full scale, typical corner | at least 70 | 99.214 | dBc | tt | met (0.48 dB from sfdr_tt) | model, fitted on the extracted core, OTA and CMFB |
-| Failed checks of the sequencer bench | at most 0 | 0 |  | tt | met | RTL in Icarus, with the model |
-| Checks made by the sequencer bench | at least 1 | 2692 |  | tt | met | RTL in Icarus, with the model |
-| Output bits unknown after reset in Icarus | at most 0 | 0 |  | tt | met | RTL in Icarus |
-| Routing and DRC violations of the sequencer layout | at most 0 | 0 |  | slow and fast | met | routed seq (stock flow) |
-| Setup slack, slow corner, 5% derate | at least 0 | 23.987 | ns | slow | met | routed seq (stock flow) |
-| Hold slack, slow corner, 5% derate | at least 0 | 0.3826 | ns | slow | met | routed seq (stock flow) |
-| Setup slack, fast corner, 5% derate | at least 0 | 24.602 | ns | fast | met | routed seq (stock flow) |
-| Hold slack, fast corner, 5% derate | at least 0 | 0.0979 | ns | fast | met | routed seq (stock flow) |
-| OTA differential gain, lowest over the 0.4 to 0.8 V output swing | at least 62 | 48.568 | dB | ff_hot | missed (out of reach, three records) | extracted OTA |
-| SFDR at 4.609 MHz full scale, ff at 85 C and 1.08 V | at least 70 | 81.263 | dBc | ff_hot vdd=1.08 | met | extracted core, OTA and CMFB |
-| SFDR at 4.609 MHz full scale, ss at 85 C and 1.08 V | at least 70 | 84.965 | dBc | ss_cold temp=85 | met | extracted core, OTA and CMFB |
-| Input-referred noise (2kT(Cs + Cp)/Cs^2 plus hold-phase .noise), ss at 85 C | at most 120 | 99.054 | uV | ss_cold temp=85 | met | extracted core, OTA and CMFB |
-| Input-referred noise (2kT(Cs + Cp)/Cs^2 plus hold-phase .noise), ff at 85 C | at most 120 | 113.16 | uV | ff_hot temp=85 | met | extracted core, OTA and CMFB |
-| Power-down release to first settled sample, ss at 85 C and 1.08 V | at most 1000 | 800.59 | ns | ss_cold temp=85 | met | extracted core, OTA and CMFB |
-| Power-down release to first settled sample, ff at 85 C and 1.08 V | at most 1000 | 800.33 | ns | ff_hot vdd=1.08 | met | extracted core, OTA and CMFB |
-| Lowest summing-node voltage after the flip, full scale (S_bp gate at 0 V) | at least 0 | 71.9 | mV | ss_cold | met | extracted core, OTA and CMFB |
-| Lowest summing-node voltage after the flip, full scale, ff at 85 C and 1.08 V | at least 0 | 80.217 | mV | ff_hot vdd=1.08 | met | extracted core, OTA and CMFB |
-| Largest gate-source voltage of a bootstrapped-switch device (the kit's rating) | at most 1.65 | 1.4992 | V | ff_hot | met | bootsw schematic |
-| Power-on reset held after the supply reaches 1.08 V, 1 ns and 50 us ramps, shortest | at least 2 | 10.739 | us | ff_hot | met | por schematic (b22d91d) |
-| Power-on reset held after the supply reaches 1.08 V, 1 ns and 50 us ramps, longest | at most 100 | 27.884 | us | ss_cold | met | por schematic (b22d91d) |
-| Power-on reset held after the supply reaches 1.08 V, shortest, ff at -40 C and 1.32 V | at least 2 | 6.0928 | us | ff_hot temp=-40 | met | por schematic (b22d91d) |
-| Power-on reset held after the supply reaches 1.08 V, longest, ss at 85 C and 1.08 V | at most 100 | 39.704 | us | ss_cold temp=85 | met | por schematic (b22d91d) |
-| Power-on reset cell supply current once settled | at most 100 | 12.803 | nA | ff_hot | met | por schematic (b22d91d) |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Hold gain, typical corner | at least 0.99, at most 1.01 | 0.99967 | V/V | tt | 0.99967 | 0.99967 | met on the schematic |
+| Hold gain | at least 0.99, at most 1.01 | 0.99953 | V/V | ff_hot | 0.99953 | 0.99978 | met on the schematic |
+| SFDR at 4.609 MHz full scale, typical corner | at least 70 | 108.64 | dBc | tt | 108.64 | 108.64 | met on the schematic |
+| SFDR at 4.609 MHz full scale | at least 70 | 97.689 | dBc | ss_cold | 97.689 | 117.83 | met on the schematic |
+| SFDR at 4.609 MHz full scale, mismatch samples | at least 70 | 108.21 | dBc | tt sample 2 | 108.21 | 114.26 | met on the schematic |
+| SFDR stretch target | at least 76 | 97.689 | dBc | ss_cold | 97.689 | 117.83 | met on the schematic (stretch) |
+| Settling error at the end of hold | at most 100 | 3.9 | uV | ss_cold | 0.9 | 3.9 | met on the schematic |
+| Input-referred noise (estimate: 2kT/C plus hold-phase .noise) | at most 120 | 107.25 | uV | tt temp=85 | 98.267 | 107.25 | met on the schematic |
+| Phase margin of the hold feedback loop | at least 55 | 81.613 | deg | ff_hot | 81.613 | 84.028 | met on the schematic |
+| Phase margin of the common-mode feedback loop | at least 45 | 61.836 | deg | ff_hot | 61.836 | 74.413 | met on the schematic |
+| Output common-mode error from 0.6 V | at most 20 | 3.0745 | mV | ff_hot | 1.1181 | 3.0745 | met on the schematic |
+| Output common-mode error from 0.6 V, mismatch samples | at most 20 | 2.6791 | mV | tt sample 1 | 0.7796 | 2.6791 | met on the schematic |
+| Input-referred offset, sigma over mismatch samples (reported only) | no limit | 0.58672 | mV | tt, sigma of 8 samples | 0.58672 | 0.58672 | measured on the schematic (stretch) |
+| Lead of the advanced phase over the input-switch phase | at least 0 | 1.274 | ns | ff_hot | 1.274 | 1.4861 | met on the schematic |
+| Power-down release to first settled sample | at most 1000 |  | ns |  |  |  | not measured |
+| Active power | at most 3 | 2.2382 | mW | tt | 2.2382 | 2.2382 | met on the schematic |
+| Power-down supply current | at most 5 | 4.5105 | uA | ff_hot | 4.5105 | 4.5105 | met on the schematic |
+| Bias current after a slow supply ramp over that after a power-down release | at least 0.95, at most 1.05 | 1 | A/A | tt | 1 | 1 | met on the schematic |
+| Model SFDR at 4.609 MHz full scale, typical corner | at least 70 | 112.08 | dBc | tt | 112.08 | 112.08 | met on the schematic |
+| Failed checks of the sequencer bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Checks made by the sequencer bench | at least 1 | 2692 |  | tt | 2692 | 2692 | met |
+| Output bits unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing and DRC violations of the sequencer layout | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Setup slack, slow corner, 5% derate | at least 0 | 23.987 | ns | tt | 23.987 | 23.987 | met |
+| Hold slack, slow corner, 5% derate | at least 0 | 0.3826 | ns | tt | 0.3826 | 0.3826 | met |
+| Setup slack, fast corner, 5% derate | at least 0 | 24.602 | ns | tt | 24.602 | 24.602 | met |
+| Hold slack, fast corner, 5% derate | at least 0 | 0.0979 | ns | tt | 0.0979 | 0.0979 | met |
+| OTA differential gain, lowest over the 0.4 to 0.8 V output swing | at least 62 | 72.261 | dB | ff_hot | 72.261 | 77.37 | met on the schematic |
+| SFDR at 4.609 MHz full scale, ff at 85 C and 1.08 V | at least 70 | 119.78 | dBc | ff_hot vdd=1.08 | 119.78 | 119.78 | met on the schematic |
+| SFDR at 4.609 MHz full scale, ss at 85 C and 1.08 V | at least 70 | 103.21 | dBc | ss_cold temp=85 | 103.21 | 103.21 | met on the schematic |
+| Power-down release to first settled sample, ss at 85 C and 1.08 V | at most 1000 | 800.59 | ns | ss_cold temp=85 | 800.59 | 800.59 | met on the schematic |
+| Power-down release to first settled sample, ff at 85 C and 1.08 V | at most 1000 | 800.33 | ns | ff_hot vdd=1.08 | 800.33 | 800.33 | met on the schematic |
+| Input-referred noise (2kT(Cs + Cp)/Cs^2 plus hold-phase .noise), ss at 85 C | at most 120 | 101.2 | uV | ss_cold temp=85 | 101.2 | 101.2 | met on the schematic |
+| Input-referred noise (2kT(Cs + Cp)/Cs^2 plus hold-phase .noise), ff at 85 C | at most 120 | 114.73 | uV | ff_hot temp=85 | 114.73 | 114.73 | met on the schematic |
+| Error of the first sample after a 10% over-range, full-scale step back | at most 100 | 4.4 | uV | ss_cold | 0.9 | 4.4 | met on the schematic |
+| Lowest summing-node voltage after the flip, full scale (S_bp gate at 0 V) | at least 0 | 69.225 | mV | ss_cold | 69.225 | 131.85 | met on the schematic |
+| Lowest summing-node voltage after the flip, full scale, ff at 85 C and 1.08 V | at least 0 | 80.833 | mV | ff_hot vdd=1.08 | 80.833 | 80.833 | met on the schematic |
+| Largest gate-source voltage of a bootstrapped-switch device (the kit's rating) | at most 1.65 | 1.4992 | V | ff_hot | 1.3144 | 1.4992 | met on the schematic |
+| Power-on reset held after the supply reaches 1.08 V, 1 ns and 50 us ramps, shortest | at least 2 | 10.739 | us | ff_hot | 10.739 | 17.908 | met on the schematic |
+| Power-on reset held after the supply reaches 1.08 V, 1 ns and 50 us ramps, longest | at most 100 | 27.884 | us | ss_cold | 16.403 | 27.884 | met on the schematic |
+| Power-on reset held after the supply reaches 1.08 V, shortest, ff at -40 C and 1.32 V | at least 2 | 6.0928 | us | ff_hot temp=-40 | 6.0928 | 6.0928 | met on the schematic |
+| Power-on reset held after the supply reaches 1.08 V, longest, ss at 85 C and 1.08 V | at most 100 | 39.704 | us | ss_cold temp=85 | 39.704 | 39.704 | met on the schematic |
+| Power-on reset cell supply current once settled | at most 100 | 12.803 | nA | ff_hot | 0.25691 | 12.803 | met on the schematic |
 
-The five power-on reset rows marked b22d91d are not from that run: they come from
-`signoff sim signoff/sha.toml por --corner CORNER --samples 0` at tt, ss_cold and ff_hot on commit b22d91d, which
-added a capacitor to the cell's trigger (Power-on reset, below). The clean-clone run gave 10.625, 27.17, 5.9868,
-39.306 and 12.803.
+The wake-up at tt and ff_hot is 800.33 and 800.19 ns in the same run (the row has no figure while ss_cold has
+none). The hold bench prints the boosters' largest output excursions in a full-scale hold: 373, 418 and 341 mV for
+the NMOS boosters at tt, ss_cold and ff_hot, held about 0.1 V under their operating points by the clamps after a
+dip of about 2 ns, and 55 mV for the PMOS boosters, with the error halfway through the hold at 0.7, 2.1 and 0.5 mV.
+The OTA's gain over the swing is 75.0, 77.4 and 72.3 dB at tt, ss_cold and ff_hot, so the design target of 74 dB,
+which the gain-of-two mode needs, is not reached at ff_hot. The noise at tt, 85 C is 107.2 uV, of which the boosters
+give 24.0 uV, against a design target of 106 uV (not reached), and 114.7 uV at ff, 85 C against a target of 115 uV.
+The power-down current at ff_hot is 4.51 uA against 5 uA, and the aim of 3 uA is not reached, because the boosters'
+PMOS current sources add about 1 uA of leakage. The active power at tt is 2.24 mW, of which the boosters, their
+clamps and references take about 0.6 mW. The bias start-up's margin, injection_off_mv of the startup bench, is 298,
+354 and 260 mV at tt, ss_cold and ff_hot.
 
 The drawn blocks alone (signoff/sha_core.toml, signoff/ota.toml and signoff/cmfb.toml, in the same clean-clone run)
 each end SIGNOFF PASS: DRC with zero errors, LVS match, extraction, the layout faults of the core and the OTA caught
 by LVS, and their own rows, on Magic's netlists:
 
-| row | limit | tt | ss_cold | ff_hot | unit | status | netlist |
-|---|---|---|---|---|---|---|---|
-| SFDR of the charge sampled by the core alone at 4.609 MHz full scale | at least 70 | 112.85 | 96.211 | 101.61 | dBc | met | extracted core alone |
-| Phase margin of the drawn OTA alone in the hold feedback network | at least 55 | 81.942 | 82.645 | 80.677 | deg | met | extracted OTA alone |
-| Output common-mode error from 0.6 V at the end of hold, the drawn CMFB alone | at most 20 | 1.7445 | 1.2461 | 3.9150 | mV | met | extracted CMFB with the OTA, core and bias schematics |
-
-The extracted wiring of each block is in the Layout section below. On the extracted OTA the hold feedback factor is
-0.690 at tt (noise bench, 0.680 with the OTA schematic before), with Cp 0.83 pF a side at 27 C and 0.82 pF at 85 C,
-and the systematic offset, the hold bench's offset at tt with no mismatch sample, is -1.8 uV. The offset sigma over
-the 8 mismatch samples of the hold bench is 1.09 mV (sample standard deviation of their offset_mv), and 0.95 mV over
-the 30 samples of doc/mismatch.rst. The noise target of 100 uV at tt, 85 C is not reached (105.4 uV,
-doc/failures.rst). The aim of 3 uA for the power-down current at ff_hot is not reached either (3.48 uA, limit 5 uA).
-The bias start-up's margin, injection_off_mv of the startup bench, is 298, 354 and 260 mV at tt, ss_cold and
-ff_hot.
-
-`signoff run signoff/sha.toml --release` was run once on commit 62aea8e (the figures above with documents since),
-in a clean clone on an otherwise idle machine after `make seq layout`. It ended SIGNOFF OPEN (exit 0) in 1678 s:
-spec 39 of 40, lock, goals (model_agreement_db 0.48) and faults (3 of 3) passed, and ota_gain_swing stood as open
-under the release, since it names its out_of_reach records.
+| row | limit | worst | where | best | unit | netlist |
+|---|---|---|---|---|---|---|
+| SFDR of the charge sampled by the core alone at 4.609 MHz full scale | at least 70 | 98.929 | ss_cold | 113.29 | dBc | extracted core alone |
+| Phase margin of the drawn OTA alone in the hold feedback network | at least 55 | 79.457 | ff_hot | 82.109 | deg | extracted OTA alone |
+| Output common-mode error from 0.6 V at the end of hold, the drawn CMFB alone | at most 20 | 4.1285 | ff_hot | 0.058972 | mV | extracted CMFB with the OTA, core and bias schematics |
 
 Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C,
 bcs). The rows of the project's own are the OTA gain over the output swing (ota_gain_swing), the lowest
 summing-node voltage after the flip (summing_node_min, and at ff, 85 C, 1.08 V), SFDR at the two hot, low-supply
 crossings (sfdr_fast_hot_low_supply, sfdr_slow_hot_low_supply), noise at ss and ff at 85 C (noise_slow_hot,
 noise_fast_hot), the wake-up at the two hot, low-supply crossings (wake_slow_hot_low_supply,
-wake_fast_hot_low_supply), the bootstrapped switch's largest gate-source voltage (bootsw_vgs) and the power-on
+wake_fast_hot_low_supply), the bootstrapped switch's largest gate-source voltage (bootsw_vgs), the power-on
 reset's hold time and idle current (por_hold_min, por_hold_max, their two crossings, por_idle), and the first
-sample after a 10% over-range (overrange_recovery). That row is newer than the clean-clone run. The overrange bench
-alone (`signoff sim signoff/sha.toml overrange --samples 0` on commit 539effd, extracted core, OTA and CMFB) gives
-2.3, 6.6 and 12.9 uV at tt, ss_cold and ff_hot, where the hold bench run the same way gives a settle_uv of 4.3,
-6.7 and 9.5 uV. The same deck with the over-range samples at full scale (+-0.4 V) also gives 12.9 uV at ff_hot,
-so the present circuit carries no error from the over-range into the next sample. The block benches
-at the crossings are in doc/crossings_blocks.rst and the shortest bench of each block, hold and phases among them,
-in doc/crossings.rst (both on the present circuit but for the por cell, which doc/crossings_por.rst has on commit
-b22d91d), and a 30-sample mismatch run in doc/mismatch.rst, outside CI. At the crossings every row is met but the
-OTA gain (46.7 dB at worst, ff, 85 C, 1.08 V); the settling is 47.3 uV at worst (ss, 85 C, 1.08 V), and the power-on
+sample after a 10% over-range (overrange_recovery). The shortest bench of each block, hold and phases among them,
+ran at the crossings of the specification's ranges on commit 55f1a5c (doc/crossings.rst), the por bench on commit
+b22d91d (doc/crossings_por.rst), and the block benches and a 30-sample mismatch run of the hold bench as
+doc/crossings_blocks.rst and doc/mismatch.rst say, all outside CI. At the crossings every row is met: the OTA
+gain is 70.2 dB at worst (sf, 85 C, 1.08 V), the settling error 14.2 uV at worst (ff, 85 C, 1.08 V) and the power-on
 reset is held 2.6 us at least (ff, -40 C, 1.08 V) and 39.7 us at most (ss, 85 C, 1.08 V).
 
 ![core layout](doc/sha_core_layout.png)
