@@ -320,34 +320,29 @@ the fast one, with the SDC's 5% derate, early and late. pd and por are asynchron
 
 ## Run times
 
-Wall time of each bench run of the clean-clone run of commit 7a7deb7 (`bash .ci/run` on 8 cores), read from its run
-folders by tools/runtimes.py. The four configurations ran side by side, eight runs at a time each, and a crossings
-run went on beside them at the lowest priority. The whole .ci/run took 1635 s (27.3 minutes): the tests 35 s, the
-flow, the layouts and their extractions about 2 minutes, the spec of sha.toml 1355 s and its faults 160 s. The
-benches simulate the joined netlists of the drawn blocks, and the sfdr runs take about a third of their time in
-the clean-clone run of b5fd957 (about 1950 s each, with the core's netlist a device a finger and the OTA and CMFB
-schematics), so the run is now inside the 45-minute aim.
+Wall time of each bench run of the clean-clone run of commit 55f1a5c (`bash .ci/run` on 8 cores), read from its run
+folders by tools/runtimes.py. The four configurations ran side by side, eight runs at a time each, while a crossings
+run took up to four more cores, so the times are about 1.5 to 2 times those of an idle machine. The whole .ci/run
+took 2417 s (40.3 minutes), inside the 45-minute aim; the spec of sha.toml took 2066 s and its faults 177 s. The
+sfdr runs are the longest, 1234 s of ngspice's analysis time at tt, against 648 s for the same run with the OTA of
+the previous landing.
 
 | bench | tt | ss_cold | ff_hot | mismatch and other runs |
 |---|---|---|---|---|
-| bootsw | 7 s | 7 s | 7 s |  |
-| hold | 106 s | 111 s | 105 s | 8 runs, 53 to 96 s |
-| loop | 9 s | 9 s | 8 s |  |
-| noise |  |  |  | 4 runs, 5 to 12 s |
-| ota | 7 s | 8 s | 6 s |  |
-| phases | 71 s | 71 s | 70 s | 1 run, 67 s |
-| por | 5 s | 5 s | 4 s | 2 runs, 4 s each |
-| power | 302 s |  | 306 s |  |
-| sfdr | 642 s | 650 s | 634 s | 6 runs, 461 to 645 s |
+| bootsw | 15 s | 11 s | 9 s |  |
+| hold | 203 s | 224 s | 208 s | 8 runs, 80 to 155 s |
+| loop | 30 s | 27 s | 27 s |  |
+| noise |  |  |  | 4 runs, 12 to 20 s |
+| ota | 22 s | 21 s | 21 s |  |
+| overrange | 132 s | 129 s | 108 s |  |
+| phases | 99 s | 100 s | 95 s | 1 run, 111 s |
+| por | 9 s | 6 s | 9 s | 2 runs, 5 to 6 s |
+| power | 392 s |  | 387 s |  |
+| sfdr | 1236 s | 1217 s | 1189 s | 6 runs, 678 to 1216 s |
 | startup | 1 s | 1 s | 1 s |  |
-| wake | 413 s | 413 s | 409 s | 2 runs, 343 to 396 s |
-| core (sha_core.toml) | 440 s | 423 s | 434 s |  |
-| ota_alone (ota.toml) | 7 s | 26 s | 29 s |  |
-| cmfb_alone (cmfb.toml) | 87 s | 100 s | 91 s |  |
+| wake | 547 s | 68 s | 510 s | 2 runs, 535 to 551 s |
 
-The longest run by ngspice's analysis time was sfdr at ss_cold, 649 s of CPU. The overrange bench came after
-that run. Run alone with `signoff sim` on commit 539effd, beside one other run, it took 78 s at tt, 79 s at ss_cold
-and 80 s at ff_hot.
+The wake run at ss_cold stopped at its operating point (above), which is why it is short.
 
 ## Documents
 
