@@ -324,8 +324,8 @@ Wall time of each bench run of the clean-clone run of commit 55f1a5c (`bash .ci/
 folders by tools/runtimes.py. The four configurations ran side by side, eight runs at a time each, while a crossings
 run took up to four more cores, so the times are about 1.5 to 2 times those of an idle machine. The whole .ci/run
 took 2417 s (40.3 minutes), inside the 45-minute aim; the spec of sha.toml took 2066 s and its faults 177 s. The
-sfdr runs are the longest, 1234 s of ngspice's analysis time at tt, against 648 s for the same run with the OTA of
-the previous landing.
+sfdr runs are the longest, 1234 s of ngspice's analysis time at tt, against 649 s at most in the clean-clone run
+of 7a7deb7 with the OTA before its boosters.
 
 | bench | tt | ss_cold | ff_hot | mismatch and other runs |
 |---|---|---|---|---|
