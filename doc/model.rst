@@ -84,8 +84,8 @@ change and ``ota_curve vod vid`` lines for the OTA curve, rising in both.
      - fitted from
    * - ota_curve
      - gain of 355 over 0.8 V
-     - model/ota_curve.sp: dc sweep of the OTA and bias, common mode closed at dc, 161 points over the output
-       range where the incremental gain is at least 2, within 0.8 V
+     - model/ota_curve.sp: dc sweep of the OTA and bias in steps of 0.1 uV, common mode closed at dc, 161
+       points over the output range where the incremental gain is at least 2, within 0.8 V
    * - tau
      - 3.0
      - benches/loop.sp: 1 / (2 pi f) at the crossover of the hold loop gain
@@ -110,8 +110,8 @@ change and ``ota_curve vod vid`` lines for the OTA curve, rising in both.
      - the design's Cs, the corner's temperature
    * - s0, s2, s3, d0, d1, d2
      - 0
-     - benches/core.sp on 40 samples after 4: least squares of the held charge of the core alone on the
-       regressors above, normalised to the linear term (switch_static_k, switch_dynamic_k)
+     - benches/core.sp on 40 samples after 4, at reltol 1e-5: least squares of the held charge of the core
+       alone on the regressors above, normalised to the linear term (switch_static_k, switch_dynamic_k)
    * - bias_tau
      - 50
      - not fitted
@@ -129,11 +129,14 @@ definition of benches/sfdr.py. It also prints the fitted gain at zero output and
 the reach of the OTA curve, tau, the slew rate, the OTA noise, the switch's cubic term and the held gain. It
 exits non-zero when a simulation, a fit or the model fails.
 
-At tt (``signoff sim signoff/sha.toml model --corner tt --samples 0``, 141 s of wall time) the model gives
-100.3 dBc against 99.6 dBc of the transistors (sfdr bench at tt, extracted core), so they agree within 0.7 dB.
-The third harmonic sets both. The fitted OTA curve (51.0 dB at zero output, 50.8 dB at 0.4 V) accounts for
-almost all of it. The switch terms sit near the numerical floor of the core-alone run at tt. Fitted on the
-core's whole 128-sample record, they move the model's figure to 98.6 dBc.
+In the clean-clone run of 55f1a5c the model gives 112.1 dBc at tt against 108.6 dBc of the transistors (sfdr
+bench at tt, extracted core, OTA and CMFB), 3.4 dB apart, which misses the goal of 3 dB and stands on the pending
+list. The third harmonic sets both, at -112.1 and -108.6 dBc. The fitted OTA curve (75.2 dB at zero output,
+75.0 dB at 0.4 V) adds almost nothing to it, so the model's harmonic comes from the switch terms of the core. The
+core's fit runs at reltol 1e-5: at the 1e-4 of the sign-off runs the held values carried about 2 uV of numerical
+error, which the fit took for a dynamic third-order term at -108 dBc (doc/failures.rst). With the OTA schematic the
+transistors showed no harmonic above -114 dBc, so the larger one comes with the drawn OTA, and the model has no
+term for it.
 
 The fault tests/faults/bias_cascode_diode.patch draws the NMOS cascode bias diode 0.6 um wide for 2.6 um.
 The NMOS cascode on the falling output leaves saturation at 0.4 V of differential output (vds - vdsat of
