@@ -167,17 +167,14 @@ overrange_recovery in the performance table).
 Performance
 -----------
 
-The table holds the figures of the clean-clone run of commit 7a7deb7 (``bash .ci/run``, which runs ``signoff
-run`` on signoff/sha.toml at every corner and on fixed-seed mismatch samples; it ended SIGNOFF OPEN, with
-ota_gain_swing the one open item), but for the five power-on reset rows, which come from ``signoff sim
-signoff/sha.toml por --corner CORNER --samples 0`` at tt, ss_cold and ff_hot on commit b22d91d (the trigger
-capacitor; the clean-clone run gave 10.625, 27.17, 5.9868, 39.306 and 12.803). Worst is the
-worst figure over the corners (tt at 1.2 V and 27 C, ss_cold at 1.08 V and -40 C with the resistors and
-capacitors at wcs, ff_hot at 1.32 V and 85 C at bcs), and where names the corner that gave it. The benches of the
-whole circuit simulate the drawn core, OTA and CMFB from their extracted layouts (capacitance only) and the other
-analog blocks from their schematics, with estimated wire loads on the top-level routes. Noise is an estimate, because ngspice has
-no periodic noise analysis: 2kT(Cs + Cp)/Cs² for the charge that S_bp freezes on the whole summing node, with Cs
-and Cp measured by AC at the sampling instant, plus the OTA's hold-phase noise from .noise.
+The table holds the figures of the clean-clone run of commit 55f1a5c (``bash .ci/run``, which runs ``signoff
+run`` on signoff/sha.toml at every corner and on fixed-seed mismatch samples). Worst is the worst figure over the
+corners (tt at 1.2 V and 27 C, ss_cold at 1.08 V and -40 C with the resistors and capacitors at wcs, ff_hot at
+1.32 V and 85 C at bcs), and where names the corner that gave it. The benches of the whole circuit simulate the
+drawn core, OTA and CMFB from their extracted layouts (capacitance only) and the other analog blocks from their
+schematics, with estimated wire loads on the top-level routes. Noise is an estimate, because ngspice has no
+periodic noise analysis: 2kT(Cs + Cp)/Cs² for the charge that S_bp freezes on the whole summing node, with Cs and
+Cp measured by AC at the sampling instant, plus the OTA's hold-phase noise from .noise.
 
 .. list-table::
    :header-rows: 1
@@ -191,119 +188,119 @@ and Cp measured by AC at the sampling instant, plus the OTA's hold-phase noise f
      - source
    * - Hold gain, typical corner
      - at least 0.99, at most 1.01
-     - 0.99409
+     - 0.99967
      - V/V
      - tt
      - met
      - extracted core, OTA and CMFB
    * - Hold gain
      - at least 0.99, at most 1.01
-     - 0.99271
+     - 0.99953
      - V/V
      - ff_hot
      - met
      - extracted core, OTA and CMFB
    * - SFDR at 4.609 MHz full scale, typical corner
      - at least 70
-     - 99.694
+     - 108.64
      - dBc
      - tt
      - met
      - extracted core, OTA and CMFB
    * - SFDR at 4.609 MHz full scale
      - at least 70
-     - 92.144
+     - 97.689
      - dBc
-     - ff_hot (ss_cold 101.85)
+     - ss_cold
      - met
      - extracted core, OTA and CMFB
    * - SFDR at 4.609 MHz full scale, mismatch samples
      - at least 70
-     - 98.536
+     - 108.21
      - dBc
      - tt sample 2
      - met
      - extracted core, OTA and CMFB
    * - SFDR stretch target
      - at least 76
-     - 92.144
+     - 97.689
      - dBc
-     - ff_hot
+     - ss_cold
      - met (stretch)
      - extracted core, OTA and CMFB
    * - Settling error at the end of hold
      - at most 100
-     - 9.5
+     - 3.9
      - uV
-     - ff_hot
+     - ss_cold
      - met
      - extracted core, OTA and CMFB
    * - Input-referred noise (estimate: 2kT/C plus hold-phase .noise)
      - at most 120
-     - 105.42
+     - 107.25
      - uV
-     - tt temp=85 (96.588 at 27 C)
+     - tt temp=85
      - met
      - extracted core, OTA and CMFB
    * - Phase margin of the hold feedback loop
      - at least 55
-     - 82.429
+     - 81.613
      - deg
      - ff_hot
      - met
      - extracted core, OTA and CMFB
    * - Phase margin of the common-mode feedback loop
      - at least 45
-     - 64.219
+     - 61.836
      - deg
-     - tt
+     - ff_hot
      - met
      - extracted core, OTA and CMFB
    * - Output common-mode error from 0.6 V
      - at most 20
-     - 2.7163
+     - 3.0745
      - mV
-     - ss_cold
+     - ff_hot
      - met
      - extracted core, OTA and CMFB
    * - Output common-mode error from 0.6 V, mismatch samples
      - at most 20
-     - 1.1322
+     - 2.6791
      - mV
-     - tt sample 7
+     - tt sample 1
      - met
      - extracted core, OTA and CMFB
    * - Input-referred offset, sigma over mismatch samples (reported only)
      - no limit
-     - 1.0854
+     - 0.58672
      - mV
-     - tt, 8 samples
+     - tt, sigma of 8 samples
      - measured (stretch)
-     - extracted core, OTA and CMFB
+     - por schematic
    * - Lead of the advanced phase over the input-switch phase
      - at least 0
-     - 1.2741
+     - 1.274
      - ns
      - ff_hot
      - met
      - extracted core, OTA and CMFB
    * - Power-down release to first settled sample
      - at most 1000
-     - 800.59
+     - 800.33
      - ns
-     - ss_cold (tt 800.33, ff_hot 800.19)
-     - met
+     - tt (ff_hot 800.19; no figure at ss_cold)
+     - open (pending)
      - extracted core, OTA and CMFB
    * - Active power
      - at most 3
-     - 1.556
+     - 2.2382
      - mW
      - tt
      - met
      - extracted core, OTA and CMFB
    * - Power-down supply current
      - at most 5
-     - 3.4805
+     - 4.5105
      - uA
      - ff_hot
      - met
@@ -312,105 +309,91 @@ and Cp measured by AC at the sampling instant, plus the OTA's hold-phase noise f
      - at least 0.95, at most 1.05
      - 1
      - A/A
-     - tt, ss_cold, ff_hot
+     - tt
      - met
      - bias schematic
    * - Model SFDR at 4.609 MHz full scale, typical corner
      - at least 70
-     - 99.214
+     - 112.08
      - dBc
      - tt
-     - met (0.48 dB from sfdr_tt)
+     - met
      - model, fitted on the extracted core, OTA and CMFB
    * - Failed checks of the sequencer bench
      - at most 0
      - 0
-     -
+     - 
      - tt
      - met
-     - RTL in Icarus, with the model
+     - 0
    * - Checks made by the sequencer bench
      - at least 1
      - 2692
-     -
+     - 
      - tt
      - met
-     - RTL in Icarus, with the model
+     - 2692
    * - Output bits unknown after reset in Icarus
      - at most 0
      - 0
-     -
+     - 
      - tt
      - met
-     - RTL in Icarus
+     - 0
    * - Routing and DRC violations of the sequencer layout
      - at most 0
      - 0
-     -
-     - slow and fast
+     - 
+     - tt
      - met
-     - routed seq (stock flow)
+     - 0
    * - Setup slack, slow corner, 5% derate
      - at least 0
      - 23.987
      - ns
-     - slow
+     - tt
      - met
      - routed seq (stock flow)
    * - Hold slack, slow corner, 5% derate
      - at least 0
      - 0.3826
      - ns
-     - slow
+     - tt
      - met
      - routed seq (stock flow)
    * - Setup slack, fast corner, 5% derate
      - at least 0
      - 24.602
      - ns
-     - fast
+     - tt
      - met
      - routed seq (stock flow)
    * - Hold slack, fast corner, 5% derate
      - at least 0
      - 0.0979
      - ns
-     - fast
+     - tt
      - met
      - routed seq (stock flow)
    * - OTA differential gain, lowest over the 0.4 to 0.8 V output swing
      - at least 62
-     - 48.568
+     - 72.261
      - dB
      - ff_hot
-     - missed (out of reach, three records)
+     - met
      - extracted OTA
    * - SFDR at 4.609 MHz full scale, ff at 85 C and 1.08 V
      - at least 70
-     - 81.263
+     - 119.78
      - dBc
      - ff_hot vdd=1.08
      - met
      - extracted core, OTA and CMFB
    * - SFDR at 4.609 MHz full scale, ss at 85 C and 1.08 V
      - at least 70
-     - 84.965
+     - 103.21
      - dBc
      - ss_cold temp=85
-     - met
-     - extracted core, OTA and CMFB
-   * - Input-referred noise (2kT(Cs + Cp)/Cs^2 plus hold-phase .noise), ss at 85 C
-     - at most 120
-     - 99.054
-     - uV
-     - ss_cold temp=85
-     - met
-     - extracted core, OTA and CMFB
-   * - Input-referred noise (2kT(Cs + Cp)/Cs^2 plus hold-phase .noise), ff at 85 C
-     - at most 120
-     - 113.16
-     - uV
-     - ff_hot temp=85
      - met
      - extracted core, OTA and CMFB
    * - Power-down release to first settled sample, ss at 85 C and 1.08 V
@@ -427,16 +410,37 @@ and Cp measured by AC at the sampling instant, plus the OTA's hold-phase noise f
      - ff_hot vdd=1.08
      - met
      - extracted core, OTA and CMFB
+   * - Input-referred noise (2kT(Cs + Cp)/Cs^2 plus hold-phase .noise), ss at 85 C
+     - at most 120
+     - 101.2
+     - uV
+     - ss_cold temp=85
+     - met
+     - extracted core, OTA and CMFB
+   * - Input-referred noise (2kT(Cs + Cp)/Cs^2 plus hold-phase .noise), ff at 85 C
+     - at most 120
+     - 114.73
+     - uV
+     - ff_hot temp=85
+     - met
+     - extracted core, OTA and CMFB
+   * - Error of the first sample after a 10% over-range, full-scale step back
+     - at most 100
+     - 4.4
+     - uV
+     - ss_cold
+     - met
+     - extracted core, OTA and CMFB
    * - Lowest summing-node voltage after the flip, full scale (S_bp gate at 0 V)
      - at least 0
-     - 71.9
+     - 69.225
      - mV
      - ss_cold
      - met
      - extracted core, OTA and CMFB
    * - Lowest summing-node voltage after the flip, full scale, ff at 85 C and 1.08 V
      - at least 0
-     - 80.217
+     - 80.833
      - mV
      - ff_hot vdd=1.08
      - met
@@ -454,63 +458,52 @@ and Cp measured by AC at the sampling instant, plus the OTA's hold-phase noise f
      - us
      - ff_hot
      - met
-     - por schematic (b22d91d)
+     - por schematic
    * - Power-on reset held after the supply reaches 1.08 V, 1 ns and 50 us ramps, longest
      - at most 100
      - 27.884
      - us
      - ss_cold
      - met
-     - por schematic (b22d91d)
+     - por schematic
    * - Power-on reset held after the supply reaches 1.08 V, shortest, ff at -40 C and 1.32 V
      - at least 2
      - 6.0928
      - us
      - ff_hot temp=-40
      - met
-     - por schematic (b22d91d)
+     - por schematic
    * - Power-on reset held after the supply reaches 1.08 V, longest, ss at 85 C and 1.08 V
      - at most 100
      - 39.704
      - us
      - ss_cold temp=85
      - met
-     - por schematic (b22d91d)
+     - por schematic
    * - Power-on reset cell supply current once settled
      - at most 100
      - 12.803
      - nA
      - ff_hot
      - met
-     - por schematic (b22d91d)
-   * - Error of the first sample after a 10% over-range, full-scale step back
-     - at most 100
-     - 12.9
-     - uV
-     - ff_hot (tt 2.3, ss_cold 6.6)
-     - met
-     - extracted core, OTA and CMFB
+     - por schematic
 
-The over-range row is newer than that run. Its figures come from the overrange bench alone at the three corners
-(``signoff sim`` on commit 539effd, extracted core, OTA and CMFB).
+The wake-up at ss_cold has no figure: the wake bench's operating point in power-down does not converge there with
+the boosted OTA extracted (Open items). The drawn blocks alone pass in the same run, each SIGNOFF PASS with the
+kit's DRC at zero errors, LVS and its own row on Magic's netlist: the core samples the 4.609 MHz full-scale tone
+with an SFDR of 98.9 dBc at ss_cold and 113.3 dBc at best (core_sfdr, at least 70 dBc), the OTA alone in the hold
+network has a phase margin of 79.5 deg at ff_hot and 82.1 deg at best (ota_phase_margin, at least 55 deg), and the
+CMFB alone leaves the output common mode 4.1 mV from 0.6 V at ff_hot (cmfb_output_cm, at most 20 mV). Extracted,
+outp and outn carry 111.12 fF of wiring each in the core and 197.2 fF each in the OTA, and the OTA's inputs
+41.59 fF and 41.57 fF.
 
-The drawn blocks alone pass in the same run, each SIGNOFF PASS with the kit's DRC at zero errors, LVS and its own
-row on Magic's netlist: the core samples the 4.609 MHz full-scale tone with an SFDR of 96.2 dBc at ss_cold and
-112.8 dBc at best (core_sfdr, at least 70 dBc), the OTA alone in the hold network has a phase margin of 80.7 deg at
-ff_hot and 82.6 deg at best (ota_phase_margin, at least 55 deg), and the CMFB alone leaves the output common mode
-3.9 mV from 0.6 V at ff_hot and 1.2 mV at best (cmfb_output_cm, at most 20 mV). Extracted, outp and outn carry
-111.16 fF and 111.12 fF of wiring in the core and 162.72 fF each in the OTA, and the OTA's inputs 41.52 fF and
-41.50 fF.
-
-In the clean-clone run the hold feedback factor is 0.690 at tt (noise bench, extracted core, OTA and CMFB), with Cp
-of 0.83 pF a side at the sampling instant, the systematic offset at tt is -1.8 uV, and the real-number model's SFDR
-differs from the transistors' by 0.5 dB at tt (model 99.21 dBc against 99.69 dBc, goal model_agreement_db at most
-3 dB). The block benches were run once at the crossings of the supply, temperature and process ranges on this
-circuit (doc/crossings_blocks.rst), and so were the hold and phases benches (doc/crossings.rst): every row is met
-there but the OTA's gain, with the settling at most 47.3 uV (ss, 85 C, 1.08 V), and the power-on reset meets its
-rows at every crossing (doc/crossings_por.rst, commit b22d91d).
-The 30-sample mismatch run (doc/mismatch.rst) gives an offset sigma of 0.95 mV and a worst output common mode of
-1.99 mV.
+In the clean-clone run Cp is 0.69 pF a side at the sampling instant at tt (noise bench, extracted core, OTA and
+CMFB), the systematic offset at tt is -2.3 uV, and the real-number model's SFDR differs from the transistors' by
+3.4 dB at tt (model 112.08 dBc against 108.64 dBc, goal model_agreement_db at most 3 dB, pending). The hold and
+phases benches and the block benches were run once at the crossings of the supply, temperature and process ranges
+(doc/crossings.rst, doc/crossings_blocks.rst): every row is met there, with the OTA's gain at least 70.2 dB and
+the settling at most 14.2 uV, and the power-on reset meets its rows at every crossing (doc/crossings_por.rst,
+commit b22d91d). The mismatch run of the hold bench is in doc/mismatch.rst.
 
 Curves
 ------
@@ -558,17 +551,22 @@ curve comes from ``make spectra`` and the layout from ``make layout``.
 Open items
 ----------
 
-The project's own row on the OTA's differential gain over the 0.4 to 0.8 V output swing asks for 62 dB. The
-plain folded cascode on the kit's low-voltage NMOS gives 50.4 dB at tt, 52.2 dB at ss_cold and 48.6 dB at
-ff_hot (ota bench, extracted OTA; the same on the schematic) after four recorded attempts on the earlier OTA (doc/failures.rst, three of them
-recorded in doc/ota_gain). SFDR meets its rows with that gain. The row stays unmet on the pending list, so the IP
-is not signed off.
+The wake bench gives no figure at ss_cold: its operating point in power-down does not converge there with the
+boosted OTA extracted, while it does with the OTA's schematic and at every other corner and crossing that the rows
+name (800.19 to 800.59 ns). The row stands on the pending list, so the IP is not signed off.
 
-The noise meets its rows, 105.4 uV at tt, 85 C and 113.2 uV at ff, 85 C (noise bench, extracted core, OTA and
-CMFB), but not the design target of 100 uV at tt, 85 C. The charge that S_bp freezes on the summing node alone gives
-83 uV there.
+The real-number model's SFDR at tt is 112.1 dBc against 108.6 dBc of the transistors, 3.4 dB apart against a goal
+of 3 dB. The transistors' third harmonic comes with the drawn OTA, and the model has no term for it. The goal
+stands on the pending list.
 
-The power-down current at ff_hot is 3.48 uA, under its limit of 5 uA but not the design aim of 3 uA.
+The noise meets its rows, 107.2 uV at tt, 85 C and 114.7 uV at ff, 85 C (noise bench, extracted core, OTA and
+CMFB), but not the design target of 106 uV at tt, 85 C. The charge that S_bp freezes on the summing node alone gives
+81 uV there, and the boosters 24 uV.
+
+The OTA's gain over the swing is at least 62 dB everywhere, but under the design target of 74 dB at ff_hot
+(72.3 dB) and at the hot, low-supply crossings (70.2 dB at sf, 85 C, 1.08 V), which the gain-of-two mode needs.
+
+The power-down current at ff_hot is 4.51 uA, under its limit of 5 uA but not the design aim of 3 uA.
 
 At ss_cold the operating points of the whole-circuit benches converge only through ngspice's transient fallback.
 The hold, sfdr and phases benches start with the CMFB preset for one clock period, as after power-up, so that the
