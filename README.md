@@ -190,7 +190,7 @@ bench's deck at tt ran in 50 s against 223 s with Magic's netlists of both, and 
 | block | size | matching | extracted wiring (capacitance only) |
 |---|---|---|---|
 | sha_core | 495.8 x 191.7 um | Cs in a common-centroid 4 x 4 array with a dummy ring, the two bottom-plate lines under each row crossed on the axis so that bpn's wiring mirrors bpp's, Cn blocks mirrored | bpp / bpn 209.76 / 209.77 fF (99.66 / 99.66 fF to vss), outp / outn 111.12 / 111.12 fF, xp / xn 76.36 / 76.73 fF, 1663 fF in all |
-| ota | 242.9 x 192.9 um | input pair in ABBA over BAAB units of 8 fingers between the tail halves, fold sources, NMOS cascodes, PMOS sources and PMOS cascodes each ABBA over BAAB in two rows, dummies at every row end and tie rings around each group, the boosters beside the cascodes in cells of their own with the b side's cells the mirror images of the a side's about the axis, each booster's input pair ABBA, the clamps beside the NMOS boosters | extraction of commit cf46090: inp / inn 41.59 / 41.57 fF (8.19 fF between them), outp / outn 197.18 / 197.15 fF, fa / fb 285.38 / 285.21 fF (60.77 fF between them), pa / pb 277.91 / 277.32 fF, gna / gnb 118.09 / 118.20 fF, gpa / gpb 149.57 / 149.89 fF, every booster net equal to its twin (bnta 95.95, bnma 35.55, bnka 24.15, bpta 76.71, bpoa 46.49, bpda 47.25, bpma 24.66 fF), 3728 fF in all |
+| ota | 242.9 x 192.9 um | input pair in ABBA over BAAB units of 8 fingers between the tail halves, fold sources, NMOS cascodes, PMOS sources and PMOS cascodes each ABBA over BAAB in two rows, dummies at every row end and tie rings around each group, the boosters beside the cascodes in cells of their own with the b side's cells the mirror images of the a side's about the axis, each booster's input pair ABBA, the clamps beside the NMOS boosters | inp / inn 41.59 / 41.57 fF, outp / outn 197.18 / 197.15 fF, fa / fb 285.38 / 285.21 fF, pa / pb 281.28 / 280.61 fF, gna / gnb 118.09 / 118.20 fF, gpa / gpb 150.49 / 150.78 fF, every booster net equal to its twin (table below), 3994 fF in all |
 | cmfb | 130.8 x 178.4 um | Cc and Cr each as four units in ABBA over BAAB arrays with a dummy ring on vss, the two sides' switches one cell and its mirror, vcmc down the axis to both sense arrays | vcmc 62.44 fF, outp / outn 67.76 / 67.82 fF, rap / ran 93.64 / 93.64 fF, rbp / rbn 68.88 / 68.80 fF |
 
 The core's row is from `make layout` at commit 37bf595, whose `signoff run signoff/sha_core.toml` ended SIGNOFF
@@ -206,12 +206,21 @@ the two sides' cells. Every internal net is labelled with its schematic name, so
 names that the benches and benches/otaop.py read.
 
 The OTA's layout fault (tests/faults/ota_pair_drain.patch) puts the drain of one 8-finger unit of the input pair
-on the other side's fold node, and LVS catches it in signoff/ota.toml. `signoff run signoff/ota.toml` on commit
-cf46090 ended SIGNOFF PASS, with zero DRC errors, LVS matching 51 devices, the fault caught by LVS and the phase
-margin of the extracted OTA alone at 81.16, 82.22 and 79.69 degrees at tt, ss_cold and ff_hot. With that OTA
-extracted, the hold bench at tt gives gain 0.99967, settle_uv 1.1, cm_mv 1.37 and offset_mv -0.0019, and the ota
-bench gives a0_db 75.24 and gain_swing_db 74.94 (`signoff sim` with `--samples 0` on commit cf46090, the hold
-bench with the core, the OTA and the CMFB extracted and the ota bench with the OTA extracted).
+on the other side's fold node, and LVS catches it in signoff/ota.toml. In the clean-clone run of 55f1a5c
+`signoff run signoff/ota.toml` ended SIGNOFF PASS, with zero DRC errors, LVS matching 51 devices and 10 ports, the
+fault caught by LVS and the phase margin of the extracted OTA alone at 79.46 to 82.11 degrees over the three
+corners. The extracted wiring of each twin pair of nets is equal within 1 fF (Magic's capacitors summed per net, fF):
+
+| nets | a side | b side | between them |
+|---|---|---|---|
+| outp / outn | 197.18 | 197.15 | 40.35 |
+| inp / inn | 41.59 | 41.57 | 8.19 |
+| fa / fb | 285.38 | 285.21 | 60.77 |
+| pa / pb | 281.28 | 280.61 | 57.17 |
+| gna / gnb | 118.09 | 118.20 | 10.42 |
+| gpa / gpb | 150.49 | 150.78 | 19.65 |
+| bnta, bnma, bnka / b side | 95.95, 35.55, 24.15 | the same | |
+| bpoa, bpda, bpma, bpta / b side | 59.90, 60.63, 24.13, 109.66 | the same | |
 
 ![OTA layout](doc/ota_layout.png)
 
