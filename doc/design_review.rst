@@ -298,7 +298,7 @@ review of the drawn circuit cases L10 to L14, and the review of the gain boostin
        row.
      - serious
      - A comparator clamp on each NMOS booster's output holds the gate about 0.1 V under its operating point
-       after a dip of about 2 ns, and the gate is back within 15 ns of the start of the hold; the PMOS cascodes
+       after a dip of about 2 ns, and the gate is back within about 20 ns of the start of the hold (hand probe of the hold bench at tt); the PMOS cascodes
        never turn off, so their boosters move about 60 mV and have no clamp. The hold bench prints each
        booster's largest excursion and the error halfway through the hold, and the overrange bench drives 10%
        over full scale.

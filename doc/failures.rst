@@ -51,7 +51,7 @@ the slew ended the cascode stayed off until the gate came back, while the fold s
 its operating point. A comparator clamp (a sense device on the gate against a 15 uA reference, and an injector
 from vdd) now holds the gate about 0.1 V under its operating point. It trips about 2 ns after the gate starts to
 fall, so the gate still dips briefly (the hold bench prints the largest excursion, boost_n_mv), and the gate is
-back within 15 ns of the start of the hold. At rest the injector is off, which otaop checks.
+back within about 20 ns of the start of the hold (hand probe of the hold bench at tt). At rest the injector is off, which otaop checks.
 
 Wake bench operating point at ss_cold with the boosted OTA (open)
 -----------------------------------------------------------------
