@@ -2,8 +2,8 @@ Model spectra
 =============
 
 These spectra come from the real-number model (model/sha.sv), not from transistors. Its parameters were fitted
-by the model bench at tt in /tmp/ci1/main/build/signoff/sha/spec/model/tt (the core extracted, the other
-blocks schematic), and the sweep ran at commit 3ebbc3c with model/spectra.py (``make spectra``). Each record
+by the model bench at tt in the clean-clone run of commit 55f1a5c (the core, the OTA and the CMFB extracted,
+the other blocks schematic), and the sweep ran at commit 3ebbc3c with model/spectra.py (``make spectra``). Each record
 holds 4096 samples at 10 MS/s of a coherent tone, after 12 discarded, with the model's noise on (2kT/C of the
 sampling capacitors and the OTA's hold-phase noise from .noise, an estimate) and a fixed seed for each case.
 Full scale is 0.8 Vpp differential. SFDR is the tone over the largest other bin, SNDR the tone over all other
