@@ -28,7 +28,10 @@ beside it), the first with the boosted OTA drawn and extracted. It ended SIGNOFF
 signoff/ota.toml and signoff/cmfb.toml, and for signoff/sha.toml with two open items, both now on the pending list:
 the wake bench gave no figure at ss_cold, where its operating point in power-down does not converge with the
 extracted boosted OTA, and the model's SFDR at tt is 3.4 dB from the transistors' against 3 dB (doc/failures.rst).
-Every other row of signoff/sha.toml is met. The benches of the whole circuit simulate the core, the OTA and the
+Every other row of signoff/sha.toml is met. The clean-clone run of commit a70cb9c, which added those two pending
+rows and changed no circuit, exited 0 in 2315 s with SIGNOFF OPEN for signoff/sha.toml, SIGNOFF PASS for the other
+three configurations and every figure of signoff/sha.toml equal; the commits after it change documents and plots.
+The benches of the whole circuit simulate the core, the OTA and the
 CMFB from their extracted layouts (capacitance only, each device's fingers joined by layout/merge.py) and the other
 blocks from their schematics, with estimated wire loads on the top-level routes between the blocks, which no
 extraction covers yet; signoff's table calls such a mix "schematic". Noise is an estimate: 2kT(Cs + Cp)/Cs² for the
@@ -115,8 +118,8 @@ wake_fast_hot_low_supply), the bootstrapped switch's largest gate-source voltage
 reset's hold time and idle current (por_hold_min, por_hold_max, their two crossings, por_idle), and the first
 sample after a 10% over-range (overrange_recovery). The shortest bench of each block, hold and phases among them,
 ran at the crossings of the specification's ranges on commit 55f1a5c (doc/crossings.rst), the por bench on commit
-b22d91d (doc/crossings_por.rst), and the block benches and a 30-sample mismatch run of the hold bench as
-doc/crossings_blocks.rst and doc/mismatch.rst say, all outside CI. At the crossings every row is met: the OTA
+b22d91d (doc/crossings_por.rst), and the block benches and a 30-sample mismatch run of the hold bench (offset sigma 0.94 mV, worst output common mode 3.9 mV) on
+commit a70cb9c (doc/crossings_blocks.rst, doc/mismatch.rst), all outside CI. At the crossings every row is met: the OTA
 gain is 70.2 dB at worst (sf, 85 C, 1.08 V), the settling error 14.2 uV at worst (ff, 85 C, 1.08 V) and the power-on
 reset is held 2.6 us at least (ff, -40 C, 1.08 V) and 39.7 us at most (ss, 85 C, 1.08 V).
 
