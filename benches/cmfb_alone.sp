@@ -33,7 +33,7 @@ rsn sn inn 100
 xbias vdd 0 pd vbp vbpc vbnc vbref vsum bias
 xcore vdd 0 inp inn xp xn outp outn vsum ph1 ph1b ph1a ph1ab ph2 ph2b sha_core
 xota vdd 0 xn xp outp outn vbp vbpc vbnc vcmc ota
-xcmfb vdd 0 outp outn vcmc vcm vbref ph1 ph1b ph2 ph2b preset cmfb
+xcmfb vdd 0 outp outn vcmc vcm vbref ph1 ph1b ph2 ph2b preset pd cmfb
 xload vdd 0 outp outn ph2 ph2b ph2a ap an bp bn nextstage
 
 * steps of up to 1 ns between the clock edges; the local error control sets them near the edges

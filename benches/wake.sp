@@ -27,7 +27,8 @@ xsha vdd 0 inp inn outp outn clk vcm pd preset ph2 ph2b ph2a por sha
 xload vdd 0 outp outn ph2 ph2b ph2a ap an bp bn nextstage
 
 * each run starts from the operating point in power-down, the worst parked state of the cmfb:
-* its capacitors are held across vcm and vbref, and vbref is pulled to ground, 0.35 V from its steady value
+* the outputs are at ground, the refresh capacitors are held across vcm and vbref, and vbref is pulled to
+* ground, 0.35 V from its steady value
 * each record ends eight holds after the fourth flagged one, for the final values
 
 .control

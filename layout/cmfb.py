@@ -7,7 +7,8 @@ from draw import ROOT, dummy_tab, finish, hwire, label, pcell, rect, row, stack,
 library = start("cmfb")
 
 # the left side's switches: name, kind, w (um), l (um), ng, drain, gate, source, bulk; the right side is its
-# mirror image, with out, ra and rb standing for outp, rap, rbp on the left and outn, ran, rbn on the right
+# mirror image, with out, pm, ra and rb standing for outp, prp, rap, rbp on the left and outn, prn, ran, rbn
+# on the right
 SIDE = [
     ("xs2apn", "nmos", 1, 1, 1, "ra", "ph2", "vcm", "vss"),
     ("xs1apn", "nmos", 1, 1, 1, "ra", "ph1", "out", "vss"),
@@ -15,8 +16,10 @@ SIDE = [
     ("xs2bp", "nmos", 0.5, 0.13, 1, "rb", "ph2", "vbref", "vss"),
     ("xs1bp", "nmos", 0.5, 0.13, 1, "rb", "ph1", "vcmc", "vss"),
     ("xprbp", "nmos", 0.5, 0.13, 1, "rb", "preset", "vbref", "vss"),
-    ("xprpn", "nmos", 40, 1, 4, "out", "preset", "vcm", "vss"),
-    ("xprpp", "pmos", 40, 1, 4, "out", "presetb", "vcm", "vdd"),
+    ("xprpn", "nmos", 40, 0.25, 4, "out", "opre", "pm", "vss"),
+    ("xprpn2", "nmos", 40, 0.25, 4, "pm", "opre", "vcm", "vss"),
+    ("xpdop", "nmos", 1, 0.13, 1, "out", "pd", "vss", "vss"),
+    ("xprpp", "pmos", 40, 0.5, 4, "out", "opreb", "vcm", "vdd"),
     ("xs2app", "pmos", 1, 0.5, 1, "ra", "ph2b", "vcm", "vdd"),
     ("xs1app", "pmos", 1, 0.5, 1, "ra", "ph1b", "out", "vdd"),
     ("xprapp", "pmos", 1, 0.5, 1, "ra", "presetb", "vcm", "vdd"),
@@ -26,13 +29,22 @@ SIDE = [
 CENTER = [
     ("xprsn", "nmos", 0.5, 0.13, 1, "presetb", "preset", "vss", "vss"),
     ("xprc", "nmos", 2, 0.13, 1, "vcmc", "preset", "vbref", "vss"),
+    ("xpdin", "nmos", 0.5, 0.13, 1, "pdb", "pd", "vss", "vss"),
+    ("xogn1", "nmos", 1, 0.13, 1, "opreb", "preset", "og", "vss"),
+    ("xogn2", "nmos", 1, 0.13, 1, "og", "pdb", "vss", "vss"),
+    ("xoin", "nmos", 2, 0.13, 1, "opre", "opreb", "vss", "vss"),
     ("xprsp", "pmos", 1, 0.13, 1, "presetb", "preset", "vdd", "vdd"),
+    ("xpdip", "pmos", 1, 0.13, 1, "pdb", "pd", "vdd", "vdd"),
+    ("xogp1", "pmos", 1, 0.13, 1, "opreb", "preset", "vdd", "vdd"),
+    ("xogp2", "pmos", 1, 0.13, 1, "opreb", "pdb", "vdd", "vdd"),
+    ("xoip", "pmos", 4, 0.13, 1, "opre", "opreb", "vdd", "vdd"),
 ]
 
-TRACKS = ["vss", "vcm", "out", "ra", "rb", "vbref", "vcmc", "ph1", "ph1b", "ph2", "ph2b", "preset", "presetb",
-          "vdd"]
-OWN = {"out": ("outp", "outn"), "ra": ("rap", "ran"), "rb": ("rbp", "rbn")}
-PORTS = ["vdd", "vss", "vcm", "vbref", "ph1", "ph1b", "ph2", "ph2b", "preset"]
+# vcmc runs between two static tracks, away from the clock tracks
+TRACKS = ["vss", "vcm", "out", "pm", "ra", "rb", "vbref", "vcmc", "pd", "pdb", "og", "ph1", "ph1b", "ph2", "ph2b",
+          "preset", "presetb", "opre", "opreb", "vdd"]
+OWN = {"out": ("outp", "outn"), "pm": ("prp", "prn"), "ra": ("rap", "ran"), "rb": ("rbp", "rbn")}
+PORTS = ["vdd", "vss", "vcm", "vbref", "ph1", "ph1b", "ph2", "ph2b", "preset", "pd"]
 
 # capacitor arrays: unit sides (um) and units per capacitor; a is the left side's capacitor, b the right one's
 SENSE = 10.0

@@ -1,4 +1,4 @@
-.subckt cmfb vdd vss outp outn vcmc vcm vbref ph1 ph1b ph2 ph2b preset
+.subckt cmfb vdd vss outp outn vcmc vcm vbref ph1 ph1b ph2 ph2b preset pd
 
 * preset complement
 xprsp presetb preset vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -44,14 +44,34 @@ xs1anp ran ph1b outn vdd sg13_lv_pmos w=1u l=0.5u
 xs1bp rbp ph1 vcmc vss sg13_lv_nmos w=0.5u l=0.13u
 xs1bn rbn ph1 vcmc vss sg13_lv_nmos w=0.5u l=0.13u
 
-* preset
-* The output switches hold the running ota at vcm while the bias starts. At 8 um they let the
-* output cm drift 130 mV at ss_cold, so they are 40 um, with equal gate areas so that their
-* channel charges roughly cancel at the release.
-xprpn outp preset vcm vss sg13_lv_nmos w=40u l=1u
-xprpp outp presetb vcm vdd sg13_lv_pmos w=40u l=1u
-xprnn outn preset vcm vss sg13_lv_nmos w=40u l=1u
-xprnp outn presetb vcm vdd sg13_lv_pmos w=40u l=1u
+* output preset, from the pd release until preset falls
+* The switches hold the running ota at vcm while the bias starts, and at 8 um they let the output cm drift
+* 130 mV at ss_cold. In power-down they are off and the outputs are pulled to ground, because from vcm the
+* ota's output stacks leak about 3 uA a side at ff, 85 C. The nmos halves are stacks of short devices, which
+* leak 0.14 uA a side there against 1.5 uA for one 40u/1u device, at 0.78 kohm at ss_cold. The pmos halves
+* have their gate area, so that the channel charges roughly cancel at the release.
+xprpn outp opre prp vss sg13_lv_nmos w=40u l=0.25u ng=4
+xprpn2 prp opre vcm vss sg13_lv_nmos w=40u l=0.25u ng=4
+xprpp outp opreb vcm vdd sg13_lv_pmos w=40u l=0.5u ng=4
+xprnn outn opre prn vss sg13_lv_nmos w=40u l=0.25u ng=4
+xprnn2 prn opre vcm vss sg13_lv_nmos w=40u l=0.25u ng=4
+xprnp outn opreb vcm vdd sg13_lv_pmos w=40u l=0.5u ng=4
+
+* output preset gate, opre = preset and not pd
+xpdip pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpdin pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xogp1 opreb preset vdd vdd sg13_lv_pmos w=1u l=0.13u
+xogp2 opreb pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xogn1 opreb preset og vss sg13_lv_nmos w=1u l=0.13u
+xogn2 og pdb vss vss sg13_lv_nmos w=1u l=0.13u
+xoip opre opreb vdd vdd sg13_lv_pmos w=4u l=0.13u
+xoin opre opreb vss vss sg13_lv_nmos w=2u l=0.13u
+
+* output pull-down in power-down
+xpdop outp pd vss vss sg13_lv_nmos w=1u l=0.13u
+xpdon outn pd vss vss sg13_lv_nmos w=1u l=0.13u
+
+* cmfb preset
 xprc vcmc preset vbref vss sg13_lv_nmos w=2u l=0.13u
 xprapn rap preset vcm vss sg13_lv_nmos w=1u l=1u
 xprapp rap presetb vcm vdd sg13_lv_pmos w=1u l=0.5u

@@ -7,7 +7,7 @@
 xbias vdd vss pd vbp vbpc vbnc vbref vsum bias
 xcore vdd vss inp inn xp xn outp outn vsum ph1 ph1b ph1a ph1ab ph2 ph2b sha_core
 xota vdd vss gn gp otap otan vbp vbpc vbnc vcmo ota
-xcmfb vdd vss outp outn vcmc vcm vbref ph1 ph1b ph2 ph2b preset cmfb
+xcmfb vdd vss outp outn vcmc vcm vbref ph1 ph1b ph2 ph2b preset pd cmfb
 
 * wire loads of the top-level routes, about 100 um at 0.1 fF/um; the core's own wiring is extracted
 * the summing nodes run 50 um from the core to the ota
