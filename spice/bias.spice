@@ -10,16 +10,11 @@ xinvn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 xcorep1 vbn vbp vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16
 xcorep2 vbp vbp vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16
 xcoren1 vbn vbn vss vss sg13_lv_nmos w=20u l=2u ng=4
-xcoren2a vbpd vbn rtop vss sg13_lv_nmos w=20u l=2u ng=4
-xcoren2b vbpd vbn rtop vss sg13_lv_nmos w=20u l=2u ng=4
-xcoren2c vbpd vbn rtop vss sg13_lv_nmos w=20u l=2u ng=4
-xcoren2d vbpd vbn rtop vss sg13_lv_nmos w=20u l=2u ng=4
-xrcore rtop vss vss rsil w=1u l=360u
-
-* core power-down switch
-* In power-down vbp is at vdd and vbn at ground, where the long devices leak 0.8 uA at ff, 85 C. The short
-* switch on their drains stops that, and runs as a cascode while active.
-xcoresw vbp pdb vbpd vss sg13_lv_nmos w=40u l=0.13u
+xcoren2a vbp vbn rtop vss sg13_lv_nmos w=20u l=2u ng=4
+xcoren2b vbp vbn rtop vss sg13_lv_nmos w=20u l=2u ng=4
+xcoren2c vbp vbn rtop vss sg13_lv_nmos w=20u l=2u ng=4
+xcoren2d vbp vbn rtop vss sg13_lv_nmos w=20u l=2u ng=4
+xrcore rtop vss vss rsil w=1u l=364u
 
 * start-up
 * xsun copies the core's nmos diode at 0.4 of its width, so the injection stays on until vbn is near its
