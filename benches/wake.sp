@@ -18,11 +18,15 @@ vsn sn 0 pulse(0.8 0.4 75n 1n 1n 99n 200n)
 rsp sp inp 100
 rsn sn inn 100
 
-xseq clk pd por preset ready vdd 0 seq
+* seq's power-on reset input is low, as long after power-up: where the operating point fails, ngspice's
+* transient fallback ramps the supply, and the por cell would then hold seq cleared through the whole record
+vporin porin 0 0
+xseq clk pd porin preset ready vdd 0 seq
 
 * a first guess of the cleared flops of seq, without which the operating point at ss_cold fails in gmin stepping
 .nodeset v(xseq.count\[0\])=0 v(xseq.count\[1\])=0 v(xseq.count\[2\])=0 v(xseq.run)=0 v(xseq.sync_meta)=0
 + v(xseq.gated_clk)=0 v(preset)={vdd} v(ready)=0
+
 xsha vdd 0 inp inn outp outn clk vcm pd preset ph2 ph2b ph2a por sha
 xload vdd 0 outp outn ph2 ph2b ph2a ap an bp bn nextstage
 
