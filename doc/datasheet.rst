@@ -40,7 +40,8 @@ Block diagram
      - folded cascode with PMOS input, 700 uA tail, 200 uA branches, a gain booster on each cascode (the NMOS
        cascodes' with an output clamp), 74.9 dB over the output swing at tt (drawn)
    * - cmfb
-     - switched-capacitor CMFB, Cc = 600 fF, Cr = 1.2 pF, preset while preset is high
+     - switched-capacitor CMFB, Cc = 600 fF, Cr = 1.2 pF, preset while preset is high, outputs at ground in
+       power-down (drawn)
    * - bias
      - constant-gm reference with start-up and power-down, cascode biases, vbref replica, vsum divider
    * - clkgen
@@ -71,7 +72,7 @@ Ports
    * - outp, outn
      - output
      - 0.4 to 0.8 V each
-     - held output, valid at the end of each hold
+     - held output, valid at the end of each hold; 0 V while pd is high
    * - clk
      - input
      - 0 to vdd, 10 MHz, 50% duty
@@ -131,13 +132,16 @@ Power-down and wake-up
 ----------------------
 
 While pd is high every current source is off, the clock generator is held static with all signal switches open,
-ready is low and the CMFB is preset, with its capacitors held across vcm and vbref. pd clears seq asynchronously,
-so ready falls at once whether or not the clock runs, and a clock that stops in power-down does no harm.
+ready is low, the outputs are pulled to ground and the CMFB is preset, with its refresh capacitors held across vcm
+and vbref. The outputs sit at ground because the OTA's output stacks would leak several uA from vcm at the fast
+corner and 85 C. pd clears seq asynchronously, so ready falls at once whether or not the clock runs, and a clock
+that stops in power-down does no harm.
 
-When pd falls, the bias starts and the phases run at once. seq passes the release through a two-flip-flop
-synchroniser and then counts rising clock edges. preset falls on the third counted edge, so the CMFB runs
-freely for two periods before the first flagged sample, and ready rises on the fifth counted edge. With the
-synchroniser that is the seventh rising clock edge after the release, 600 to 700 ns after it. The preset is held
+When pd falls, the bias starts, the phases run at once and the CMFB's preset switches take the outputs to vcm. seq
+passes the release through a two-flip-flop synchroniser and then counts rising clock edges. preset falls on the
+third counted edge, so the CMFB runs freely for two periods before the first flagged sample, and ready rises on
+the fifth counted edge. With the synchroniser that is the seventh rising clock edge after the release, 600 to
+700 ns after it. The preset is held
 until the bias has settled on the shorter path through the synchroniser, because the CMFB keeps the charge that
 it holds at the release. The sample taken in the period that ready starts is the first valid one, and it is held
 by the end of that period. A pd pulse shorter than a clock period restarts the count.
@@ -167,7 +171,7 @@ overrange_recovery in the performance table).
 Performance
 -----------
 
-The table holds the figures of the clean-clone run of commit 55f1a5c (``bash .ci/run``, which runs ``signoff
+The table holds the figures of the clean-clone run of commit ee2b60f (``bash .ci/run``, which runs ``signoff
 run`` on signoff/sha.toml at every corner and on fixed-seed mismatch samples). Worst is the worst figure over the
 corners (tt at 1.2 V and 27 C, ss_cold at 1.08 V and -40 C with the resistors and capacitors at wcs, ff_hot at
 1.32 V and 85 C at bcs), and where names the corner that gave it. The benches of the whole circuit simulate the
@@ -195,91 +199,91 @@ Cp measured by AC at the sampling instant, plus the OTA's hold-phase noise from 
      - extracted core, OTA and CMFB
    * - Hold gain
      - at least 0.99, at most 1.01
-     - 0.99953
+     - 0.99952
      - V/V
      - ff_hot
      - met
      - extracted core, OTA and CMFB
    * - SFDR at 4.609 MHz full scale, typical corner
      - at least 70
-     - 108.64
+     - 113.25
      - dBc
      - tt
      - met
      - extracted core, OTA and CMFB
    * - SFDR at 4.609 MHz full scale
      - at least 70
-     - 97.689
+     - 100.11
      - dBc
      - ss_cold
      - met
      - extracted core, OTA and CMFB
    * - SFDR at 4.609 MHz full scale, mismatch samples
      - at least 70
-     - 108.21
+     - 110.72
      - dBc
-     - tt sample 2
+     - tt sample 1
      - met
      - extracted core, OTA and CMFB
    * - SFDR stretch target
      - at least 76
-     - 97.689
+     - 100.11
      - dBc
      - ss_cold
      - met (stretch)
      - extracted core, OTA and CMFB
    * - Settling error at the end of hold
      - at most 100
-     - 3.9
+     - 3.7
      - uV
      - ss_cold
      - met
      - extracted core, OTA and CMFB
    * - Input-referred noise (estimate: 2kT/C plus hold-phase .noise)
      - at most 120
-     - 107.25
+     - 107.24
      - uV
      - tt temp=85
      - met
      - extracted core, OTA and CMFB
    * - Phase margin of the hold feedback loop
      - at least 55
-     - 81.613
+     - 81.616
      - deg
      - ff_hot
      - met
      - extracted core, OTA and CMFB
    * - Phase margin of the common-mode feedback loop
      - at least 45
-     - 61.836
+     - 61.79
      - deg
      - ff_hot
      - met
      - extracted core, OTA and CMFB
    * - Output common-mode error from 0.6 V
      - at most 20
-     - 3.0745
+     - 4.9634
      - mV
-     - ff_hot
+     - ss_cold
      - met
      - extracted core, OTA and CMFB
    * - Output common-mode error from 0.6 V, mismatch samples
      - at most 20
-     - 2.6791
+     - 4.0117
      - mV
-     - tt sample 1
+     - tt sample 5
      - met
      - extracted core, OTA and CMFB
    * - Input-referred offset, sigma over mismatch samples (reported only)
      - no limit
-     - 0.58672
+     - 0.59184
      - mV
      - tt, sigma of 8 samples
      - measured (stretch)
      - por schematic
    * - Lead of the advanced phase over the input-switch phase
      - at least 0
-     - 1.274
+     - 1.2763
      - ns
      - ff_hot
      - met
@@ -293,14 +297,14 @@ Cp measured by AC at the sampling instant, plus the OTA's hold-phase noise from 
      - extracted core, OTA and CMFB
    * - Active power
      - at most 3
-     - 2.2382
+     - 2.2386
      - mW
      - tt
      - met
      - extracted core, OTA and CMFB
-   * - Power-down supply current
+   * - Power-down current drawn from vdd and vcm
      - at most 5
-     - 4.5105
+     - 4.877
      - uA
      - ff_hot
      - met
@@ -384,14 +388,14 @@ Cp measured by AC at the sampling instant, plus the OTA's hold-phase noise from 
      - extracted OTA
    * - SFDR at 4.609 MHz full scale, ff at 85 C and 1.08 V
      - at least 70
-     - 119.78
+     - 118.09
      - dBc
      - ff_hot vdd=1.08
      - met
      - extracted core, OTA and CMFB
    * - SFDR at 4.609 MHz full scale, ss at 85 C and 1.08 V
      - at least 70
-     - 103.21
+     - 101.62
      - dBc
      - ss_cold temp=85
      - met
@@ -419,28 +423,28 @@ Cp measured by AC at the sampling instant, plus the OTA's hold-phase noise from 
      - extracted core, OTA and CMFB
    * - Input-referred noise (2kT(Cs + Cp)/Cs^2 plus hold-phase .noise), ff at 85 C
      - at most 120
-     - 114.73
+     - 114.72
      - uV
      - ff_hot temp=85
      - met
      - extracted core, OTA and CMFB
    * - Error of the first sample after a 10% over-range, full-scale step back
      - at most 100
-     - 4.4
+     - 4.2
      - uV
      - ss_cold
      - met
      - extracted core, OTA and CMFB
    * - Lowest summing-node voltage after the flip, full scale (S_bp gate at 0 V)
      - at least 0
-     - 69.225
+     - 67.863
      - mV
      - ss_cold
      - met
      - extracted core, OTA and CMFB
    * - Lowest summing-node voltage after the flip, full scale, ff at 85 C and 1.08 V
      - at least 0
-     - 80.833
+     - 79.602
      - mV
      - ff_hot vdd=1.08
      - met
@@ -493,13 +497,13 @@ the boosted OTA extracted (Open items). The drawn blocks alone pass in the same 
 kit's DRC at zero errors, LVS and its own row on Magic's netlist: the core samples the 4.609 MHz full-scale tone
 with an SFDR of 98.9 dBc at ss_cold and 113.3 dBc at best (core_sfdr, at least 70 dBc), the OTA alone in the hold
 network has a phase margin of 79.5 deg at ff_hot and 82.1 deg at best (ota_phase_margin, at least 55 deg), and the
-CMFB alone leaves the output common mode 4.1 mV from 0.6 V at ff_hot (cmfb_output_cm, at most 20 mV). Extracted,
+CMFB alone leaves the output common mode 3.8 mV from 0.6 V at ss_cold (cmfb_output_cm, at most 20 mV). Extracted,
 outp and outn carry 111.12 fF of wiring each in the core and 197.2 fF each in the OTA, and the OTA's inputs
 41.59 fF and 41.57 fF.
 
 In the clean-clone run Cp is 0.69 pF a side at the sampling instant at tt (noise bench, extracted core, OTA and
-CMFB), the systematic offset at tt is -2.3 uV, and the real-number model's SFDR differs from the transistors' by
-3.4 dB at tt (model 112.08 dBc against 108.64 dBc, goal model_agreement_db at most 3 dB, pending). The hold and
+CMFB), the systematic offset at tt is -1.8 uV, and the real-number model's SFDR differs from the transistors' by
+1.2 dB at tt (model 112.08 dBc against 113.25 dBc, goal model_agreement_db at most 3 dB). The hold and
 phases benches and the block benches were run once at the crossings of the supply, temperature and process ranges
 (doc/crossings.rst, doc/crossings_blocks.rst): every row is met there, with the OTA's gain at least 70.2 dB and
 the settling at most 14.2 uV, and the power-on reset meets its rows at every crossing (doc/crossings_por.rst,
@@ -545,7 +549,7 @@ curve comes from ``make spectra`` and the layout from ``make layout``.
 
 .. figure:: cmfb_layout.png
 
-   Layout of the drawn CMFB (130.8 um x 178.4 um): refresh and sense capacitor arrays above the mirrored switch
+   Layout of the drawn CMFB (153.6 um x 184.4 um): refresh and sense capacitor arrays above the mirrored switch
    rows.
 
 Open items
@@ -555,10 +559,6 @@ The wake bench gives no figure at ss_cold: its operating point in power-down doe
 boosted OTA extracted, while it does with the OTA's schematic and at every other corner and crossing that the rows
 name (800.19 to 800.59 ns). The row stands on the pending list, so the IP is not signed off.
 
-The real-number model's SFDR at tt is 112.1 dBc against 108.6 dBc of the transistors, 3.4 dB apart against a goal
-of 3 dB. The transistors' third harmonic comes with the drawn OTA, and the model has no term for it. The goal
-stands on the pending list.
-
 The noise meets its rows, 107.2 uV at tt, 85 C and 114.7 uV at ff, 85 C (noise bench, extracted core, OTA and
 CMFB), but not the design target of 106 uV at tt, 85 C. The charge that S_bp freezes on the summing node alone gives
 81 uV there, and the boosters 24 uV.
@@ -566,7 +566,8 @@ CMFB), but not the design target of 106 uV at tt, 85 C. The charge that S_bp fre
 The OTA's gain over the swing is at least 62 dB everywhere, but under the design target of 74 dB at ff_hot
 (72.3 dB) and at the hot, low-supply crossings (70.2 dB at sf, 85 C, 1.08 V), which the gain-of-two mode needs.
 
-The power-down current at ff_hot is 4.51 uA, under its limit of 5 uA but not the design aim of 3 uA.
+The power-down current at ff_hot, from vdd and vcm together, is 4.88 uA with the clock running, under its limit of
+5 uA but not the design aim of 3 uA.
 
 At ss_cold the operating points of the whole-circuit benches converge only through ngspice's transient fallback.
 The hold, sfdr and phases benches start with the CMFB preset for one clock period, as after power-up, so that the

@@ -5,7 +5,8 @@ The plan was reviewed before design work began, by reviewers who had no part in 
 through it. A second review of the plan added cases S1 to S3. Runs of the first transistor circuit at the
 crossings of the specification's ranges, outside CI, added cases C1 to C9, and the crossing runs of the drawn core
 case C10. A review of the landed circuit added cases L1 to L7, the drawing of the OTA and the CMFB cases L8 and L9, a
-review of the drawn circuit cases L10 to L14, and the review of the gain boosting case P6. Each finding is listed once, with the run or test that now covers it.
+review of the drawn circuit cases L10 to L14, the review of the gain boosting case P6 and a review of the power-down
+current case L15. Each finding is listed once, with the run or test that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -292,6 +293,11 @@ review of the drawn circuit cases L10 to L14, and the review of the gain boostin
      - A regulated rail for the drive of the sampling edge, planned with the clock generator's drawing. The
        boosters do not touch that path.
      - open
+   * - L15
+     - Outputs held at vcm in power-down let the OTA's output stacks draw 5.7 uA from vcm at ff_hot, uncounted.
+     - serious
+     - Outputs grounded in power-down and preset from the release; the bench counts vdd and vcm.
+     - pd_current row at ff_hot
    * - P6
      - In every full-scale hold one NMOS cascode turns off and its fold node rises by about 0.4 V for 20 to
        30 ns, so a booster sensing it drives its cascode gate to a rail and recovers too late for the settling

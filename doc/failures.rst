@@ -67,8 +67,8 @@ net for net). Nodesets at the schematic's power-down levels on every OTA node, n
 extraction failed at ss_cold again and gave no ready at ss, 85 C, 1.08 V, so l=0.5u is kept and the row stands on
 the pending list.
 
-Model agreement at tt with the boosted OTA (open)
--------------------------------------------------
+Model agreement at tt with the boosted OTA
+------------------------------------------
 With the boosted OTA the model's SFDR at tt first read 107.5 dBc against 112.6 dBc for the transistors (OTA
 schematic). The fit of the core's switch took about 2 uV of numerical error in its held values for a dynamic
 third-order term; at reltol 1e-5 the core's record has 0.13 uV of residual, the term is gone and the model gives
@@ -76,8 +76,11 @@ third-order term; at reltol 1e-5 the core's record has 0.13 uV of residual, the 
 model 112.1 dBc (clean-clone run of 55f1a5c), 3.4 dB apart against 3 dB. With the OTA schematic the transistors
 showed no third harmonic above -114 dBc, so it comes with the drawn OTA, whose static curve the model takes from
 the extraction too. The model's OTA is that curve with one settling time constant and a slew rate, so a third
-harmonic of the settling in hold has no term in it. It was not traced further, and the goal stands on the pending
-list.
+harmonic of the settling in hold has no term in it. It was not traced further. After the CMFB was redrawn for the
+power-down current (Power-down current drawn from vcm, below), the transistors' largest spur at tt is the fifth harmonic at -113.2 dBc,
+with other bins within 1.1 dB of it, and the model gives 112.1 dBc, 1.2 dB apart (clean-clone run of ee2b60f), so
+the goal is met. What removed the third harmonic was not traced; the redraw also cut ph1's coupling to vcmc from
+6.2 to 0.7 fF.
 
 Noise fit of the summing node with the boosters
 -----------------------------------------------
@@ -555,3 +558,41 @@ still stopped. With the gates of the first seven stack devices at vss, 57 of 119
 the trigger's flip and others in iterations on the stack's inner nodes. The stack's inner nodes still swing to
 -14 V on the 1 ns ramp and up to 0.93 V above vdd at the release, because the quasi-static model puts the channel
 charge of the 10 um devices on nodes of a fraction of a fF. They caused none of the stalls of the present cell.
+
+Power-down current drawn from vcm
+---------------------------------
+The power bench averaged the current from vdd alone and read 4.51 uA at ff_hot in the clean-clone run of 55f1a5c.
+In power-down the CMFB's preset switches held the outputs at vcm, and from each output the OTA's NMOS cascode
+(320u/0.5u) and fold source (440u/1u) leaked about 3 uA to ground with their gates near 0 V, so vcm supplied
+5.8 uA more (operating point of the schematic at ff_hot, clock stopped: 3.44 uA from vdd). Long devices leak most
+in this kit, because the halo implants raise the threshold of short ones: 40 um at L = 1 um leaks 1.5 uA at ff,
+85 C with 0.6 V across it, and at L = 0.13 um 0.16 uA.
+
+The output preset switches are now open while pd is high and close at its release, 1u/0.13u pull-downs hold the
+outputs at ground in power-down, and the power bench counts the current from vdd and from vcm, with the clock
+running, stopped low and stopped high. Three sizings of the preset switches' NMOS halves were run (the same
+operating point): one 40u/1u device a side let vcm supply 2.75 uA, stacks of two 40u/0.5u 1.1 uA, and stacks of
+two 40u/0.25u, which are kept, 0.28 uA, at 0.78 kohm at ss_cold against 0.35 kohm. The power bench then read
+4.88 uA at ff_hot with the clock running. The bias core's four K devices (80u/2u) leak 0.8 uA from vbp, which
+is pulled to vdd in power-down. A 40u/0.13u switch on their drains, open in power-down, removed 0.7 uA, but with
+it the OTA bench's operating point at ss_cold failed in gmin and source stepping, and the transient fallback left
+the common-mode loop's 1 F hold capacitor at 0 V, so the bench gave no figure (clean-clone run of eaa7e69).
+Whether stepping converged turned on the switch's size (it did at 40u/1u and failed at 20u/0.5u), so the switch was
+not kept. The longer switch row of the redrawn CMFB ran ph1's track beside vcmc for 8.4 fF, and cmfb_alone read
+6.3 mV at ff_hot against 4.1 mV. vcmc's track now runs between two static ones (0.66 fF to ph1), and the CMFB
+alone reads 3.8 mV at worst (ss_cold).
+
+In the clean-clone run of ee2b60f the power bench reads 4.88 uA at ff_hot with the clock running and 4.23 and
+4.14 uA with it stopped low and high, 0.28 uA of it from vcm, against 5 uA. The whole circuit's worst output
+common-mode error at the end of hold went from 3.07 mV (ff_hot, clean-clone run of 55f1a5c) to 4.96 mV (ss_cold),
+against 20 mV; the cause of that shift was not traced.
+
+Wake bench started in a power-up
+--------------------------------
+With the outputs grounded in power-down, the clean-clone run of 849b7ef gave no wake figure at ss, 85 C, 1.08 V
+(ready never rose) or at ff, 85 C, 1.08 V (both releases gave the same record). At both crossings the operating
+point in power-down failed in gmin and source stepping, and ngspice's transient fallback ramps the supply, so the
+por cell came out of it holding seq cleared (ramp at 0.61 V at ss, 85 C), and seq ran from the fall of por rather
+than from the pd release. The wake and power benches now hold seq's por input low, as long
+after power-up, and the por cell runs in the circuit with its output on its wire load. A nodeset of the released
+cell mended the first crossing but not the second, where the fallback ran again.

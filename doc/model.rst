@@ -129,14 +129,14 @@ definition of benches/sfdr.py. It also prints the fitted gain at zero output and
 the reach of the OTA curve, tau, the slew rate, the OTA noise, the switch's cubic term and the held gain. It
 exits non-zero when a simulation, a fit or the model fails.
 
-In the clean-clone run of 55f1a5c the model gives 112.1 dBc at tt against 108.6 dBc of the transistors (sfdr
-bench at tt, extracted core, OTA and CMFB), 3.4 dB apart, which misses the goal of 3 dB and stands on the pending
-list. The third harmonic sets both, at -112.1 and -108.6 dBc. The fitted OTA curve (75.2 dB at zero output,
-75.0 dB at 0.4 V) adds almost nothing to it, so the model's harmonic comes from the switch terms of the core. The
-core's fit runs at reltol 1e-5: at the 1e-4 of the sign-off runs the held values carried about 2 uV of numerical
-error, which the fit took for a dynamic third-order term at -108 dBc (doc/failures.rst). With the OTA schematic the
-transistors showed no harmonic above -114 dBc, so the larger one comes with the drawn OTA, and the model has no
-term for it.
+In the clean-clone run of ee2b60f the model gives 112.1 dBc at tt against 113.2 dBc of the transistors (sfdr
+bench at tt, extracted core, OTA and CMFB), 1.2 dB apart, within the goal of 3 dB. The model's third harmonic sets
+its figure. The fitted OTA curve (75.2 dB at zero output, 75.0 dB at 0.4 V) adds almost nothing to it, so it comes
+from the switch terms of the core. The core's fit runs at reltol 1e-5: at the 1e-4 of the sign-off runs the held
+values carried about 2 uV of numerical error, which the fit took for a dynamic third-order term at -108 dBc
+(doc/failures.rst). The transistors' largest spur is the fifth harmonic at -113.2 dBc, with other bins within
+1.1 dB of it. Before the CMFB was redrawn for the power-down current, they showed a third harmonic at -108.6 dBc
+(clean-clone run of 55f1a5c), for which the model has no term.
 
 The fault tests/faults/bias_cascode_diode.patch draws the NMOS cascode bias diode 0.6 um wide for 2.6 um.
 The NMOS cascode on the falling output leaves saturation at 0.4 V of differential output (vds - vdsat of

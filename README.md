@@ -23,14 +23,12 @@ main curves.
 
 ## Results
 
-The figures below come from the clean-clone run of commit 55f1a5c (`bash .ci/run` with an empty HOME and the lock
-beside it), the first with the boosted OTA drawn and extracted. It ended SIGNOFF PASS for signoff/sha_core.toml,
-signoff/ota.toml and signoff/cmfb.toml, and for signoff/sha.toml with two open items, both now on the pending list:
-the wake bench gave no figure at ss_cold, where its operating point in power-down does not converge with the
-extracted boosted OTA, and the model's SFDR at tt is 3.4 dB from the transistors' against 3 dB (doc/failures.rst).
-Every other row of signoff/sha.toml is met. The clean-clone run of commit a70cb9c, which added those two pending
-rows and changed no circuit, exited 0 in 2315 s with SIGNOFF OPEN for signoff/sha.toml, SIGNOFF PASS for the other
-three configurations and every figure of signoff/sha.toml equal; the commits after it change documents and plots.
+The figures below come from the clean-clone run of commit ee2b60f (`bash .ci/run` with an empty HOME and the lock
+beside it), which exited 0 in 2150 s. It ended SIGNOFF PASS for signoff/sha_core.toml, signoff/ota.toml and
+signoff/cmfb.toml, and SIGNOFF OPEN for signoff/sha.toml with one open item on the pending list: the wake bench
+gives no figure at ss_cold, where its operating point in power-down does not converge with the extracted boosted
+OTA (doc/failures.rst). Every other row and the goal of signoff/sha.toml are met, the model's SFDR at tt within
+1.2 dB of the transistors'. The commits after it change documents only.
 The benches of the whole circuit simulate the core, the OTA and the
 CMFB from their extracted layouts (capacitance only, each device's fingers joined by layout/merge.py) and the other
 blocks from their schematics, with estimated wire loads on the top-level routes between the blocks, which no
@@ -44,22 +42,22 @@ outputs at vcm.
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Hold gain, typical corner | at least 0.99, at most 1.01 | 0.99967 | V/V | tt | 0.99967 | 0.99967 | met on the schematic |
-| Hold gain | at least 0.99, at most 1.01 | 0.99953 | V/V | ff_hot | 0.99953 | 0.99978 | met on the schematic |
-| SFDR at 4.609 MHz full scale, typical corner | at least 70 | 108.64 | dBc | tt | 108.64 | 108.64 | met on the schematic |
-| SFDR at 4.609 MHz full scale | at least 70 | 97.689 | dBc | ss_cold | 97.689 | 117.83 | met on the schematic |
-| SFDR at 4.609 MHz full scale, mismatch samples | at least 70 | 108.21 | dBc | tt sample 2 | 108.21 | 114.26 | met on the schematic |
-| SFDR stretch target | at least 76 | 97.689 | dBc | ss_cold | 97.689 | 117.83 | met on the schematic (stretch) |
-| Settling error at the end of hold | at most 100 | 3.9 | uV | ss_cold | 0.9 | 3.9 | met on the schematic |
-| Input-referred noise (estimate: 2kT/C plus hold-phase .noise) | at most 120 | 107.25 | uV | tt temp=85 | 98.267 | 107.25 | met on the schematic |
-| Phase margin of the hold feedback loop | at least 55 | 81.613 | deg | ff_hot | 81.613 | 84.028 | met on the schematic |
-| Phase margin of the common-mode feedback loop | at least 45 | 61.836 | deg | ff_hot | 61.836 | 74.413 | met on the schematic |
-| Output common-mode error from 0.6 V | at most 20 | 3.0745 | mV | ff_hot | 1.1181 | 3.0745 | met on the schematic |
-| Output common-mode error from 0.6 V, mismatch samples | at most 20 | 2.6791 | mV | tt sample 1 | 0.7796 | 2.6791 | met on the schematic |
-| Input-referred offset, sigma over mismatch samples (reported only) | no limit | 0.58672 | mV | tt, sigma of 8 samples | 0.58672 | 0.58672 | measured on the schematic (stretch) |
-| Lead of the advanced phase over the input-switch phase | at least 0 | 1.274 | ns | ff_hot | 1.274 | 1.4861 | met on the schematic |
+| Hold gain | at least 0.99, at most 1.01 | 0.99952 | V/V | ff_hot | 0.99952 | 0.99978 | met on the schematic |
+| SFDR at 4.609 MHz full scale, typical corner | at least 70 | 113.25 | dBc | tt | 113.25 | 113.25 | met on the schematic |
+| SFDR at 4.609 MHz full scale | at least 70 | 100.11 | dBc | ss_cold | 100.11 | 116.03 | met on the schematic |
+| SFDR at 4.609 MHz full scale, mismatch samples | at least 70 | 110.72 | dBc | tt sample 1 | 110.72 | 114.33 | met on the schematic |
+| SFDR stretch target | at least 76 | 100.11 | dBc | ss_cold | 100.11 | 116.03 | met on the schematic (stretch) |
+| Settling error at the end of hold | at most 100 | 3.7 | uV | ss_cold | 0.8 | 3.7 | met on the schematic |
+| Input-referred noise (estimate: 2kT/C plus hold-phase .noise) | at most 120 | 107.24 | uV | tt temp=85 | 98.261 | 107.24 | met on the schematic |
+| Phase margin of the hold feedback loop | at least 55 | 81.616 | deg | ff_hot | 81.616 | 84.029 | met on the schematic |
+| Phase margin of the common-mode feedback loop | at least 45 | 61.79 | deg | ff_hot | 61.79 | 74.378 | met on the schematic |
+| Output common-mode error from 0.6 V | at most 20 | 4.9634 | mV | ss_cold | 2.6393 | 4.9634 | met on the schematic |
+| Output common-mode error from 0.6 V, mismatch samples | at most 20 | 4.0117 | mV | tt sample 5 | 2.2765 | 4.0117 | met on the schematic |
+| Input-referred offset, sigma over mismatch samples (reported only) | no limit | 0.59184 | mV | tt, sigma of 8 samples | 0.59184 | 0.59184 | measured on the schematic (stretch) |
+| Lead of the advanced phase over the input-switch phase | at least 0 | 1.2763 | ns | ff_hot | 1.2763 | 1.4922 | met on the schematic |
 | Power-down release to first settled sample | at most 1000 |  | ns |  |  |  | not measured |
-| Active power | at most 3 | 2.2382 | mW | tt | 2.2382 | 2.2382 | met on the schematic |
-| Power-down supply current | at most 5 | 4.5105 | uA | ff_hot | 4.5105 | 4.5105 | met on the schematic |
+| Active power | at most 3 | 2.2386 | mW | tt | 2.2386 | 2.2386 | met on the schematic |
+| Power-down current drawn from vdd and vcm | at most 5 | 4.877 | uA | ff_hot | 4.877 | 4.877 | met on the schematic |
 | Bias current after a slow supply ramp over that after a power-down release | at least 0.95, at most 1.05 | 1 | A/A | tt | 1 | 1 | met on the schematic |
 | Model SFDR at 4.609 MHz full scale, typical corner | at least 70 | 112.08 | dBc | tt | 112.08 | 112.08 | met on the schematic |
 | Failed checks of the sequencer bench | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -71,15 +69,15 @@ outputs at vcm.
 | Setup slack, fast corner, 5% derate | at least 0 | 24.602 | ns | tt | 24.602 | 24.602 | met |
 | Hold slack, fast corner, 5% derate | at least 0 | 0.0979 | ns | tt | 0.0979 | 0.0979 | met |
 | OTA differential gain, lowest over the 0.4 to 0.8 V output swing | at least 62 | 72.261 | dB | ff_hot | 72.261 | 77.37 | met on the schematic |
-| SFDR at 4.609 MHz full scale, ff at 85 C and 1.08 V | at least 70 | 119.78 | dBc | ff_hot vdd=1.08 | 119.78 | 119.78 | met on the schematic |
-| SFDR at 4.609 MHz full scale, ss at 85 C and 1.08 V | at least 70 | 103.21 | dBc | ss_cold temp=85 | 103.21 | 103.21 | met on the schematic |
+| SFDR at 4.609 MHz full scale, ff at 85 C and 1.08 V | at least 70 | 118.09 | dBc | ff_hot vdd=1.08 | 118.09 | 118.09 | met on the schematic |
+| SFDR at 4.609 MHz full scale, ss at 85 C and 1.08 V | at least 70 | 101.62 | dBc | ss_cold temp=85 | 101.62 | 101.62 | met on the schematic |
 | Power-down release to first settled sample, ss at 85 C and 1.08 V | at most 1000 | 800.59 | ns | ss_cold temp=85 | 800.59 | 800.59 | met on the schematic |
 | Power-down release to first settled sample, ff at 85 C and 1.08 V | at most 1000 | 800.33 | ns | ff_hot vdd=1.08 | 800.33 | 800.33 | met on the schematic |
 | Input-referred noise (2kT(Cs + Cp)/Cs^2 plus hold-phase .noise), ss at 85 C | at most 120 | 101.2 | uV | ss_cold temp=85 | 101.2 | 101.2 | met on the schematic |
-| Input-referred noise (2kT(Cs + Cp)/Cs^2 plus hold-phase .noise), ff at 85 C | at most 120 | 114.73 | uV | ff_hot temp=85 | 114.73 | 114.73 | met on the schematic |
-| Error of the first sample after a 10% over-range, full-scale step back | at most 100 | 4.4 | uV | ss_cold | 0.9 | 4.4 | met on the schematic |
-| Lowest summing-node voltage after the flip, full scale (S_bp gate at 0 V) | at least 0 | 69.225 | mV | ss_cold | 69.225 | 131.85 | met on the schematic |
-| Lowest summing-node voltage after the flip, full scale, ff at 85 C and 1.08 V | at least 0 | 80.833 | mV | ff_hot vdd=1.08 | 80.833 | 80.833 | met on the schematic |
+| Input-referred noise (2kT(Cs + Cp)/Cs^2 plus hold-phase .noise), ff at 85 C | at most 120 | 114.72 | uV | ff_hot temp=85 | 114.72 | 114.72 | met on the schematic |
+| Error of the first sample after a 10% over-range, full-scale step back | at most 100 | 4.2 | uV | ss_cold | 1.3 | 4.2 | met on the schematic |
+| Lowest summing-node voltage after the flip, full scale (S_bp gate at 0 V) | at least 0 | 67.863 | mV | ss_cold | 67.863 | 130.37 | met on the schematic |
+| Lowest summing-node voltage after the flip, full scale, ff at 85 C and 1.08 V | at least 0 | 79.602 | mV | ff_hot vdd=1.08 | 79.602 | 79.602 | met on the schematic |
 | Largest gate-source voltage of a bootstrapped-switch device (the kit's rating) | at most 1.65 | 1.4992 | V | ff_hot | 1.3144 | 1.4992 | met on the schematic |
 | Power-on reset held after the supply reaches 1.08 V, 1 ns and 50 us ramps, shortest | at least 2 | 10.739 | us | ff_hot | 10.739 | 17.908 | met on the schematic |
 | Power-on reset held after the supply reaches 1.08 V, 1 ns and 50 us ramps, longest | at most 100 | 27.884 | us | ss_cold | 16.403 | 27.884 | met on the schematic |
@@ -88,14 +86,16 @@ outputs at vcm.
 | Power-on reset cell supply current once settled | at most 100 | 12.803 | nA | ff_hot | 0.25691 | 12.803 | met on the schematic |
 
 The wake-up at tt and ff_hot is 800.33 and 800.19 ns in the same run (the row has no figure while ss_cold has
-none). The hold bench prints the boosters' largest output excursions in a full-scale hold: 373, 418 and 341 mV for
+none). The hold bench prints the boosters' largest output excursions in a full-scale hold: 373, 419 and 343 mV for
 the NMOS boosters at tt, ss_cold and ff_hot, held about 0.1 V under their operating points by the clamps after a
 dip of about 2 ns, and 55 mV for the PMOS boosters, with the error halfway through the hold at 0.7, 2.1 and 0.5 mV.
 The OTA's gain over the swing is 75.0, 77.4 and 72.3 dB at tt, ss_cold and ff_hot, so the design target of 74 dB,
 which the gain-of-two mode needs, is not reached at ff_hot. The noise at tt, 85 C is 107.2 uV, of which the boosters
 give 24.0 uV, against a design target of 106 uV (not reached), and 114.7 uV at ff, 85 C against a target of 115 uV.
-The power-down current at ff_hot is 4.51 uA against 5 uA, and the aim of 3 uA is not reached, because the boosters'
-PMOS current sources add about 1 uA of leakage. The active power at tt is 2.24 mW, of which the boosters, their
+The power-down current at ff_hot, from vdd and vcm together, is 4.88 uA with the clock running and 4.23 and
+4.14 uA with it stopped low and high, against 5 uA, and vcm supplies 0.28 uA of it. The aim of 3 uA is not reached:
+the boosters' PMOS current sources leak about 1 uA, the bias core's long NMOS devices 0.8 uA, and the clock
+running into seq's synchroniser adds 0.65 uA. The active power at tt is 2.24 mW, of which the boosters, their
 clamps and references take about 0.6 mW. The bias start-up's margin, injection_off_mv of the startup bench, is 298,
 354 and 260 mV at tt, ss_cold and ff_hot.
 
@@ -107,7 +107,7 @@ by LVS, and their own rows, on Magic's netlists:
 |---|---|---|---|---|---|---|
 | SFDR of the charge sampled by the core alone at 4.609 MHz full scale | at least 70 | 98.929 | ss_cold | 113.29 | dBc | extracted core alone |
 | Phase margin of the drawn OTA alone in the hold feedback network | at least 55 | 79.457 | ff_hot | 82.109 | deg | extracted OTA alone |
-| Output common-mode error from 0.6 V at the end of hold, the drawn CMFB alone | at most 20 | 4.1285 | ff_hot | 0.058972 | mV | extracted CMFB with the OTA, core and bias schematics |
+| Output common-mode error from 0.6 V at the end of hold, the drawn CMFB alone | at most 20 | 3.8013 | ss_cold | 1.6086 | mV | extracted CMFB with the OTA, core and bias schematics |
 
 Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C,
 bcs). The rows of the project's own are the OTA gain over the output swing (ota_gain_swing), the lowest
@@ -173,7 +173,7 @@ that failed is on the pending list.
 | sha_core | spice/sha_core.spice, layout/sha_core.py | input, summing-node, feedback and reset switches, the summing-node switch driver, 2 x 8 units of 250 fF Cs in a common-centroid array with a dummy ring, Cn of 7.0 pF a side (8 units of 875 fF); drawn and extracted |
 | bootsw | spice/bootsw.spice | bootstrapped NMOS switch, 1.95 pF boot capacitor, pgate kicked off before the gate falls, bottom plate discharged late, pgate's return path with its PMOS in an n-well of its own |
 | ota | spice/ota.spice, layout/ota.py | folded cascode, PMOS input, tail 700 uA, branches 200 uA, a booster on each cascode (five-transistor with a clamp on the NMOS cascodes, folded cascode on the PMOS cascodes); drawn and extracted |
-| cmfb | spice/cmfb.spice, layout/cmfb.py | switched-capacitor CMFB, Cc = 600 fF and Cr = 1.2 pF, each as four units, preset while preset is high; drawn and extracted |
+| cmfb | spice/cmfb.spice, layout/cmfb.py | switched-capacitor CMFB, Cc = 600 fF and Cr = 1.2 pF, each as four units, preset while preset is high, the outputs held at vcm from the pd release until preset falls and pulled to ground while pd is high; drawn and extracted |
 | bias | spice/bias.spice | constant-gm reference on rsil, start-up and power-down, tracking cascode biases, vbref replica, vsum divider |
 | clkgen | spice/clkgen.spice | non-overlapping phases with ph1a and ph2a leading by about 1.2 ns, pd gate |
 | por | spice/por.spice | power-on reset: eight long PMOS in series charge 2 pF, a Schmitt trigger with a latch back onto the capacitor, no static current |
@@ -194,12 +194,16 @@ bench's deck at tt ran in 50 s against 223 s with Magic's netlists of both, and 
 |---|---|---|---|
 | sha_core | 495.8 x 191.7 um | Cs in a common-centroid 4 x 4 array with a dummy ring, the two bottom-plate lines under each row crossed on the axis so that bpn's wiring mirrors bpp's, Cn blocks mirrored | bpp / bpn 209.76 / 209.77 fF (99.66 / 99.66 fF to vss), outp / outn 111.12 / 111.12 fF, xp / xn 76.36 / 76.73 fF, 1663 fF in all |
 | ota | 242.9 x 192.9 um | input pair in ABBA over BAAB units of 8 fingers between the tail halves, fold sources, NMOS cascodes, PMOS sources and PMOS cascodes each ABBA over BAAB in two rows, dummies at every row end and tie rings around each group, the boosters beside the cascodes in cells of their own with the b side's cells the mirror images of the a side's about the axis, each booster's input pair ABBA, the clamps beside the NMOS boosters | inp / inn 41.59 / 41.57 fF, outp / outn 197.18 / 197.15 fF, fa / fb 285.38 / 285.21 fF, pa / pb 281.28 / 280.61 fF, gna / gnb 118.09 / 118.20 fF, gpa / gpb 150.49 / 150.78 fF, every booster net equal to its twin (table below), 3994 fF in all |
-| cmfb | 130.8 x 178.4 um | Cc and Cr each as four units in ABBA over BAAB arrays with a dummy ring on vss, the two sides' switches one cell and its mirror, vcmc down the axis to both sense arrays | vcmc 62.44 fF, outp / outn 67.76 / 67.82 fF, rap / ran 93.64 / 93.64 fF, rbp / rbn 68.88 / 68.80 fF |
+| cmfb | 153.6 x 184.4 um | Cc and Cr each as four units in ABBA over BAAB arrays with a dummy ring on vss, the two sides' switches one cell and its mirror, vcmc down the axis to both sense arrays, its track between two static ones | vcmc 67.56 fF, outp / outn 71.22 / 71.28 fF, rap / ran 93.54 / 93.55 fF, rbp / rbn 68.23 / 68.15 fF, prp / prn 12.57 / 12.57 fF |
 
 The core's row is from `make layout` at commit 37bf595, whose `signoff run signoff/sha_core.toml` ended SIGNOFF
 PASS with core_sfdr 113.29, 98.929 and 101.59 dBc at tt, ss_cold and ff_hot. Before it, bpp's line was the near
 one under rows 0 and 2 and the far one under rows 1 and 3, so only bpp ran beside the vss ring under the last row;
 bpp had 100.03 fF to vss and bpn 98.02 fF, and core_sfdr was 112.84, 96.211 and 101.61 dBc (same bench).
+
+The CMFB's row is from `make layout` at commit eaa7e69 (Magic's capacitors summed per net). Its switch row holds
+the output preset switches with their NMOS stacks (prp and prn are the stacks' middle nodes), the gate that closes
+them only while pd is low, and the pull-downs that ground the outputs in power-down.
 
 The OTA's core takes the middle of its block, with the PMOS sources and cascodes at the top, the input pair
 between the tail halves and the NMOS cascodes over the fold sources. The PMOS boosters sit beside the PMOS rows and
@@ -272,7 +276,7 @@ system should hold pd high through any dip of the supply.
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | analog supply and ground, shared with the logic |
 | inp, inn | input | 0.6 V common mode, 0.8 Vpp differential | from a 100 ohm source each |
-| outp, outn | output | 0.4 to 0.8 V each | held output into the next stage |
+| outp, outn | output | 0.4 to 0.8 V each | held output into the next stage; at ground while pd is high |
 | clk | input | 0 to vdd, 10 MHz | high is sampling |
 | vcm | input | 0.6 V | common-mode reference of the CMFB |
 | pd | input | 0 to vdd | power-down, active high, asynchronous |
@@ -296,8 +300,8 @@ and release it just after the clock edge at 100 ns; the wake and power benches d
 | loop | benches/loop.sp, benches/loop.py | pm_deg, cm_pm_deg by double injection, differential at the OTA inputs, common mode at the CMFB output |
 | phases | benches/phases.sp | advance_ns (the summing-node switch driver's output against the input switch's gate), sum_min_mv |
 | overrange | benches/overrange.sp | recover_uv, the worse of recover_pos_uv and recover_neg_uv. Each is the first sample back at the opposite full scale (-0.4 V or +0.4 V differential) after five held 10% over it (+0.44 V or -0.44 V), against the same input two samples later, read 300 ns into a stretched hold. over_pos_mv and over_neg_mv are the last over-range samples |
-| wake | benches/wake.sp, benches/wake.py | wake_ns, the later of two releases of pd, 0.2 ns after and 1 ns before a rising clock edge, each from the operating point in power-down, with the routed netlist of seq |
-| power | benches/power.sp | active_mw over 1.2 to 1.8 us with ready high, pd_ua over 2.8 to 3.6 us after pd rises at 1.8 us, with the routed netlist of seq |
+| wake | benches/wake.sp, benches/wake.py | wake_ns, the later of two releases of pd, 0.2 ns after and 1 ns before a rising clock edge, each from the operating point in power-down, with the routed netlist of seq and its por input low |
+| power | benches/power.sp, benches/power.py | active_mw over the six clock periods before pd rises at 1.8 us, with ready high; pd_ua, the largest of pd_run_ua (2.9 to 3.6 us, the clock running), pd_low_ua (3.85 to 4.4 us, the clock stopped low) and pd_high_ua (4.6 to 5.2 us, stopped high), each the current from vdd and from vcm together; pd_vcm_ua, the largest from vcm; pd released again 1 ns before a rising edge, after which ready must rise; with the routed netlist of seq and its por input low |
 | startup | benches/startup.sp | start_ratio of the bias alone |
 | por | benches/por.sp | hold_min_us, hold_max_us (por held after vdd passes 1.08 V, over a 1 ns and a 50 us ramp), idle_na (its current over the last 5 us of the 100 us run, after both releases) |
 | ota | benches/ota.sp, benches/ota.py | a0_db, gain_swing_db (on a sweep 25% past the ends of the swing, 2000 points); from the post script, gamma_nf, and the current, gm/ID and least vds - vdsat of each device (its fingers added) at the centre and both ends of the swing as diagnostic lines |
@@ -332,27 +336,26 @@ the fast one, with the SDC's 5% derate, early and late. pd and por are asynchron
 
 ## Run times
 
-Wall time of each bench run of the clean-clone run of commit 55f1a5c (`bash .ci/run` on 8 cores), read from its run
-folders by tools/runtimes.py. The four configurations ran side by side, eight runs at a time each, while a crossings
-run took up to four more cores, so the times are about 1.5 to 2 times those of an idle machine. The whole .ci/run
-took 2417 s (40.3 minutes), inside the 45-minute aim; the spec of sha.toml took 2066 s and its faults 177 s. The
-sfdr runs are the longest, 1234 s of ngspice's analysis time at tt, against 649 s at most in the clean-clone run
-of 7a7deb7 with the OTA before its boosters.
+Wall time of each bench run of the clean-clone run of commit ee2b60f (`bash .ci/run` on 8 cores), read from its run
+folders by tools/runtimes.py. The four configurations ran side by side, eight runs at a time each, with nothing
+else on the machine. The whole .ci/run took 2150 s (35.8 minutes), inside the 45-minute aim; the spec of sha.toml
+took 1786 s and its faults 226 s. The sfdr runs are the longest, 928 s of ngspice's analysis time for the first
+mismatch sample at tt.
 
 | bench | tt | ss_cold | ff_hot | mismatch and other runs |
 |---|---|---|---|---|
-| bootsw | 15 s | 11 s | 9 s |  |
-| hold | 203 s | 224 s | 208 s | 8 runs, 80 to 155 s |
-| loop | 30 s | 27 s | 27 s |  |
-| noise |  |  |  | 4 runs, 12 to 20 s |
-| ota | 22 s | 21 s | 21 s |  |
-| overrange | 132 s | 129 s | 108 s |  |
-| phases | 99 s | 100 s | 95 s | 1 run, 111 s |
-| por | 9 s | 6 s | 9 s | 2 runs, 5 to 6 s |
-| power | 392 s |  | 387 s |  |
-| sfdr | 1236 s | 1217 s | 1189 s | 6 runs, 678 to 1216 s |
-| startup | 1 s | 1 s | 1 s |  |
-| wake | 547 s | 68 s | 510 s | 2 runs, 535 to 551 s |
+| bootsw | 7 s | 7 s | 7 s |  |
+| hold | 161 s | 176 s | 165 s | 8 runs, 79 to 141 s |
+| loop | 16 s | 23 s | 18 s |  |
+| noise |  |  |  | 4 runs, 9 to 25 s |
+| ota | 24 s | 23 s | 25 s |  |
+| overrange | 91 s | 98 s | 84 s |  |
+| phases | 106 s | 124 s | 114 s | 1 runs, 90 to 90 s |
+| por | 4 s | 4 s | 5 s | 2 runs, 4 to 5 s |
+| power | 472 s |  | 448 s |  |
+| sfdr | 906 s | 924 s | 866 s | 6 runs, 638 to 931 s |
+| startup | 1 s | 2 s | 1 s |  |
+| wake | 583 s | 81 s | 533 s | 2 runs, 493 to 517 s |
 
 The wake run at ss_cold stopped at its operating point (above), which is why it is short.
 
