@@ -80,7 +80,8 @@ Ports
    * - vcm
      - input
      - 0.6 V
-     - common-mode reference of the CMFB
+     - common-mode reference of the CMFB; in power-down it supplies 0.28 uA at ff_hot (power bench, clean-clone
+       run of ee2b60f)
    * - pd
      - input
      - 0 to vdd
@@ -302,7 +303,7 @@ Cp measured by AC at the sampling instant, plus the OTA's hold-phase noise from 
      - tt
      - met
      - extracted core, OTA and CMFB
-   * - Power-down current drawn from vdd and vcm
+   * - Power-down current (vdd and vcm)
      - at most 5
      - 4.877
      - uA

@@ -57,7 +57,7 @@ outputs at vcm.
 | Lead of the advanced phase over the input-switch phase | at least 0 | 1.2763 | ns | ff_hot | 1.2763 | 1.4922 | met on the schematic |
 | Power-down release to first settled sample | at most 1000 |  | ns |  |  |  | not measured |
 | Active power | at most 3 | 2.2386 | mW | tt | 2.2386 | 2.2386 | met on the schematic |
-| Power-down current drawn from vdd and vcm | at most 5 | 4.877 | uA | ff_hot | 4.877 | 4.877 | met on the schematic |
+| Power-down current (vdd and vcm) | at most 5 | 4.877 | uA | ff_hot | 4.877 | 4.877 | met on the schematic |
 | Bias current after a slow supply ramp over that after a power-down release | at least 0.95, at most 1.05 | 1 | A/A | tt | 1 | 1 | met on the schematic |
 | Model SFDR at 4.609 MHz full scale, typical corner | at least 70 | 112.08 | dBc | tt | 112.08 | 112.08 | met on the schematic |
 | Failed checks of the sequencer bench | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -278,7 +278,7 @@ system should hold pd high through any dip of the supply.
 | inp, inn | input | 0.6 V common mode, 0.8 Vpp differential | from a 100 ohm source each |
 | outp, outn | output | 0.4 to 0.8 V each | held output into the next stage; at ground while pd is high |
 | clk | input | 0 to vdd, 10 MHz | high is sampling |
-| vcm | input | 0.6 V | common-mode reference of the CMFB |
+| vcm | input | 0.6 V | common-mode reference of the CMFB; supplies 0.28 uA in power-down at ff_hot (power bench, clean-clone run of ee2b60f) |
 | pd | input | 0 to vdd | power-down, active high, asynchronous |
 | por | output of sha, input of seq | 0 to vdd | power-on reset, high from power-up until 2.6 to 40 us after vdd reaches 1.08 V; seq clears on it as on pd |
 | preset | output of seq, input of sha | 0 to vdd | high in power-down and for the first three counted edges; the CMFB is preset while it is high |
