@@ -506,9 +506,10 @@ In the clean-clone run Cp is 0.69 pF a side at the sampling instant at tt (noise
 CMFB), the systematic offset at tt is -1.8 uV, and the real-number model's SFDR differs from the transistors' by
 1.2 dB at tt (model 112.08 dBc against 113.25 dBc, goal model_agreement_db at most 3 dB). The hold and
 phases benches and the block benches were run once at the crossings of the supply, temperature and process ranges
-(doc/crossings.rst, doc/crossings_blocks.rst): every row is met there, with the OTA's gain at least 70.2 dB and
-the settling at most 14.2 uV, and the power-on reset meets its rows at every crossing (doc/crossings_por.rst,
-commit b22d91d). The mismatch run of the hold bench is in doc/mismatch.rst.
+on commit ee2b60f (doc/crossings.rst, doc/crossings_blocks.rst): every row is met there, with the OTA's gain at
+least 70.2 dB, the settling at most 13.6 uV and the output common mode at most 4.3 mV from 0.6 V, and the
+power-on reset meets its rows at every crossing. The mismatch run of the hold bench (doc/mismatch.rst) is from
+commit a70cb9c, before the CMFB was redrawn.
 
 Curves
 ------

@@ -117,11 +117,14 @@ noise_fast_hot), the wake-up at the two hot, low-supply crossings (wake_slow_hot
 wake_fast_hot_low_supply), the bootstrapped switch's largest gate-source voltage (bootsw_vgs), the power-on
 reset's hold time and idle current (por_hold_min, por_hold_max, their two crossings, por_idle), and the first
 sample after a 10% over-range (overrange_recovery). The shortest bench of each block, hold and phases among them,
-ran at the crossings of the specification's ranges on commit 55f1a5c (doc/crossings.rst), the por bench on commit
-b22d91d (doc/crossings_por.rst), and the block benches and a 30-sample mismatch run of the hold bench (offset sigma 0.94 mV, worst output common mode 3.9 mV) on
-commit a70cb9c (doc/crossings_blocks.rst, doc/mismatch.rst), all outside CI. At the crossings every row is met: the OTA
-gain is 70.2 dB at worst (sf, 85 C, 1.08 V), the settling error 14.2 uV at worst (ff, 85 C, 1.08 V) and the power-on
-reset is held 2.6 us at least (ff, -40 C, 1.08 V) and 39.7 us at most (ss, 85 C, 1.08 V).
+ran at the crossings of the specification's ranges on commit ee2b60f (doc/crossings.rst, with the por bench), and
+the block benches with the noise bench on the same commit (doc/crossings_blocks.rst), all outside CI. At the
+crossings every row is met: the OTA gain is 70.2 dB at worst (sf, 85 C, 1.08 V), the settling error 13.6 uV at
+worst (ff, 85 C, 1.08 V), the output common mode 4.3 mV from 0.6 V at worst (ss_bcs), the noise 114.8 uV at most
+(ff, 85 C, 1.08 V) and the power-on reset is held 2.6 us at least (ff, -40 C, 1.08 V) and 39.7 us at most (ss,
+85 C, 1.08 V). The 30-sample mismatch run of the hold bench (offset sigma 0.94 mV, worst output common mode
+3.9 mV, doc/mismatch.rst) ran on commit a70cb9c, before the CMFB was redrawn, and has not been run again; the
+por bench's own crossings document (doc/crossings_por.rst) is from commit b22d91d.
 
 ![core layout](doc/sha_core_layout.png)
 
