@@ -4,6 +4,7 @@ import sys
 import numpy as np
 
 import record
+from wake import crossings
 
 PERIOD = 100e-9
 ACTIVE_PERIODS = 6
@@ -17,14 +18,6 @@ def load(path):
     return record.load(path, 7, "power")
 
 
-def crossings(time, signal, level):
-    above = signal > level
-    edges = np.flatnonzero(above[1:] != above[:-1]) + 1
-    before, after = edges - 1, edges
-    share = (level - signal[before]) / (signal[after] - signal[before])
-    return time[before] + share * (time[after] - time[before]), above[edges]
-
-
 def average(time, value, start, stop):
     inside = (time > start) & (time < stop)
     points = np.concatenate([[start], time[inside], [stop]])
@@ -36,14 +29,15 @@ def figures(time, supply, reference, vdd, ready, pd, clk):
     level = np.median(vdd) / 2
     if pd[0] < level:
         raise SystemExit("power: pd is low at the start")
-    edges, rising = crossings(time, pd, level)
-    if len(edges) != 3 or list(rising) != [False, True, False]:
-        raise SystemExit(f"power: expected pd to fall, rise and fall, found {len(edges)} edges")
-    release, park, rerelease = edges
+    falls = crossings(time, pd, level, rising=False)
+    rises = crossings(time, pd, level, rising=True)
+    if len(falls) != 2 or len(rises) != 1 or not falls[0] < rises[0] < falls[1]:
+        raise SystemExit(f"power: expected pd to fall, rise and fall, found {len(falls) + len(rises)} edges")
+    release, park, rerelease = falls[0], rises[0], falls[1]
 
     # active: the whole clock periods before pd rises, with ready high
-    clock, clock_rising = crossings(time, clk, level)
-    upward = clock[clock_rising]
+    upward = crossings(time, clk, level, rising=True)
+    clock = np.sort(np.concatenate([upward, crossings(time, clk, level, rising=False)]))
     end = upward[upward < park]
     if len(end) == 0 or end[-1] - ACTIVE_PERIODS * PERIOD < release:
         raise SystemExit("power: no active window between the release and the power-down")
@@ -60,8 +54,8 @@ def figures(time, supply, reference, vdd, ready, pd, clk):
     parked = clock[(clock > park) & (clock < rerelease)]
     bounds = np.concatenate([[park], parked, [rerelease]])
     gaps = np.flatnonzero(np.diff(bounds) > 2 * PERIOD)
-    stop = bounds[gaps[0]] if len(gaps) else rerelease
-    running = upward[(upward > park + RUNNING_SETTLE) & (upward <= stop)]
+    halt = bounds[gaps[0]] if len(gaps) else rerelease
+    running = upward[(upward > park + RUNNING_SETTLE) & (upward <= halt)]
     windows = {}
     if len(running) > 1 and running[-1] - running[0] >= LEAST_WINDOW:
         windows["run"] = (running[0], running[-1])
