@@ -28,7 +28,9 @@ beside it), which exited 0 in 2150 s. It ended SIGNOFF PASS for signoff/sha_core
 signoff/cmfb.toml, and SIGNOFF OPEN for signoff/sha.toml with one open item on the pending list: the wake bench
 gives no figure at ss_cold, where its operating point in power-down does not converge with the extracted boosted
 OTA (doc/failures.rst). Every other row and the goal of signoff/sha.toml are met, the model's SFDR at tt within
-1.2 dB of the transistors'. The commits after it change documents only.
+1.2 dB of the transistors'. The clean-clone run of commit dd1940e, whose only change besides documents is that the
+power bench's post script calls the wake bench's crossing finder, exited 0 in 2214 s with the same verdicts and
+every figure of signoff/sha.toml equal.
 The benches of the whole circuit simulate the core, the OTA and the
 CMFB from their extracted layouts (capacitance only, each device's fingers joined by layout/merge.py) and the other
 blocks from their schematics, with estimated wire loads on the top-level routes between the blocks, which no
